@@ -1,0 +1,114 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : findings against the BUSNIP plan and their cover
+.. ---------------------------------------------------------------------------
+
+===========================
+BUSNIP design review record
+===========================
+
+1. Scope
+========
+
+The plan of BUSNIP was reviewed before any design work by reviewers who had only the specification and
+the plan. They worked concrete cases by hand and ran no simulation. Every finding below was shown with a
+failing case, and the plan carries its fix. A second reading of the plan added the case R1. No limit of
+the specification was eased by any fix. One fix was changed during design (DR1, where the gap is made),
+and that change has not been reviewed again.
+
+2. Findings
+===========
+
+The table gives each finding, its severity, the fix taken, the test or run that covers it and its status
+in this revision. A status of "open" means the covering run exists and misses, "pending" that the part it
+needs is not built yet. Every open or pending item is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by, and status
+   * - DR1
+     - serious
+     - The non-overlap gap had no owner. Balanced rising and falling paths give 0 ps, block budgets allow
+       -13 ps, and mismatch adds a sigma near 2.5 ps.
+     - The gap is owned on purpose. The plan put it in a slow rising AND output, which spread it from
+       21.5 ps at ss_cold to 0.5 ps at ff_hot (doc/failures.rst, 2.2). It is made instead by a weak
+       pull-up (P/N 1.5) in the final LO driver stage next to the gate load, where it spreads least.
+     - phase_width and phase_overlap with their mismatch rows, every boundary printed by the phase
+       bench. Nominal rows met at all three corners. The mismatch rows miss (230.4 ps width at ss_cold,
+       -0.68 ps gap at ff_hot) and are open.
+   * - DR2
+     - serious
+     - A complement made by one more inverter skews true against complement by 15 to 20 ps, so
+       alternate gaps go negative.
+     - Each latch output is written by its own clocked inverter on the same edge, with a small keeper.
+     - skew_ps in the phase bench: 0.85 ps at ff_hot, 2.8 ps at ss_cold and 4.2 ps at tt, so the 2 ps
+       budget is missed at tt and ss_cold. The widths and gaps it feeds are judged by the rows above.
+   * - DR3
+     - serious
+     - With VX_DC at 0.3 V and slow edges each path conducts 82 % of the ideal, rejection falls to 9.2 dB,
+       and a model fed a static Rsw reads the bandwidth 12 to 22 % high.
+     - VX_DC near 0.15 V. The switch was widened to 160 um, which gives 7.4 ohm at ss_cold. The gate
+       edges are 43 ps rising and 31 ps falling at ss_cold, over the 25 ps budget (doc/failures.rst, 2.5).
+       The model is to take g(t) from a clocked driver and switch run.
+     - rejection at every corner, met with 11.06 dB at ss_cold. model_agreement and bandwidth are
+       pending with the model and the trim.
+   * - DR4
+     - moderate
+     - VX_DC of 0.30 V leaves 0.13 V of swing at ss_cold, so in-band compression sits near -13 dBm and a
+       0 dBm blocker cuts the switch off.
+     - Divider ratio 0.125, VX_DC of 0.136, 0.151 and 0.166 V at ss_cold, tt and ff_hot.
+     - compression and blocker_desensitisation (stretch rows), met at every corner.
+   * - DR5
+     - moderate
+     - The operating point sets only the bank whose LO is high. The others float, and VX starts up to
+       50 mV off for microseconds.
+     - .ic on VX, the four banks and the divider state. The tone benches also measure the offset that
+       the running clock traps on VX and start that much lower (doc/failures.rst, 3.2).
+     - project rows vx_offset_filter and vx_offset_tune (at most 5 mV), met at every corner.
+   * - DR6
+     - moderate
+     - Path mismatch images fs + d onto fs - d, so the tone at exactly fs carries its own image and reads
+       up to 0.16 dB off.
+     - The tone at fs runs at 0, 120 and 240 degrees and is demodulated, and a run with no tone is
+       subtracted from every tone run.
+     - tests/test_tone.py, on synthetic waveforms with feedthrough and image terms. Done.
+   * - DR7
+     - serious
+     - About 1 pF at VX moves the peak 6.5 MHz below fs, so a trim that compares fs +/- 30 MHz with
+       G(fs) picks C 7 % high.
+     - The trim fits a parabola through 1/G^2 at fs and fs +/- 30 MHz. The same fit gives the bench's
+       bandwidth.
+     - tests/test_tone.py fits a resonance whose centre is moved off fs. The trim and its tests are
+       pending.
+   * - DR8
+     - moderate
+     - The untrimmed bandwidth spreads from 55 to 72 MHz, and code 15 reached only 1.155 C(8).
+     - Code 8 centred at tt. Cu is 3.6 % of C(8), C(15) is 1.257 C(8) and C(0) is 0.704 C(8) after the
+       off branches' parasitics.
+     - make trim-reach (86.7, 61.8 and 49.6 MHz at codes 0, 8 and 15 at tt). bandwidth at every corner
+       is pending with the trim, and the crossings run is pending.
+   * - DR9
+     - moderate
+     - Cc of 40 pF is 36 pF at cap bcs, 4.4 ohm at 1 GHz against a 4 ohm budget.
+     - Cc of 45 pF in ten 55 um squares.
+     - insertion_loss at ff_hot, met with 2.34 dB.
+   * - DR10
+     - moderate
+     - 17 tones in sign pairs at 65 ns each take 18 to 37 minutes a filter run.
+     - One quiet run replaces the sign pairs, non-mirror tones share runs, and the bandwidth comes from a
+       quadratic fit. The whole circuit runs at about 0.8 s per simulated nanosecond.
+     - the run times in README.md, section 5, and the wall time printed by .ci/run. Met.
+   * - R1
+     - serious
+     - Capacitance-only extraction drops the wire resistance of a path. A thin-metal VX arm, VSS return,
+       vias and plates can add about 4 ohm, at about 0.4 dB of rejection each, so the extracted core
+       would report rejection that the silicon misses.
+     - The top level carries a Rparasitic of 1 ohm in series with the core's VX port, the layout's budget
+       for the worst path, since one path conducts at a time. Once the core is drawn, each path's
+       resistance is computed from its geometry and the largest replaces the budget.
+     - rejection, met with the budget in place. The computed value is pending with the layout.

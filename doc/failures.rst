@@ -1,0 +1,110 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst : design failures met on BUSNIP, with cause and fix
+.. ---------------------------------------------------------------------------
+
+=======================
+BUSNIP design failures
+=======================
+
+Each entry is a failure seen in a simulation of this project, its cause and the fix taken. Figures are
+from schematic runs through ``signoff sim`` at the corner named. An entry without a fix is still open
+and is listed in signoff/pending.
+
+1. Signal path
+==============
+
+1.1 Switch resistance at ss_cold
+--------------------------------
+
+A 120 um switch gave 9.97 ohm at ss_cold against the budget of 8 ohm. The overdrive at 1.08 V, -40 C
+and VX_DC of 0.15 V is smaller than the plan assumed. The switch was widened to 160 um in 50 fingers,
+which gives 7.41 ohm at ss_cold and a gate charge near 0.2 pF.
+
+1.2 Trim reach after off-branch parasitics
+------------------------------------------
+
+A bank of 19 fixed units gave C(15)/C(8) of 1.249, just short of 1.25. Each off unit still leaves about
+5.8 % of its capacitance at the bank top through the trim switch's junction and the plate wiring, more
+than the 3 % first estimated. The fixed part was cut to 18 units, which gives 1.257 at every corner.
+
+2. Clock path
+=============
+
+2.1 NOR decoder too slow
+------------------------
+
+The first decoder, a NOR with series PMOS, took 129 ps to rise into the PH wire and gave a width of
+162 ps at tt. It was replaced by a NAND and an inverter.
+
+2.2 Gap from a slow AND output
+------------------------------
+
+A weak AND pull-up made the gap 21.5, 10.5 and 0.5 ps at ss_cold, tt and ff_hot, because a slow PH edge
+slows the first driver stage far more than the other delays at ss_cold. The AND edges were made sharp,
+and the gap is set by the P/N ratio of the final driver stage next to the gate load, where it spreads
+least across corners.
+
+2.3 Latch skew
+--------------
+
+The first latches skewed true against complement by 11 to 15 ps, and each um of writer PMOS moved every
+gap by about 18 ps. The skew follows the P/N ratio of the two writers. The clock transistors were moved
+to the rails and the ratio set to 2.5, which leaves 0.8 to 4.2 ps. The typical corner still misses its
+2 ps budget.
+
+2.4 Divider at 2.6 GHz
+----------------------
+
+With 7.5/3 um writers the divider missed edges at CLK2 = 2.6 GHz at ss_cold under the decoder load. The
+writers were doubled to 15/6 um.
+
+2.5 Gate edges at ss_cold
+-------------------------
+
+The LO edges are 43 ps rising and 31 ps falling at ss_cold, against a budget of 25 ps. The kit's
+inverters are slow (a fan-out-of-4 delay near 55 ps at tt and 85 ps at ss_cold), and a 100/200 um final
+stage still leaves a 28 to 32 ps rising edge at about 2 mW more a path. No fix fits the power limit yet.
+
+2.6 Gap spread under mismatch
+-----------------------------
+
+With 8 mismatch samples the smallest width at ss_cold is 230.4 ps and the smallest gap at ff_hot is
+-0.68 ps. The gap sigma is 3.3 to 4.4 ps against the 2.5 ps of the plan, and the nominal gap moves by
+8.3 ps between ss_cold and ff_hot, so no centring holds both rows. Scaling the phase generator and the
+first two driver stages by 1.5 barely lowered the sigma. Open.
+
+3. Benches and measurement
+==========================
+
+3.1 Coupling capacitor charged wrong at the start
+-------------------------------------------------
+
+A tone started at 240 degrees left an offset of 8.6 mV on VX, because the operating point held RFIN at
+the source's value at t = 0 and so charged the coupling capacitor to the wrong DC. RFIN now starts at the
+source's mean with a .ic.
+
+3.2 Clock charge trapped on VX
+------------------------------
+
+A run with no tone showed 3.5 mV of offset on VX. The channel and overlap charge of the running clock is
+trapped on VX and the banks, and only the bias divider removes it, over microseconds. Each tone bench now
+measures that offset in a short quiet run and starts VX and the banks lower by it. What remains is
+printed as vx_offset_mv.
+
+3.3 A measure read as a figure
+------------------------------
+
+The quiet run's .meas printed a line of the form name = number, which the sign-off reads as a figure.
+The level is now taken with linearize and mean, which print nothing.
+
+3.4 Single-frequency AC sweep
+-----------------------------
+
+In ngspice 45, ``ac lin 2 30meg 1g`` returned one data row, so the capacitance bench read no figures. It
+now makes two single-frequency AC runs.
+
+3.5 Skew measured across edges
+------------------------------
+
+The first skew measure searched the true and complement crossings independently and once paired crossings
+from different edges (990 ps). The complement crossing is now searched from 50 ps before the true one.

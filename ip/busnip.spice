@@ -1,0 +1,32 @@
+*******************************************************************************
+* busnip.spice : BUSNIP 4-path bandpass filter, top level
+*******************************************************************************
+
+.subckt busnip RFIN VX CLK2P CLK2N TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
+
+* coupling capacitor
+* 45 pF keeps |Zc| under 4 ohm at 1 GHz even at cap bcs (40.5 pF, 3.9 ohm)
+XCC      RFIN VX  cap_cmim  w=55u l=55u m=10
+
+* blocks
+XPHASE   CLK2P CLK2N PH1 PH2 PH3 PH4 VDD VSS  busnip_phasegen
+XCORE    VXC PH1 PH2 PH3 PH4 TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS  busnip_core
+XBIAS    VX VDD VSS  busnip_bias
+
+* path resistance
+* One path conducts at a time, so the wire resistance of a path (VX arm, switch
+* straps, bank plates and VSS return) sits in series with the core's VX port.
+* 1 ohm is the layout's budget. The core is extracted for capacitance only, so
+* this resistor stays after extraction, set to the largest path's value.
+XRPATH   VX VXC  Rparasitic  R=1
+
+* estimated wire loads
+* VX runs about 300 um from the coupling cap to the core centre on TopMetal2
+XWVX     VX   VSS  cparasitic  c=60f
+XWRF     RFIN VSS  cparasitic  c=40f
+XWPH1    PH1  VSS  cparasitic  c=15f
+XWPH2    PH2  VSS  cparasitic  c=15f
+XWPH3    PH3  VSS  cparasitic  c=15f
+XWPH4    PH4  VSS  cparasitic  c=15f
+
+.ends busnip

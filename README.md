@@ -1,0 +1,125 @@
+# BUSNIP
+
+BUSNIP is a 4-path switched-RC bandpass filter hard macro on IHP SG13G2. It sits at the antenna node of a
+SAW-less receiver, ahead of the LNA, and passes a band centred on fs while it shunts blockers to ground.
+The centre follows a clock at 2 fs from 0.3 to 1.0 GHz, and a 4-bit code on pins trims the -3 dB bandwidth
+to 60 MHz in production. The circuit is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd.
+
+```
+ CLK2P CLK2N                                   TRIM3..0
+   |     |                                        |
+ +-v-----v--------+  PH1..PH4  +------------------v-------------------------+
+ | phasegen       |----------->| core, four identical paths k = 1..4        |
+ | divide by 2 in |  25 % duty | PHk -> lodrv -> LOk -> switch -> BANKk     |
+ | two static     |  at fs     |                                  capbank   |
+ | latches, AND   |            +-----------------+--------------------------+
+ | of adjacent    |                              | VXC
+ | pairs          |                            XRPATH (path wire budget)
+ +----------------+                              |
+ RFIN ----||----+--------------------------------+-----------------------> VX
+          Cc    |                                                   (100 fF LNA)
+               bias (rppd divider, VX_DC near 0.15 V)
+```
+
+## 1. Results
+
+The table gives every row of the specification with the figures of the last whole sign-off run
+(`signoff run signoff/busnip.toml`, schematic, 17 minutes on 8 cores, verdict SIGNOFF OPEN). All transistor figures come from the schematic: no
+block is drawn yet, so none is extracted, and the model does not exist yet. Rows marked pending are listed
+with their reason in signoff/pending.
+
+| Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source    | Status   |
+|-------------------------------|----------------|---------------|---------------|---------------|-----------|----------|
+| Insertion loss at fs          | at most 4 dB   | 2.10          | 1.69          | 2.34          | schematic | met      |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.41         | 11.06         | 12.22         | schematic | met      |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | -             | -             | -             | -         | pending (trim) |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 61.8       | 53.3          | 70.7          | schematic | reported |
+| Model agreement of bandwidth  | at most 10 %   | -             | -             | -             | -         | pending (model) |
+| Phase width                   | 235 to 265 ps  | 241.7         | 236.3         | 244.7         | schematic | met      |
+| Phase width, 8 samples        | 235 to 265 ps  | 237.1 to 246.0 | 230.4 to 242.1 | 240.7 to 248.3 | schematic | open     |
+| Phase gap                     | at least 0 ps  | 8.3           | 13.6          | 5.3           | schematic | met      |
+| Phase gap, 8 samples          | at least 0 ps  | 1.5 to 17.3   | 6.5 to 26.7   | -0.68 to 12.7 | schematic | open     |
+| Noise figure                  | at most 4 dB   | -             | -             | -             | -         | pending (model) |
+| Power at tt                   | at most 7 mW   | 6.55          |               |               | schematic | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.38        |               |               | schematic | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | 12.33         | 10.78         | 12.19         | schematic | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 6.8          | 7.3           | 2.6           | schematic | met      |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.1          | 12.5          | schematic | met      |
+| Core area (stretch)           | reported       | -             | -             | -             | -         | no layout |
+| VX offset, filter (project)   | within 5 mV    | 0.15          | 0.11          | 0.15          | schematic | met      |
+| VX offset, tune (project)     | within 5 mV    | 0.34          | 0.21          | 0.51          | schematic | met      |
+
+Selectivity is the worst of fs = 0.3, 0.65 and 1.0 GHz. At tt alone it is 13.76, 12.58 and 12.38 dB at
+those three centres. The mismatch rows give the range over all samples and boundaries, and the
+selectivity with samples gives the worst sample.
+
+The untrimmed bandwidth at code 8 misses 54 to 66 MHz at ss_cold and ff_hot, as the plan expects. The
+trim must pull it in, and its reach was measured with `make trim-reach` at tt (schematic, filter bench at
+fs = 1 GHz):
+
+| Code | C relative to code 8 (block bench) | -3 dB bandwidth (MHz) | Rejection (dB) | Insertion loss (dB) |
+|------|------------------------------------|-----------------------|----------------|---------------------|
+| 0    | 0.704                              | 86.7                  | 11.00          | 2.12                |
+| 8    | 1                                  | 61.8                  | 12.41          | 2.10                |
+| 15   | 1.257                              | 49.6                  | 13.13          | 2.09                |
+
+The reach from 0.71 to 1.25 times C(8) covers the spread from ss_cold to ff_hot, since ff_hot needs
+about 1.18 times C(8) and ss_cold about 0.89 times.
+
+## 2. Use
+
+Two commands set up and run everything on a fresh machine with the tools listed below:
+
+| Command      | What it does                                                                              |
+|--------------|-------------------------------------------------------------------------------------------|
+| `make sim`   | installs the Python packages, then simulates the whole filter on transistors at typical (filter, tune, phase and power benches) and prints its table |
+| `make check` | installs the Python packages, runs the tests (`pytest tests`) and `signoff run` on each configuration in signoff/ |
+
+`bash .ci/run` does the same as `make check` on a clean machine, installs what is missing, prints the
+wall time and signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+
+## 3. Tools
+
+The project needs the machine's own sign-off command, `signoff`, with ngspice 45 and the IHP SG13G2 kit
+under `$PDK_ROOT`, and Python 3.11 with numpy and pytest (requirements.txt). `signoff run` is the
+project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in signoff/pending, which this revision still has.
+
+## 4. Files
+
+The sources are arranged as follows.
+
+| Path                      | Contents                                                          |
+|---------------------------|-------------------------------------------------------------------|
+| ip/busnip.spice           | top level: coupling capacitor, blocks, path resistance budget     |
+| ip/phasegen.spice         | divide-by-2 and 25 % four-phase decoder                           |
+| ip/core.spice             | four paths of LO driver, switch and capacitor bank                |
+| ip/lodrv.spice            | tapered inverter chain driving one switch gate                    |
+| ip/switch.spice           | NMOS series switch                                                |
+| ip/capbank.spice          | binary-weighted cap_cmim bank with trim switches                  |
+| ip/bias.spice             | rppd divider that sets VX_DC                                      |
+| benches/                  | ngspice testbenches, and tone.py that turns waveforms into gains  |
+| signoff/                  | sign-off configuration, the locked limits and the pending list    |
+| tests/                    | tests of the measurement code, and the planted faults             |
+| doc/design_review.rst     | findings against the plan and the run that covers each            |
+| doc/failures.rst          | design failures met, with cause and fix                           |
+
+## 5. Benches and run cost
+
+Each tone bench runs several transients in one ngspice process and writes the waveform of VX to its run
+folder. tone.py then takes single-bin DFTs over whole tone periods after 27 ns of settling, subtracts a
+run with no tone, and demodulates the tone at fs over start phases of 0, 120 and 240 degrees. The whole
+circuit simulates at about 0.8 s per simulated nanosecond at 1 GHz and tt (0.34 s with ideal phases in
+place of the phase generator). The run times at tt, from the sign-off run above, are given below.
+
+| Bench   | Runs in one deck                                   | tt (s) | ss_cold (s) | ff_hot (s) |
+|---------|----------------------------------------------------|--------|-------------|------------|
+| filter  | quiet, three fs phases with fs +/- 10, 30, 200 MHz | 414    | 363         | 500        |
+| tune    | quiet and three fs phases at each of three centres | 324    | 237         | 333        |
+| p1db    | quiet and nine levels at fs                        | 235    | 205         | 290        |
+| blocker | quiet, tone alone, six blocker levels in pairs     | 323    | 276         | 404        |
+| phase   | one 6 ns run                                       | 5      | 4           | 5          |
+| power   | one 24 ns run                                      | 21     |             |            |
+
+The whole `signoff run` took 17 minutes on 8 cores (113 CPU minutes), including the two
+planted faults.
