@@ -122,4 +122,4 @@ place of the phase generator). The run times at tt, from the sign-off run above,
 | power   | one 24 ns run                                      | 21     |             |            |
 
 The whole `signoff run` took 17 minutes on 8 cores (113 CPU minutes), including the two
-planted faults.
+planted faults. `bash .ci/run` in a fresh clone with an empty HOME took 22 minutes, tests included.
