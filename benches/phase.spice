@@ -72,12 +72,15 @@ echo "width_ps = $&width2"
 echo "width_ps = $&width3"
 echo "width_ps = $&width4"
 
-* The next phase is searched from 100 ps before the fall, so an overlap
-* shows as a negative gap.
-let search1 = fall1-100p
-let search2 = fall2-100p
-let search3 = fall3-100p
-let search4 = fall4-100p
+* The next phase is searched from an eighth of a period before the current
+* rise, so that an overlap of any length reads negative, even one where both
+* phases rise together.
+meas tran again1 when v(xbusnip.xcore.lo1)=$&vhalf rise=2 td=$&tstart
+let tlo     = again1-rise1
+let search1 = rise1-tlo/8
+let search2 = rise2-tlo/8
+let search3 = rise3-tlo/8
+let search4 = rise4-tlo/8
 meas tran next2 when v(xbusnip.xcore.lo2)=$&vhalf rise=1 td=$&search1
 meas tran next3 when v(xbusnip.xcore.lo3)=$&vhalf rise=1 td=$&search2
 meas tran next4 when v(xbusnip.xcore.lo4)=$&vhalf rise=1 td=$&search3
@@ -91,6 +94,40 @@ echo "gap_ps = $&gap12"
 echo "gap_ps = $&gap23"
 echo "gap_ps = $&gap34"
 echo "gap_ps = $&gap41"
+
+* gate edges, 10-90 %
+let vlow   = 0.1*v(vdd)[0]
+let vhigh  = 0.9*v(vdd)[0]
+let early1 = rise1-100p
+let early2 = rise2-100p
+let early3 = rise3-100p
+let early4 = rise4-100p
+meas tran edger1 trig v(xbusnip.xcore.lo1) val=$&vlow rise=1 td=$&early1 targ v(xbusnip.xcore.lo1) val=$&vhigh rise=1 td=$&early1
+meas tran edger2 trig v(xbusnip.xcore.lo2) val=$&vlow rise=1 td=$&early2 targ v(xbusnip.xcore.lo2) val=$&vhigh rise=1 td=$&early2
+meas tran edger3 trig v(xbusnip.xcore.lo3) val=$&vlow rise=1 td=$&early3 targ v(xbusnip.xcore.lo3) val=$&vhigh rise=1 td=$&early3
+meas tran edger4 trig v(xbusnip.xcore.lo4) val=$&vlow rise=1 td=$&early4 targ v(xbusnip.xcore.lo4) val=$&vhigh rise=1 td=$&early4
+let late1 = fall1-100p
+let late2 = fall2-100p
+let late3 = fall3-100p
+let late4 = fall4-100p
+meas tran edgef1 trig v(xbusnip.xcore.lo1) val=$&vhigh fall=1 td=$&late1 targ v(xbusnip.xcore.lo1) val=$&vlow fall=1 td=$&late1
+meas tran edgef2 trig v(xbusnip.xcore.lo2) val=$&vhigh fall=1 td=$&late2 targ v(xbusnip.xcore.lo2) val=$&vlow fall=1 td=$&late2
+meas tran edgef3 trig v(xbusnip.xcore.lo3) val=$&vhigh fall=1 td=$&late3 targ v(xbusnip.xcore.lo3) val=$&vlow fall=1 td=$&late3
+meas tran edgef4 trig v(xbusnip.xcore.lo4) val=$&vhigh fall=1 td=$&late4 targ v(xbusnip.xcore.lo4) val=$&vlow fall=1 td=$&late4
+let edgerise = vector(4)
+let edgefall = vector(4)
+let edgerise[0] = edger1*1e12
+let edgerise[1] = edger2*1e12
+let edgerise[2] = edger3*1e12
+let edgerise[3] = edger4*1e12
+let edgefall[0] = edgef1*1e12
+let edgefall[1] = edgef2*1e12
+let edgefall[2] = edgef3*1e12
+let edgefall[3] = edgef4*1e12
+let edgeriseworst = vecmax(edgerise)
+let edgefallworst = vecmax(edgefall)
+echo "edge_rise_ps = $&edgeriseworst"
+echo "edge_fall_ps = $&edgefallworst"
 
 * latch true against complement
 meas tran irise  when v(xbusnip.xphase.i)=$&vhalf rise=1 td=$&tstart
@@ -112,6 +149,31 @@ let skews[2] = abs(qrise-qbfall)
 let skews[3] = abs(qfall-qbrise)
 let skew = vecmax(skews)*1e12
 echo "skew_ps = $&skew"
+
+* time both above half supply, over two whole LO periods
+* The integral of the 0/1 product reads up to one time step long at each
+* edge of an overlap, and exactly 0 where there is none.
+let high1 = v(xbusnip.xcore.lo1) gt vhalf
+let high2 = v(xbusnip.xcore.lo2) gt vhalf
+let high3 = v(xbusnip.xcore.lo3) gt vhalf
+let high4 = v(xbusnip.xcore.lo4) gt vhalf
+let both12 = high1*high2
+let both23 = high2*high3
+let both34 = high3*high4
+let both41 = high4*high1
+let tend = tstart+2*tlo
+meas tran over12 integ both12 from=$&tstart to=$&tend
+meas tran over23 integ both23 from=$&tstart to=$&tend
+meas tran over34 integ both34 from=$&tstart to=$&tend
+meas tran over41 integ both41 from=$&tstart to=$&tend
+let overlap12 = over12/2*1e12
+let overlap23 = over23/2*1e12
+let overlap34 = over34/2*1e12
+let overlap41 = over41/2*1e12
+echo "overlap_ps = $&overlap12"
+echo "overlap_ps = $&overlap23"
+echo "overlap_ps = $&overlap34"
+echo "overlap_ps = $&overlap41"
 .endc
 
 .end

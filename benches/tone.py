@@ -41,6 +41,8 @@ class Run:
     file: str
     ref: str | None
     tones: list
+    start: float
+    stop: float
 
 
 @dataclass
@@ -89,14 +91,14 @@ def read_manifest(path):
                 raise ToneError(f"manifest line {line_number}: fs must be positive")
             groups.append(Group(fs))
 
+        # A window holds for the runs below it, so that a run started near its steady state can
+        # be measured earlier than one started cold.
         elif key == "window":
             if not groups:
                 raise ToneError(f"manifest line {line_number}: window before fs")
             if len(words) != 3:
                 raise ToneError(f"manifest line {line_number}: expected 'window START STOP'")
             group = groups[-1]
-            if not math.isnan(group.start):
-                raise ToneError(f"manifest line {line_number}: second window for one fs")
             group.start = number(words[1], "window start", line_number)
             group.stop = number(words[2], "window stop", line_number)
             if group.start < 0 or group.stop <= group.start:
@@ -136,7 +138,13 @@ def read_manifest(path):
                 ref = None
             elif ref not in group.runs:
                 raise ToneError(f"manifest line {line_number}: reference {ref} is not an earlier run")
-            group.runs[file] = Run(file, ref, tones)
+            else:
+                reference = group.runs[ref]
+                for tone in tones:
+                    if not whole_periods(tone.freq, reference.stop - reference.start):
+                        raise ToneError(f"manifest line {line_number}: window of reference {ref} holds no "
+                                        f"whole number of periods at {tone.freq:g} Hz")
+            group.runs[file] = Run(file, ref, tones, group.start, group.stop)
 
         else:
             raise ToneError(f"manifest line {line_number}: unknown key '{key}'")
@@ -241,15 +249,14 @@ class Result:
 def measure(groups, folder):
     results = []
     for group in groups:
-        span = group.stop - group.start
         max_freq = max([group.fs] + [tone.freq for run in group.runs.values() for tone in run.tones])
         windows = {}
         offsets = {}
         for run in group.runs.values():
             path = os.path.join(folder, run.file)
-            time, vx, vref = clip(read_wave(path), group.start, group.stop, path, max_freq)
+            time, vx, vref = clip(read_wave(path), run.start, run.stop, path, max_freq)
             windows[run.file] = (time, vx)
-            offsets[run.file] = (trapezoid(vx, time) - trapezoid(vref, time)) / span
+            offsets[run.file] = (trapezoid(vx, time) - trapezoid(vref, time)) / (run.stop - run.start)
 
         tones = []
         for run in group.runs.values():

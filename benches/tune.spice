@@ -5,70 +5,23 @@ BUSNIP tune testbench: selectivity at fs = 0.3, 0.65 and 1 GHz
 
 .include ../ip/busnip.spice
 
-* tones, amplitudes in volts open-circuit, phases in degrees
-.param fs    = 1e9
-.param tr    = 37.5p
-.param vxic  = 0.15
-.param f1 = 1e9  a1 = 0  p1 = 0
-.param f2 = 1e9  a2 = 0  p2 = 0
-
-* supply
-VDD      vdd 0  {vdd}
-
-* RF source behind 50 ohm
-VT1      src  n1  sin(0 {a1} {f1} 0 0 {p1})
-VT2      n1   0   sin(0 {a2} {f2} 0 0 {p2})
-RS       src  rfin  50
-
-* clock at 2 fs behind 50 ohm
-* 37.5 ps of linear ramp is 30 ps from 10 to 90 %
-VCKP     ckp  0  pulse(0 {vdd} 0 {tr} {tr} {0.25/fs-tr} {0.5/fs})
-VCKN     ckn  0  pulse({vdd} 0 0 {tr} {tr} {0.25/fs-tr} {0.5/fs})
-RCKP     ckp  clk2p  50
-RCKN     ckn  clk2n  50
-
-* trim code 8
-VTHI     thi  0  {vdd}
-RT0      trim0  0    1k
-RT1      trim1  0    1k
-RT2      trim2  0    1k
-RT3      trim3  thi  1k
-
-* device and load
-XBUSNIP  rfin vx clk2p clk2n trim0 trim1 trim2 trim3 vdd 0  busnip
-CL       vx  0  100f
-
-* unloaded divider gives VX_DC at the corner
-XREF     vref vdd 0  busnip_bias
-
-* start state
-* The operating point leaves the banks of the off paths floating, so VX and
-* every bank start at vxic. RFIN starts at the source's mean, not at its
-* value at t = 0, so that the coupling cap holds the DC of the steady state.
-.ic v(vx)={vxic} v(rfin)=0
-+   v(xbusnip.xcore.bank1)={vxic} v(xbusnip.xcore.bank2)={vxic}
-+   v(xbusnip.xcore.bank3)={vxic} v(xbusnip.xcore.bank4)={vxic}
-* divider state, consistent with CLK2N high at t = 0
-.ic v(xbusnip.xphase.i)=0 v(xbusnip.xphase.ib)={vdd}
-+   v(xbusnip.xphase.q)=0 v(xbusnip.xphase.qb)={vdd}
+.include surroundings.spice
+.include plates.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* bias level
-* A plain operating point fails at ss_cold with the latches free, so VX_DC
-* is read from the unloaded divider at the start of a short transient.
-tran 5p 10p
-let vref0 = v(vref)[0]
-set vxdc = "$&vref0"
-destroy all
-save v(vx) v(vref)
 echo "" > manifest
 
-* 27 ns of settling, then the shortest window of whole periods of fs and
-* fs + 200 MHz
+* settling
+* At each centre the run with fs alone at 0 deg settles from cold for 27 ns,
+* over 5 N R C, and seeds the runs at 120 and 240 deg. The run at 240 deg
+* settles for 8 ns. The run at 120 deg also carries fs + 200 MHz, which
+* starts cold, so it settles for 20 ns. The quiet run is read in each of the
+* three windows, so that the clock's start-up cancels. fs + 200 MHz needs the
+* shortest window of whole periods of both tones, fs alone two periods.
 compose centres values 0.3e9 0.65e9 1e9
 compose windows values 10e-9 20e-9 5e-9
 
@@ -76,62 +29,73 @@ let index = 0
 while index < 3
   let centre = centres[index]
   let upper = centre + 200e6
-  let stop = 27e-9 + windows[index]
+  let period = 1 / centre
+  let coldstop = 27e-9 + 2 * period
+  let selectstop = 20e-9 + windows[index]
+  let warmstop = 8e-9 + 2 * period
+  let quietstop = coldstop
+  if selectstop > coldstop
+    let quietstop = selectstop
+  end
   let number = index + 1
   alterparam fs = $&centre
 
-  * clock charge
-  * VX and the banks form an island whose charge decays only through the
-  * bias in microseconds, so the channel and overlap charge that the running
-  * clock adds would offset VX for the whole run. A short quiet run
-  * measures that offset and every later run starts that much lower.
-  alterparam a1 = 0
-  alterparam a2 = 0
-  alterparam vxic = $vxdc
-  reset
-  tran 5p 5n 0 5p
-  linearize v(vx)
-  let vxrun = mean(v(vx)[500,1000])
-  let vxic = 2 * $vxdc - vxrun
-  alterparam vxic = $&vxic
-  destroy all
+  .include calibrate.ctl
+  save v(xbusnip.xcore.bank1) v(xbusnip.xcore.bank2) v(xbusnip.xcore.bank3) v(xbusnip.xcore.bank4)
+  +    v(xbusnip.xcore.lo1) v(xbusnip.xcore.lo2) v(xbusnip.xcore.lo3) v(xbusnip.xcore.lo4)
 
   echo "fs $&centre" >> manifest
-  echo "window 27e-9 $&stop" >> manifest
 
   * quiet run
+  alterparam f1 = $&centre
+  alterparam f2 = $&upper
+  alterparam p1 = 0
+  alterparam p2 = 0
   reset
-  tran 5p $&stop 25n 5p
-  wrdata quiet{$&number}.dat v(vx) v(vref)
-  echo "run quiet{$&number}.dat -" >> manifest
+  tran 5p $&quietstop 6n 5p
+  wrdata quietcold{$&number}.dat v(vx) v(vref)
+  wrdata quietselect{$&number}.dat v(vx) v(vref)
+  wrdata quietwarm{$&number}.dat v(vx) v(vref)
+  echo "window 27e-9 $&coldstop" >> manifest
+  echo "run quietcold{$&number}.dat -" >> manifest
+  echo "window 20e-9 $&selectstop" >> manifest
+  echo "run quietselect{$&number}.dat -" >> manifest
+  echo "window 8e-9 $&warmstop" >> manifest
+  echo "run quietwarm{$&number}.dat -" >> manifest
   destroy all
 
-  * fs at 0 deg with fs + 200 MHz
-  alterparam f1 = $&centre
+  * fs at 0 deg, cold
   alterparam a1 = 0.02
-  alterparam p1 = 0
-  alterparam f2 = $&upper
+  reset
+  tran 5p $&coldstop 25n 5p
+  wrdata first{$&number}.dat v(vx) v(vref)
+  echo "window 27e-9 $&coldstop" >> manifest
+  echo "run first{$&number}.dat quietcold{$&number}.dat $&centre 0.02 0" >> manifest
+  .include snapshot.ctl
+  destroy all
+
+  * fs at 120 deg, warm, with fs + 200 MHz
+  let turn = 120
+  .include warm.ctl
+  alterparam p1 = 120
   alterparam a2 = 0.02
   reset
-  tran 5p $&stop 25n 5p
-  wrdata first{$&number}.dat v(vx) v(vref)
-  echo "run first{$&number}.dat quiet{$&number}.dat $&centre 0.02 0 $&upper 0.02 0" >> manifest
-  destroy all
-
-  * fs at 120 and 240 deg
-  alterparam a2 = 0
-  alterparam p1 = 120
-  reset
-  tran 5p $&stop 25n 5p
+  tran 5p $&selectstop 18n 5p
   wrdata second{$&number}.dat v(vx) v(vref)
-  echo "run second{$&number}.dat quiet{$&number}.dat $&centre 0.02 120" >> manifest
+  echo "window 20e-9 $&selectstop" >> manifest
+  echo "run second{$&number}.dat quietselect{$&number}.dat $&centre 0.02 120 $&upper 0.02 0" >> manifest
   destroy all
 
+  * fs at 240 deg, warm
+  let turn = 240
+  .include warm.ctl
   alterparam p1 = 240
+  alterparam a2 = 0
   reset
-  tran 5p $&stop 25n 5p
+  tran 5p $&warmstop 6n 5p
   wrdata third{$&number}.dat v(vx) v(vref)
-  echo "run third{$&number}.dat quiet{$&number}.dat $&centre 0.02 240" >> manifest
+  echo "window 8e-9 $&warmstop" >> manifest
+  echo "run third{$&number}.dat quietwarm{$&number}.dat $&centre 0.02 240" >> manifest
   destroy all
 
   let index = index + 1

@@ -69,11 +69,4 @@ XRH3   VMID  P3   VSS  rppd  w=0.5u l=72u
 XRMU   VDD   VMID VSS  rppd  w=0.5u l=32u
 XRMD   VMID  VSS  VSS  rppd  w=0.5u l=48u
 
-* estimated wire loads
-* plate routing plus the bottom plate's area to substrate, about 15 fF a unit
-XWP0   P0  VSS  cparasitic  c=15f
-XWP1   P1  VSS  cparasitic  c=30f
-XWP2   P2  VSS  cparasitic  c=60f
-XWP3   P3  VSS  cparasitic  c=120f
-
 .ends busnip_capbank

@@ -24,18 +24,4 @@ XDRV4   PH4 LO4 VDD VSS               busnip_lodrv
 XSW4    VX BANK4 LO4 VSS              busnip_switch
 XCAP4   BANK4 TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS  busnip_capbank
 
-* estimated wire loads
-* each LO net is a 60 um run from its final driver to the switch gate
-XWLO1   LO1   VSS  cparasitic  c=12f
-XWLO2   LO2   VSS  cparasitic  c=12f
-XWLO3   LO3   VSS  cparasitic  c=12f
-XWLO4   LO4   VSS  cparasitic  c=12f
-* each bank top spans a 130 um quadrant
-XWBK1   BANK1 VSS  cparasitic  c=40f
-XWBK2   BANK2 VSS  cparasitic  c=40f
-XWBK3   BANK3 VSS  cparasitic  c=40f
-XWBK4   BANK4 VSS  cparasitic  c=40f
-* the VX star, four equal arms
-XWVX    VX    VSS  cparasitic  c=50f
-
 .ends busnip_core

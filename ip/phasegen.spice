@@ -3,62 +3,92 @@
 *******************************************************************************
 
 *==============================================================================
-* differential static latch, transparent while CK is high
+* differential static latch, transparent while CK is high and CKB is low
 *==============================================================================
 * X and XB are each written by their own clocked inverter in the same clock
-* edge, so true and complement cross together. The PMOS to NMOS ratio of the
-* writers sets that skew and also moves every phase gap.
-.subckt busnip_phasegen_latch CK CKB D DB X XB VDD VSS
+* edge. The writers draw from the gated rails PEN and NEN, which the clock
+* hold opens only while the legs differ. The PMOS stack has four devices in
+* series against three NMOS, and 3.6 to 1 keeps X and XB crossing together.
+.subckt busnip_phasegen_latch CK CKB D DB X XB PEN NEN VDD VSS
 
 * write X from DB
-XPC1   A1   CKB  VDD  VDD  sg13_lv_pmos  w=15u     l=0.13u ng=10   $ 2.5 x the NMOS stack, so X and XB cross together
-XPD1   X    DB   A1   VDD  sg13_lv_pmos  w=15u     l=0.13u ng=10
-XND1   X    DB   B1   VSS  sg13_lv_nmos  w=6u      l=0.13u ng=4    $ divides 2.6 GHz at ss_cold under the decoder load
-XNC1   B1   CK   VSS  VSS  sg13_lv_nmos  w=6u      l=0.13u ng=4
+XPC1   A1   CKB  PEN  VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22   $ divides 2.6 GHz at ss_cold behind the gated rail
+XPD1   X    DB   A1   VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
+XND1   X    DB   B1   VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
+XNC1   B1   CK   NEN  VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
 
 * write XB from D
-XPC2   A2   CKB  VDD  VDD  sg13_lv_pmos  w=15u     l=0.13u ng=10
-XPD2   XB   D    A2   VDD  sg13_lv_pmos  w=15u     l=0.13u ng=10
-XND2   XB   D    B2   VSS  sg13_lv_nmos  w=6u      l=0.13u ng=4
-XNC2   B2   CK   VSS  VSS  sg13_lv_nmos  w=6u      l=0.13u ng=4
+XPC2   A2   CKB  PEN  VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
+XPD2   XB   D    A2   VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
+XND2   XB   D    B2   VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
+XNC2   B2   CK   NEN  VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
 
 * cross-coupled keeper
-XPK1   X    XB   VDD  VDD  sg13_lv_pmos  w=1.8u    l=0.13u ng=2   $ an eighth of the writer, holds the state while opaque
-XNK1   X    XB   VSS  VSS  sg13_lv_nmos  w=0.9u    l=0.13u ng=2
-XPK2   XB   X    VDD  VDD  sg13_lv_pmos  w=1.8u    l=0.13u ng=2
-XNK2   XB   X    VSS  VSS  sg13_lv_nmos  w=0.9u    l=0.13u ng=2
+XPK1   X    XB   VDD  VDD  sg13_lv_pmos  w=3.6u    l=0.13u ng=4    $ a tenth of the writer, holds the state through a 10 ns hold
+XNK1   X    XB   VSS  VSS  sg13_lv_nmos  w=1.8u    l=0.13u ng=4
+XPK2   XB   X    VDD  VDD  sg13_lv_pmos  w=3.6u    l=0.13u ng=4
+XNK2   XB   X    VSS  VSS  sg13_lv_nmos  w=1.8u    l=0.13u ng=4
 
 .ends busnip_phasegen_latch
 
 *==============================================================================
-* two-input AND
+* two-input NAND
 *==============================================================================
-* A is the input that raises Y. Both edges are kept sharp, because a slow PH
-* edge makes the gap grow far faster than the delays at ss_cold. The gap is
-* set in the LO driver's final stage instead.
-.subckt busnip_phasegen_and A B Y VDD VSS
-XNA    Y1   A    S    VSS  sg13_lv_nmos  w=9u      l=0.13u ng=6   $ series pair as wide as the output NMOS
-XNB    S    B    VSS  VSS  sg13_lv_nmos  w=9u      l=0.13u ng=6
-XPA    Y1   A    VDD  VDD  sg13_lv_pmos  w=12u     l=0.13u ng=8
-XPB    Y1   B    VDD  VDD  sg13_lv_pmos  w=12u     l=0.13u ng=8
-XNO    Y    Y1   VSS  VSS  sg13_lv_nmos  w=9u      l=0.13u ng=6   $ drives PH wire and the first LO driver stage
-XPO    Y    Y1   VDD  VDD  sg13_lv_pmos  w=18u     l=0.13u ng=12
-.ends busnip_phasegen_and
+* A is the input that starts the phase. PH is low while its phase is on, and
+* the LO driver's odd chain restores the sense.
+.subckt busnip_phasegen_nand A B Y VDD VSS
+XNA    Y    A    S    VSS  sg13_lv_nmos  w=14u     l=0.13u ng=9
+XNB    S    B    VSS  VSS  sg13_lv_nmos  w=14u     l=0.13u ng=9
+XPA    Y    A    VDD  VDD  sg13_lv_pmos  w=12u     l=0.13u ng=8
+XPB    Y    B    VDD  VDD  sg13_lv_pmos  w=12u     l=0.13u ng=8
+.ends busnip_phasegen_nand
 
 *==============================================================================
 * phase generator
 *==============================================================================
 .subckt busnip_phasegen CLK2P CLK2N PH1 PH2 PH3 PH4 VDD VSS
 
-* divide-by-2, I and Q in quadrature at fs
-XLATI  CLK2P CLK2N QB Q  I  IB  VDD VSS  busnip_phasegen_latch
-XLATQ  CLK2N CLK2P I  IB Q  QB  VDD VSS  busnip_phasegen_latch
+* clock hold
+* HOLD0 is high while both legs are low and cuts the writers' pull-ups, and
+* HOLD1B is low while both legs are high and cuts their pull-downs, so the
+* latches keep their state whenever the legs are equal. In normal running
+* both are static. Each series pair is split in two with the legs swapped,
+* so that both legs see the same load and the two latches the same delay.
+XPH1   HOLD0  CLK2P  H1   VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33   $ HOLD0 must cut the pull-ups before a half-open latch flips
+XPH2   H1     CLK2N  VDD  VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33
+XPH3   HOLD0  CLK2N  H2   VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33
+XPH4   H2     CLK2P  VDD  VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33
+XNH1   HOLD0  CLK2P  VSS  VSS  sg13_lv_nmos  w=2u      l=0.13u ng=1
+XNH2   HOLD0  CLK2N  VSS  VSS  sg13_lv_nmos  w=2u      l=0.13u ng=1
+XNH3   HOLD1B CLK2P  H3   VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
+XNH4   H3     CLK2N  VSS  VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
+XNH5   HOLD1B CLK2N  H4   VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
+XNH6   H4     CLK2P  VSS  VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
+XPH5   HOLD1B CLK2P  VDD  VDD  sg13_lv_pmos  w=64u     l=0.13u ng=43   $ NEN must be fully on by the second edge after a restart
+XPH6   HOLD1B CLK2N  VDD  VDD  sg13_lv_pmos  w=64u     l=0.13u ng=43
+XNH7   HOLD1  HOLD1B VSS  VSS  sg13_lv_nmos  w=64u     l=0.13u ng=43
+XPH7   HOLD1  HOLD1B VDD  VDD  sg13_lv_pmos  w=128u    l=0.13u ng=85   $ opens 240 um of PE1 in time for the first toggle at ss_cold
 
-* decoder
-XAND1  I   QB  PH1  VDD VSS  busnip_phasegen_and
-XAND2  Q   I   PH2  VDD VSS  busnip_phasegen_and
-XAND3  IB  Q   PH3  VDD VSS  busnip_phasegen_and
-XAND4  QB  IB  PH4  VDD VSS  busnip_phasegen_and
+* gated rails, one pair for each latch
+* The pull-ups wait for HOLD1 as well as HOLD0. After a restart from both
+* legs high they then open later than the pull-downs, so the first rising LO
+* can only come late and the first gap grows rather than shrinks.
+XPE0I  PE0I   HOLD0  VDD  VDD  sg13_lv_pmos  w=100u    l=0.13u ng=67
+XPE1I  PENI   HOLD1  PE0I VDD  sg13_lv_pmos  w=120u    l=0.13u ng=80
+XNEI   NENI   HOLD1B VSS  VSS  sg13_lv_nmos  w=36u     l=0.13u ng=24
+XPE0Q  PE0Q   HOLD0  VDD  VDD  sg13_lv_pmos  w=100u    l=0.13u ng=67
+XPE1Q  PENQ   HOLD1  PE0Q VDD  sg13_lv_pmos  w=120u    l=0.13u ng=80
+XNEQ   NENQ   HOLD1B VSS  VSS  sg13_lv_nmos  w=36u     l=0.13u ng=24
+
+* divide-by-2, I and Q in quadrature at fs
+XLATI  CLK2P CLK2N QB Q  I  IB  PENI NENI VDD VSS  busnip_phasegen_latch
+XLATQ  CLK2N CLK2P I  IB Q  QB  PENQ NENQ VDD VSS  busnip_phasegen_latch
+
+* decoder, PH low while its phase is on
+XNAND1 I   QB  PH1  VDD VSS  busnip_phasegen_nand
+XNAND2 Q   I   PH2  VDD VSS  busnip_phasegen_nand
+XNAND3 IB  Q   PH3  VDD VSS  busnip_phasegen_nand
+XNAND4 QB  IB  PH4  VDD VSS  busnip_phasegen_nand
 
 * estimated wire loads
 XWCKP  CLK2P  VSS  cparasitic  c=10f

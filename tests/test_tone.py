@@ -40,8 +40,13 @@ class Bench:
         self.start = self.stop = None
 
     def group(self, fs, start, stop):
-        self.fs, self.start, self.stop = fs, start, stop
-        self.lines += [f"fs {fs:.10g}", f"window {start:.10g} {stop:.10g}"]
+        self.fs = fs
+        self.lines.append(f"fs {fs:.10g}")
+        self.window(start, stop)
+
+    def window(self, start, stop):
+        self.start, self.stop = start, stop
+        self.lines.append(f"window {start:.10g} {stop:.10g}")
 
     def wave(self, name, parts, offset=0.0):
         begin = self.start - 7e-9
@@ -172,6 +177,42 @@ def test_filter_feedthrough_in_tone_runs_only_cancels(tmp_path):
     groups = tone.read_manifest(os.path.join(tmp_path, "manifest"))
     [result] = tone.measure(groups, str(tmp_path))
     assert abs(tone.demodulated(result, FS)) == pytest.approx(0.7, rel=1e-3)
+
+
+def test_runs_measured_in_their_own_windows(tmp_path):
+    # Each run's start-up junk ends just before its own window, so a run read in another's
+    # window would be far off.
+    response = resonance(0.74, FS + 4e6, 58e6, turn=-0.3)
+    bench = Bench(str(tmp_path))
+    bench.group(FS, 27e-9, 127e-9)
+    bench.run("quiet.dat", None, [], lo_feedthrough(FS))
+    passband = [(FS + 10e6, 0.02, 0), (FS + 30e6, 0.02, 0), (FS + 200e6, 0.02, 0)]
+    bench.run("upper.dat", "quiet.dat", passband, linear_parts(response, passband, FS, 0.1))
+    passband = [(FS - 10e6, 0.02, 0), (FS - 30e6, 0.02, 0)]
+    bench.run("lower.dat", "quiet.dat", passband, linear_parts(response, passband, FS, 0.1))
+    for phase, start in ((0, 27e-9), (120, 9e-9), (240, 12e-9)):
+        bench.window(start, start + 5e-9)
+        tones = [(FS, 0.02, phase)]
+        bench.run(f"p{phase}.dat", "quiet.dat", tones, linear_parts(response, tones, FS, 0.1))
+    bench.save()
+    result = figures("filter", tmp_path)
+
+    peak = max(abs(response(FS + offset)) for offset in (-10e6, 0.0, 10e6))
+    assert result["il_db"] == pytest.approx(-db(response(FS)), abs=0.005)
+    assert result["rej_db"] == pytest.approx(db(peak / abs(response(FS + 200e6))), abs=0.005)
+    assert result["bw_untrimmed_mhz"] == pytest.approx(58.0, abs=0.05)
+
+
+def test_reference_window_without_whole_periods_fails(tmp_path):
+    bench = Bench(str(tmp_path))
+    bench.group(FS, 27e-9, 32e-9)
+    bench.run("quiet.dat", None, [], lo_feedthrough(FS))
+    bench.window(27e-9, 127e-9)
+    tones = [(FS + 10e6, 0.02, 0)]
+    bench.run("upper.dat", "quiet.dat", tones, linear_parts(lambda f: 0.5, tones, FS, 0.0))
+    bench.save()
+    with pytest.raises(tone.ToneError, match="window of reference quiet.dat holds no whole number"):
+        tone.read_manifest(os.path.join(tmp_path, "manifest"))
 
 
 @pytest.mark.parametrize("offsets, worst", [

@@ -1,0 +1,55 @@
+* -----------------------------------------------------------------------------
+* calibrate.ctl : bias level and clock-charge start of a filter bench
+* -----------------------------------------------------------------------------
+
+* bias level
+* A plain operating point fails at ss_cold with the latches free, so VX_DC
+* is read from the unloaded divider at the start of a short transient. Any
+* save of a run before is dropped, since these steps read other nets.
+delete all
+tran 5p 10p
+let vref0 = v(vref)[0]
+set vxdc = "$&vref0"
+
+* half supply for the LO edges
+let level = v(vdd)[0] / 2
+set halfsupply = "$&level"
+
+* plate hold level
+* The off plates' start state loads VMID through the hold resistors, so
+* VMID is read again until the two agree. Each pass cuts the error several
+* times.
+let level = v(xbusnip.xcore.xcap1.vmid)[0]
+set platelevel = "$&level"
+destroy all
+repeat 3
+  alterparam vmid = $platelevel
+  reset
+  tran 5p 10p
+  let level = v(xbusnip.xcore.xcap1.vmid)[0]
+  set platelevel = "$&level"
+  destroy all
+end
+alterparam vmid = $platelevel
+save v(vx) v(vref)
+
+* clock charge
+* VX and the banks form an island whose charge decays only through the bias
+* in microseconds, so the channel and overlap charge that the running clock
+* adds would offset VX for the whole run. A short quiet run at the present fs
+* measures that offset and every later run starts that much lower.
+alterparam a1 = 0
+alterparam a2 = 0
+alterparam a3 = 0
+alterparam warm1 = 0
+alterparam warm2 = 0
+alterparam warm3 = 0
+alterparam warm4 = 0
+alterparam vxic = $vxdc
+reset
+tran 5p 5n 0 5p
+linearize v(vx)
+let vxrun = mean(v(vx)[500,1000])
+let vxic = 2 * $vxdc - vxrun
+alterparam vxic = $&vxic
+destroy all
