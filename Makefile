@@ -18,7 +18,7 @@ setup:
 # -----------------------------------------------------------------------------
 # The whole filter on transistors at the typical corner.
 
-sim: setup
+sim: setup layout
 	signoff sim $(CONFIG) filter tune phase power --corner tt --samples 0 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 

@@ -19,14 +19,14 @@ set halfsupply = "$&level"
 * The off plates' start state loads VMID through the hold resistors, so
 * VMID is read again until the two agree. Each pass cuts the error several
 * times.
-let level = v(xbusnip.xcore.xcap1.vmid)[0]
+let level = v(xbusnip.xcore.xcap1_vmid)[0]
 set platelevel = "$&level"
 destroy all
 repeat 3
   alterparam vmid = $platelevel
   reset
   tran 5p 10p
-  let level = v(xbusnip.xcore.xcap1.vmid)[0]
+  let level = v(xbusnip.xcore.xcap1_vmid)[0]
   set platelevel = "$&level"
   destroy all
 end

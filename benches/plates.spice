@@ -13,11 +13,11 @@
 .param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
 .param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
 
-.ic v(xbusnip.xcore.xcap1.p0)={(1 - bit0) * (vmid + warm1)} v(xbusnip.xcore.xcap1.p1)={(1 - bit1) * (vmid + warm1)}
-+   v(xbusnip.xcore.xcap1.p2)={(1 - bit2) * (vmid + warm1)} v(xbusnip.xcore.xcap1.p3)={(1 - bit3) * (vmid + warm1)}
-.ic v(xbusnip.xcore.xcap2.p0)={(1 - bit0) * (vmid + warm2)} v(xbusnip.xcore.xcap2.p1)={(1 - bit1) * (vmid + warm2)}
-+   v(xbusnip.xcore.xcap2.p2)={(1 - bit2) * (vmid + warm2)} v(xbusnip.xcore.xcap2.p3)={(1 - bit3) * (vmid + warm2)}
-.ic v(xbusnip.xcore.xcap3.p0)={(1 - bit0) * (vmid + warm3)} v(xbusnip.xcore.xcap3.p1)={(1 - bit1) * (vmid + warm3)}
-+   v(xbusnip.xcore.xcap3.p2)={(1 - bit2) * (vmid + warm3)} v(xbusnip.xcore.xcap3.p3)={(1 - bit3) * (vmid + warm3)}
-.ic v(xbusnip.xcore.xcap4.p0)={(1 - bit0) * (vmid + warm4)} v(xbusnip.xcore.xcap4.p1)={(1 - bit1) * (vmid + warm4)}
-+   v(xbusnip.xcore.xcap4.p2)={(1 - bit2) * (vmid + warm4)} v(xbusnip.xcore.xcap4.p3)={(1 - bit3) * (vmid + warm4)}
+.ic v(xbusnip.xcore.xcap1_p0)={(1 - bit0) * (vmid + warm1)} v(xbusnip.xcore.xcap1_p1)={(1 - bit1) * (vmid + warm1)}
++   v(xbusnip.xcore.xcap1_p2)={(1 - bit2) * (vmid + warm1)} v(xbusnip.xcore.xcap1_p3)={(1 - bit3) * (vmid + warm1)}
+.ic v(xbusnip.xcore.xcap2_p0)={(1 - bit0) * (vmid + warm2)} v(xbusnip.xcore.xcap2_p1)={(1 - bit1) * (vmid + warm2)}
++   v(xbusnip.xcore.xcap2_p2)={(1 - bit2) * (vmid + warm2)} v(xbusnip.xcore.xcap2_p3)={(1 - bit3) * (vmid + warm2)}
+.ic v(xbusnip.xcore.xcap3_p0)={(1 - bit0) * (vmid + warm3)} v(xbusnip.xcore.xcap3_p1)={(1 - bit1) * (vmid + warm3)}
++   v(xbusnip.xcore.xcap3_p2)={(1 - bit2) * (vmid + warm3)} v(xbusnip.xcore.xcap3_p3)={(1 - bit3) * (vmid + warm3)}
+.ic v(xbusnip.xcore.xcap4_p0)={(1 - bit0) * (vmid + warm4)} v(xbusnip.xcore.xcap4_p1)={(1 - bit1) * (vmid + warm4)}
++   v(xbusnip.xcore.xcap4_p2)={(1 - bit2) * (vmid + warm4)} v(xbusnip.xcore.xcap4_p3)={(1 - bit3) * (vmid + warm4)}

@@ -16,9 +16,10 @@ XBIAS    VX VDD VSS  busnip_bias
 * path resistance
 * One path conducts at a time, so the wire resistance of a path (VX arm, switch
 * straps, bank plates and VSS return) sits in series with the core's VX port.
-* 1 ohm is the layout's budget. The core is extracted for capacitance only, so
-* this resistor stays after extraction, set to the largest path's value.
-XRPATH   VX VXC  Rparasitic  R=1
+* The core is extracted for capacitance only, so this resistor stays after
+* extraction. 0.68 ohm is the worst path that layout/pathres.py computes from
+* the drawn core, against a layout budget of 1 ohm.
+XRPATH   VX VXC  Rparasitic  R=0.68
 
 * estimated wire loads
 * VX runs about 300 um from the coupling cap to the core centre on TopMetal2
