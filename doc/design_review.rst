@@ -11,9 +11,9 @@ BUSNIP design review record
 
 The plan of BUSNIP was reviewed before any design work by reviewers who had only the specification and
 the plan. They worked concrete cases by hand and ran no simulation. Every finding below was shown with a
-failing case, and the plan carries its fix. A second reading of the plan added the case R1. No limit of
-the specification was eased by any fix. One fix was changed during design (DR1, where the gap is made),
-and that change has not been reviewed again.
+failing case, and the plan carries its fix. A second reading of the plan added the case R1. A second round
+(DR11 to DR15) reviewed the revised plan against the first circuit, including the change of DR1 that makes
+the gap in the LO driver. No limit of the specification was eased by any fix.
 
 2. Findings
 ===========
@@ -108,7 +108,39 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
      - Capacitance-only extraction drops the wire resistance of a path. A thin-metal VX arm, VSS return,
        vias and plates can add about 4 ohm, at about 0.4 dB of rejection each, so the extracted core
        would report rejection that the silicon misses.
-     - The top level carries a Rparasitic of 1 ohm in series with the core's VX port, the layout's budget
-       for the worst path, since one path conducts at a time. Once the core is drawn, each path's
-       resistance is computed from its geometry and the largest replaces the budget.
-     - rejection, met with the budget in place. The computed value is pending with the layout.
+     - The top level carries a Rparasitic in series with the core's VX port, since one path conducts at a
+       time. It holds the worst path that the drawn geometry gives, 0.68 ohm, against a 1 ohm budget.
+     - rejection on the extracted core, and the row path_resistance (DR15).
+   * - DR11
+     - serious
+     - Sizing alone cannot bring the phase sigma to 1.5 ps within the power limit.
+     - The structure changed: NAND decoding into a three-stage driver, latches balanced for skew, and a
+       gap that spreads less across corners (doc/failures.rst, 2.6 and 2.7).
+     - phase_width_mismatch and phase_overlap_mismatch on the extracted core, 8 samples at three corners.
+       Met with 235.8 ps and 1.49 ps at worst. Power met at tt.
+   * - DR12
+     - serious
+     - The divider free-runs in band while both CLK2 legs sit at the same level.
+     - The latch writers draw from rails that are cut while the legs are equal (doc/failures.rst, 2.8).
+     - hold bench at every corner with the rows hold_edges, hold_restart_gap and hold_restart_both_high.
+   * - DR13
+     - moderate
+     - The gap search started 100 ps before the fall, so a long overlap read as a large positive gap.
+     - The next rise is searched from before the current rise, and overlap_ps gives the time both
+       adjacent LOs are high.
+     - decode_wrong_pair fails phase_overlap near -236 ps, and the balanced slip of
+       tests/cases/decode_balanced_slip.patch is a fault that phase_overlap catches.
+   * - DR14
+     - moderate
+     - The CPU budget does not add up with three tune samples, code 8 runs, the model and the faults.
+     - Tone runs start warm at 120 and 240 degrees, windows are set per run, stretch benches have fewer
+       levels, and the extracted core runs with parallel fingers merged and KLU.
+     - The CPU time that .ci/run prints, recorded in README.md.
+   * - DR15
+     - moderate
+     - Capacitance-only extraction hides a path resistance slip, and rejection at the trimmed ss_cold code
+       has little margin.
+     - layout/pathres.py computes each path's resistance from the GDS, held to 1 ohm by the row
+       path_resistance in busnip_core.toml. XRPATH carries the worst path, 0.68 ohm.
+     - strip_single_via fault, caught by path_resistance at 1.29 ohm.
+

@@ -68,10 +68,62 @@ stage still leaves a 28 to 32 ps rising edge at about 2 mW more a path. No fix f
 2.6 Gap spread under mismatch
 -----------------------------
 
-With 8 mismatch samples the smallest width at ss_cold is 230.4 ps and the smallest gap at ff_hot is
--0.68 ps. The gap sigma is 3.3 to 4.4 ps against the 2.5 ps of the plan, and the nominal gap moves by
-8.3 ps between ss_cold and ff_hot, so no centring holds both rows. Scaling the phase generator and the
-first two driver stages by 1.5 barely lowered the sigma. Open.
+With 8 mismatch samples the first circuit gave a smallest width of 230.4 ps at ss_cold and a smallest gap
+of -0.68 ps at ff_hot. The gap sigma was 3.3 to 4.4 ps and the nominal gap moved by 8.3 ps between ss_cold
+and ff_hot, so no centring held both rows. Three attempts were made, each run at the three corners with
+8 samples on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least width (ps)
+     - Least gap (ps)
+     - Power at tt (mW)
+   * - 1
+     - phase generator and first two driver stages scaled by 1.5
+     - 230.4 (ss_cold)
+     - -0.68 (ff_hot)
+     - 6.55
+   * - 2
+     - clock hold, NAND decoding into a three-stage driver, latch 36/10 um
+     - 232.1 (ss_cold)
+     - -1.26 (ff_hot)
+     - 6.87
+   * - 3
+     - latch 3.6 to 1 with a four-high PMOS stack, NAND NMOS 14 um, driver 28/24, 22/44, 70/68 um
+     - 235.9 (ss_cold)
+     - 0.44 (ff_hot)
+     - 6.75
+
+Attempt 3 met both rows, mainly because the gap became flatter across corners (5.0 ps between ss_cold and
+ff_hot), while the sigma only fell to 2.0 to 2.7 ps. The NAND and the first two driver stages still carry
+most of it.
+
+2.7 Gap after extraction
+------------------------
+
+The drawn LO nets carry 64 fF each against the 12 fF estimate. On the extracted core the attempt 3 sizes
+gave a smallest gap of -0.09 ps at ff_hot and a smallest width of 235.03 ps at ss_cold. The stage 2 PMOS
+was narrowed from 44 to 37 um and the stage 1 NMOS widened from 28 to 34 um, which flattened the gap, and
+the final NMOS was widened from 70 to 84 um. The extracted core then gives 235.8 ps and 1.49 ps at worst
+(phase bench, 8 samples, three corners). Both margins remain small.
+
+2.8 Divider free-running with the clock held
+--------------------------------------------
+
+With both CLK2 legs at the same level the clocked writers were half open and the divider free-ran in band.
+The writers now draw from rails that a NOR and a NAND of the legs cut whenever the legs are equal. A first
+hold NOR was too slow and let a half-open latch flip as the clock stopped, and an undersized HOLD1 path made
+the divider miss the first edge after a restart at ss_cold. Both were resized.
+
+2.9 LO edges and latch skew still over their budgets
+----------------------------------------------------
+
+The LO rise is 46 ps at ss_cold on the schematic against the 25 ps budget, because the final pull-up is
+deliberately weak. The latch skew is 1.2 ps at tt and 3.5 ps at ff_hot against 2 ps. Neither budget is a
+locked row, and neither was mended.
 
 3. Benches and measurement
 ==========================
@@ -108,3 +160,19 @@ now makes two single-frequency AC runs.
 
 The first skew measure searched the true and complement crossings independently and once paired crossings
 from different edges (990 ps). The complement crossing is now searched from 50 ps before the true one.
+
+3.6 Warm starts of the tone runs
+--------------------------------
+
+Bank levels read at the end of a run gave 0.2 to 1 dB of error in a warm start, because a bank still moves
+for about 100 ps after its switch opens. Each bank is now read just before its own LO rises. The off trim
+plates relax over about 270 ns, so they are also set at the start. A warm start of large-signal levels was
+0.2 to 0.4 dB off at ss_cold, so p1db and blocker keep cold starts.
+
+3.7 Extracted core too slow
+---------------------------
+
+Magic returns one transistor a finger, which ran about 28 times slower than the schematic. layout/merge.py
+writes parallel fingers as one device. The 885 coupling capacitors still doubled the cost per step with the
+default solver, so the sign-off runs with KLU, which gave the same figures to the last printed digit.
+
