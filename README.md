@@ -98,8 +98,12 @@ The sources are arranged as follows.
 | ip/switch.spice           | NMOS series switch                                                |
 | ip/capbank.spice          | binary-weighted cap_cmim bank with trim switches                  |
 | ip/bias.spice             | rppd divider that sets VX_DC                                      |
-| benches/                  | ngspice testbenches, and tone.py that turns waveforms into gains  |
-| signoff/                  | sign-off configuration, the locked limits and the pending list    |
+| layout/core.py            | klayout.db script that draws busnip_core from IHP's PCells        |
+| layout/pathres.py         | series resistance of each drawn path, from the GDS                |
+| layout/merge.py           | extracted core with parallel fingers written as one device        |
+| benches/                  | ngspice testbenches, their shared surroundings, and tone.py       |
+| benches/crossings.toml    | corners of the crossings run (`make crossings`), outside CI       |
+| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), the locked limits and the pending list |
 | tests/                    | tests of the measurement code, and the planted faults             |
 | doc/design_review.rst     | findings against the plan and the run that covers each            |
 | doc/failures.rst          | design failures met, with cause and fix                           |
@@ -123,3 +127,23 @@ place of the phase generator). The run times at tt, from the sign-off run above,
 
 The whole `signoff run` took 17 minutes on 8 cores (113 CPU minutes), including the two
 planted faults. `bash .ci/run` in a fresh clone with an empty HOME took 22 minutes, tests included.
+
+## 6. Crossings
+
+`make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, on
+the schematic core (before the layout key was added), with the phase generator and drivers of attempt 3.
+The table gives the worst figure of each bench.
+
+| Row                      | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V | ss, bcs, -40 C, 1.08 V | ff, wcs, 85 C, 1.32 V |
+|--------------------------|-------------------|------------------|------------------|------------------------|-----------------------|
+| phase width (ps)         | 241.8             | 246.6            | 242.9            | 240.3                  | 245.8                 |
+| phase gap (ps)           | 8.22              | 3.35             | 7.04             | 9.67                   | 4.23                  |
+| C(0)/C(8)                | 0.698             | 0.700            | 0.699            | 0.700                  | 0.698                 |
+| C(15)/C(8)               | 1.262             | 1.260            | 1.262            | 1.260                  | 1.262                 |
+| VX_DC (V)                | 0.1657            | 0.1357           | 0.1355           | 0.1356                 | 0.1661                |
+| bias current (uA)        | 7.66              | 7.50             | 6.14             | 7.66                   | 7.50                  |
+| switch Ron (ohm)         | 4.30              | 6.34             | 7.90             | 7.28                   | 4.79                  |
+
+Every block works at every crossing. The switch misses its 7.5 ohm budget at ss, 85 C and 1.08 V, and the
+nominal gap falls under the driver's 4 ps budget at ff, 85 C and 1.08 V. Both are listed in signoff/pending.
+The crossings were not rerun on the extracted core.
