@@ -23,37 +23,52 @@ to 60 MHz in production. The circuit is hand-written SPICE on sg13_lv MOS, cap_c
 
 ## 1. Results
 
-The table gives every row of the specification with the figures of the last whole sign-off run
-(`signoff run signoff/busnip.toml`, schematic, 17 minutes on 8 cores, verdict SIGNOFF OPEN). All transistor figures come from the schematic: no
-block is drawn yet, so none is extracted, and the model does not exist yet. Rows marked pending are listed
-with their reason in signoff/pending.
+The table gives every row of the specification with the figures of a whole `signoff run
+signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulates the extracted core
+(busnip_core drawn by layout/core.py, capacitance extracted, parallel fingers merged by layout/merge.py)
+with the phase generator and the bias divider as schematics, and 0.68 ohm of computed path resistance in
+XRPATH. signoff calls such a run "on the schematic" because two of its three cells are schematics. The
+model and the trim do not exist yet, so the rows that need them are pending.
 
-| Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source    | Status   |
-|-------------------------------|----------------|---------------|---------------|---------------|-----------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.10          | 1.69          | 2.34          | schematic | met      |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.41         | 11.06         | 12.22         | schematic | met      |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | -             | -             | -             | -         | pending (trim) |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 61.8       | 53.3          | 70.7          | schematic | reported |
-| Model agreement of bandwidth  | at most 10 %   | -             | -             | -             | -         | pending (model) |
-| Phase width                   | 235 to 265 ps  | 241.7         | 236.3         | 244.7         | schematic | met      |
-| Phase width, 8 samples        | 235 to 265 ps  | 237.1 to 246.0 | 230.4 to 242.1 | 240.7 to 248.3 | schematic | open     |
-| Phase gap                     | at least 0 ps  | 8.3           | 13.6          | 5.3           | schematic | met      |
-| Phase gap, 8 samples          | at least 0 ps  | 1.5 to 17.3   | 6.5 to 26.7   | -0.68 to 12.7 | schematic | open     |
-| Noise figure                  | at most 4 dB   | -             | -             | -             | -         | pending (model) |
-| Power at tt                   | at most 7 mW   | 6.55          |               |               | schematic | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.38        |               |               | schematic | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | 12.33         | 10.78         | 12.19         | schematic | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 6.8          | 7.3           | 2.6           | schematic | met      |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.1          | 12.5          | schematic | met      |
-| Core area (stretch)           | reported       | -             | -             | -             | -         | no layout |
-| VX offset, filter (project)   | within 5 mV    | 0.15          | 0.11          | 0.15          | schematic | met      |
-| VX offset, tune (project)     | within 5 mV    | 0.34          | 0.21          | 0.51          | schematic | met      |
+| Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Status   |
+|-------------------------------|----------------|---------------|---------------|---------------|----------|
+| Insertion loss at fs          | at most 4 dB   | 2.30          | 1.95          | 2.55          | met      |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.48         | 11.43         | 12.23         | met      |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | -             | -             | -             | pending (trim) |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.3       | 55.0          | 72.5          | reported |
+| Model agreement of bandwidth  | at most 10 %   | -             | -             | -             | pending (model) |
+| Phase width                   | 235 to 265 ps  | 242.1         | 240.8         | 245.1         | met      |
+| Phase width, 8 samples        | 235 to 265 ps  | least 237.5   | least 235.8   | least 241.1   | met      |
+| Phase gap                     | at least 0 ps  | 7.88          | 9.16          | 4.90          | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 3.38    | least 2.79    | least 1.49    | met      |
+| Noise figure                  | at most 4 dB   | -             | -             | -             | pending (model) |
+| Power at tt                   | at most 7 mW   | 6.33          |               |               | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.29   | least 12.20   | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.3          | 6.9           | 1.3           | met      |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.9          | met      |
+| Core area (stretch)           | reported       | 291,480 um2   |               |               | reported |
 
-Selectivity is the worst of fs = 0.3, 0.65 and 1.0 GHz. At tt alone it is 13.76, 12.58 and 12.38 dB at
-those three centres. The mismatch rows give the range over all samples and boundaries, and the
-selectivity with samples gives the worst sample.
+The project's own rows from the same run are given below.
 
-The untrimmed bandwidth at code 8 misses 54 to 66 MHz at ss_cold and ff_hot, as the plan expects. The
+| Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
+|-------------------------------|----------------|---------------|---------------|---------------|----------|
+| VX offset, filter             | within 5 mV    | 0.11          | 0.09          | 0.40          | met      |
+| VX offset, tune               | within 5 mV    | 0.25          | 0.21          | 0.31          | met      |
+| Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
+| C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
+| Switch Ron                    | at most 7.5 ohm | 5.18         | 7.19          | 4.78          | met      |
+| LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
+| First gap after a clock restart | at least 0 ps | 4.90         | -5.01         | 3.97          | open     |
+| Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
+
+The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
+(tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The first gap
+after a restart from both CLK2 legs high misses at ss_cold since the LO driver was re-centred on the
+extracted core. It is listed in signoff/pending, as is the driver fault whose copy the layout script cannot
+draw.
+
+The untrimmed bandwidth at code 8 misses 54 to 66 MHz at ff_hot, as the plan expects. The first circuit's trim reach below was measured on the schematic. The
 trim must pull it in, and its reach was measured with `make trim-reach` at tt (schematic, filter bench at
 fs = 1 GHz):
 
