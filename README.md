@@ -95,8 +95,9 @@ wall time and signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
 ## 3. Tools
 
-The project needs the machine's own sign-off command, `signoff`, with ngspice 45 and the IHP SG13G2 kit
-under `$PDK_ROOT`, and Python 3.11 with numpy and pytest (requirements.txt). `signoff run` is the
+The project needs the machine's own sign-off command, `signoff`, with ngspice 45, KLayout, Magic and
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest and klayout
+(requirements.txt). `make layout` draws the core and extracts it, and every sign-off run needs it first. `signoff run` is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending, which this revision still has.
 
@@ -125,23 +126,25 @@ The sources are arranged as follows.
 
 ## 5. Benches and run cost
 
-Each tone bench runs several transients in one ngspice process and writes the waveform of VX to its run
-folder. tone.py then takes single-bin DFTs over whole tone periods after 27 ns of settling, subtracts a
-run with no tone, and demodulates the tone at fs over start phases of 0, 120 and 240 degrees. The whole
-circuit simulates at about 0.8 s per simulated nanosecond at 1 GHz and tt (0.34 s with ideal phases in
-place of the phase generator). The run times at tt, from the sign-off run above, are given below.
+The tone decks share their surroundings (benches/surroundings.spice) and their bias and clock-charge
+calibration (benches/calibrate.ctl). tone.py takes single-bin DFTs over whole tone periods, subtracts a
+run with no tone, and demodulates the tone at fs over start phases of 0, 120 and 240 degrees. The runs at
+120 and 240 degrees start warm from the banks of the run at 0 degrees, read just before each bank's LO
+rises, with the off trim plates set as well (benches/plates.spice). Each change of step, window or
+settling was checked against the earlier decks within 0.05 dB at tt and ss_cold. p1db and blocker keep cold
+starts, because a warm start at large signal was 0.2 to 0.4 dB off.
 
-| Bench   | Runs in one deck                                   | tt (s) | ss_cold (s) | ff_hot (s) |
-|---------|----------------------------------------------------|--------|-------------|------------|
-| filter  | quiet, three fs phases with fs +/- 10, 30, 200 MHz | 414    | 363         | 500        |
-| tune    | quiet and three fs phases at each of three centres | 324    | 237         | 333        |
-| p1db    | quiet and nine levels at fs                        | 235    | 205         | 290        |
-| blocker | quiet, tone alone, six blocker levels in pairs     | 323    | 276         | 404        |
-| phase   | one 6 ns run                                       | 5      | 4           | 5          |
-| power   | one 24 ns run                                      | 21     |             |            |
+The extracted core is slower than the schematic. Magic returns a transistor for each finger, which ran
+about 28 times slower, so layout/merge.py writes parallel fingers as one device. Its 885 coupling
+capacitors still doubled the cost per step with the default sparse solver, so every simulation runs with
+KLU, which gave the same figures to the last printed digit. The timings below are CPU seconds of single
+runs at tt.
 
-The whole `signoff run` took 17 minutes on 8 cores (113 CPU minutes), including the two
-planted faults. `bash .ci/run` in a fresh clone with an empty HOME took 22 minutes, tests included.
+| Run                              | Schematic core | Extracted core | Extracted core, KLU |
+|----------------------------------|----------------|----------------|---------------------|
+| core bench (10 ns)               | 7.2            | 25.4           | 10.0                |
+| phase bench (6 ns)               | 5.6            | 19.0           | 11.8                |
+| filter bench                     | 363            | 779            | 444                 |
 
 ## 6. Crossings
 
