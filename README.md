@@ -146,6 +146,11 @@ runs at tt.
 | phase bench (6 ns)               | 5.6            | 19.0           | 11.8                |
 | filter bench                     | 363            | 779            | 444                 |
 
+The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
+every fault) took 1058 s on 8 cores and 110.7 CPU minutes, within the 180 minutes that a 2-core machine
+allows and under the 120 aimed at. busnip.toml took 993 s and ended SIGNOFF OPEN, and busnip_core.toml took
+42 s and ended SIGNOFF PASS.
+
 ## 6. Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, on
