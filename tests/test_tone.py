@@ -113,6 +113,14 @@ def db(value):
 # Phasor and gain
 # -----------------------------------------------------------------------------
 
+def check_filter(result, response, width):
+    """Loss, rejection against the peak of three, and bandwidth of a known resonance."""
+    peak = max(abs(response(FS + offset)) for offset in (-10e6, 0.0, 10e6))
+    assert result["il_db"] == pytest.approx(-db(response(FS)), abs=0.005)
+    assert result["rej_db"] == pytest.approx(db(peak / abs(response(FS + 200e6))), abs=0.005)
+    assert result["bw_untrimmed_mhz"] == pytest.approx(width / 1e6, abs=0.05)
+
+
 def test_phasor_known_amplitude_and_phase():
     time = np.linspace(3e-9, 23e-9, 20001)
     values = 0.1 + 0.3 * np.sin(2 * math.pi * 0.65e9 * time + math.radians(40))
@@ -147,10 +155,7 @@ def test_filter_known_resonance(tmp_path, centre_shift):
     filter_bench(str(tmp_path), response, image=0.12)
     result = figures("filter", tmp_path)
 
-    peak = max(abs(response(FS + offset)) for offset in (-10e6, 0.0, 10e6))
-    assert result["il_db"] == pytest.approx(-db(response(FS)), abs=0.005)
-    assert result["rej_db"] == pytest.approx(db(peak / abs(response(FS + 200e6))), abs=0.005)
-    assert result["bw_untrimmed_mhz"] == pytest.approx(60.0, abs=0.05)
+    check_filter(result, response, 60.0e6)
 
 
 def test_filter_image_cancels_only_with_three_phases(tmp_path):
@@ -197,10 +202,7 @@ def test_runs_measured_in_their_own_windows(tmp_path):
     bench.save()
     result = figures("filter", tmp_path)
 
-    peak = max(abs(response(FS + offset)) for offset in (-10e6, 0.0, 10e6))
-    assert result["il_db"] == pytest.approx(-db(response(FS)), abs=0.005)
-    assert result["rej_db"] == pytest.approx(db(peak / abs(response(FS + 200e6))), abs=0.005)
-    assert result["bw_untrimmed_mhz"] == pytest.approx(58.0, abs=0.05)
+    check_filter(result, response, 58.0e6)
 
 
 def test_reference_window_without_whole_periods_fails(tmp_path):
