@@ -8,6 +8,12 @@ BUSNIP blocker testbench: desensitisation by a blocker at fs + 200 MHz
 .include surroundings.spice
 .include plates.spice
 
+* level sweep
+* curve = 1 runs the whole curve from 0 to 19 dBm for the datasheet, and
+* the sign-off keeps the levels around the crossing.
+.param curve = 0
+.csparam curve = {curve}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -44,7 +50,12 @@ destroy all
 alterparam f2 = 1.2e9
 alterparam p2 = 0
 let index = 0
-foreach amp 0.632456 2.51785 3.16979 3.99052 5.02377
+if curve > 0
+  set levels = ( 0.632456 1.00237 1.58866 2 2.51785 2.82508 3.16979 3.55656 3.99052 4.47744 5.02377 5.63677 )
+else
+  set levels = ( 0.632456 2.51785 3.16979 3.99052 5.02377 )
+end
+foreach amp $levels
   let index = index + 1
   alterparam a2 = $amp
 

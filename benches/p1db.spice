@@ -8,6 +8,12 @@ BUSNIP p1db testbench: in-band compression at fs = 1 GHz
 .include surroundings.spice
 .include plates.spice
 
+* level sweep
+* curve = 1 runs the whole curve from -30 to 12 dBm for the datasheet, and
+* the sign-off keeps the levels around the crossing.
+.param curve = 0
+.csparam curve = {curve}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,7 +40,12 @@ destroy all
 alterparam f1 = 1e9
 alterparam p1 = 0
 let index = 0
-foreach amp 0.02 0.502377 0.796214 1.00237 1.26191 1.58866 2
+if curve > 0
+  set levels = ( 0.02 0.063246 0.2 0.31698 0.39905 0.502377 0.63246 0.796214 1.00237 1.26191 1.58866 2 2.51785 )
+else
+  set levels = ( 0.02 0.502377 0.796214 1.00237 1.26191 1.58866 2 )
+end
+foreach amp $levels
   let index = index + 1
   alterparam a1 = $amp
   reset

@@ -359,7 +359,30 @@ def filter_figures(results):
     return [
         ("il_db", -db(gains[0.0])),
         ("rej_db", db(peak / gains[REJECT_OFFSET])),
-        ("bw_untrimmed_mhz", bandwidth(PASSBAND_OFFSETS, [gains[o] for o in PASSBAND_OFFSETS]) / 1e6),
+        ("bw_mhz", bandwidth(PASSBAND_OFFSETS, [gains[o] for o in PASSBAND_OFFSETS]) / 1e6),
+        ("vx_offset_mv", worst_offset(result, result.offsets)),
+    ]
+
+
+def width_figures(results):
+    """-3 dB width from the tone at fs and every single offset tone of the group."""
+    result = only_group(results, "width")
+    fs = result.fs
+    gains = {0.0: abs(demodulated(result, fs))}
+    for item in result.tones:
+        offset = item.tone.freq - fs
+        if not math.isclose(item.tone.freq, fs, rel_tol=FREQ_MATCH):
+            gains[offset] = abs(single(result, item.tone.freq))
+    if len(gains) < 3:
+        raise ToneError(f"width needs fs and at least two offset tones, found {len(gains) - 1}")
+    if min(gains) >= 0 or max(gains) <= 0:
+        raise ToneError("width needs offset tones on both sides of fs")
+    for offset, gain in sorted(gains.items()):
+        note(f"width: {(fs + offset) / 1e9:.5f} GHz  gain {db(gain):8.3f} dB")
+
+    offsets = sorted(gains)
+    return [
+        ("bw_mhz", bandwidth(offsets, [gains[o] for o in offsets]) / 1e6),
         ("vx_offset_mv", worst_offset(result, result.offsets)),
     ]
 
@@ -472,6 +495,7 @@ def blocker_figures(results):
 
 BENCHES = {
     "filter": filter_figures,
+    "width": width_figures,
     "tune": tune_figures,
     "p1db": p1db_figures,
     "blocker": blocker_figures,

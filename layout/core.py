@@ -22,6 +22,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 GDS = os.path.join(ROOT, "build", "gds", "busnip_core.gds")
 PATHS = os.path.join(ROOT, "build", "gds", "busnip_core.paths.json")
 LODRV = os.path.join(ROOT, "ip", "lodrv.spice")
+SWITCH = os.path.join(ROOT, "ip", "switch.spice")
 
 # -----------------------------------------------------------------------------
 # Layers and via rules
@@ -193,10 +194,11 @@ class Mos:
 
 
 # -----------------------------------------------------------------------------
-# Driver sizes
+# Device sizes from the schematics
 # -----------------------------------------------------------------------------
-# The chain is traced from IN to OUT through the drains, so a change of stage
-# count or size in ip/lodrv.spice is drawn as it stands.
+# The switch and the driver chain are drawn with the sizes of ip/switch.spice
+# and ip/lodrv.spice. The chain is traced from IN to OUT through the drains,
+# so a change of stage count or size is drawn as it stands.
 
 DEVICE_LINE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos|sg13_lv_pmos)\b(.*)$", re.I)
 
@@ -208,25 +210,46 @@ def micron(text):
     return float(match.group(1)) * (1 if match.group(2) else 1e6)
 
 
-def read_driver(path=LODRV):
+def read_devices(path, subckt):
     devices = []
-    inside = False
+    inside = found = False
     with open(path) as handle:
         for line in handle:
             line = line.split("$")[0]
-            if re.match(r"^\s*\.subckt\s+busnip_lodrv\b", line, re.I):
-                inside = True
+            if re.match(rf"^\s*\.subckt\s+{subckt}\b", line, re.I):
+                inside = found = True
             elif re.match(r"^\s*\.ends", line, re.I):
                 inside = False
             elif inside:
                 match = DEVICE_LINE.match(line)
                 if match:
-                    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(7)))
+                    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(7).lower()))
+                    if "w" not in params or "l" not in params:
+                        raise ValueError(f"{path}: {match.group(1)} has no w or no l")
+                    if float(params.get("m", "1")) != 1:
+                        raise ValueError(f"{path}: {match.group(1)} has m = {params['m']}, which is not drawn")
                     devices.append({"name": match.group(1), "d": match.group(2).upper(), "g": match.group(3).upper(),
                                     "s": match.group(4).upper(), "kind": "pmos" if "pmos" in match.group(6).lower() else "nmos",
                                     "w": micron(params["w"]), "l": micron(params["l"]), "ng": int(params.get("ng", "1"))})
                 elif line.strip() and not line.strip().startswith("*"):
                     raise ValueError(f"{path}: cannot read {line.strip()!r}")
+    if not found:
+        raise ValueError(f"{path}: no subcircuit {subckt}")
+    return devices
+
+
+def read_switch(path=SWITCH):
+    devices = read_devices(path, "busnip_switch")
+    if len(devices) != 1:
+        raise ValueError(f"{path}: busnip_switch holds {len(devices)} transistors, one is drawn")
+    device = devices[0]
+    if device["kind"] != "nmos" or device["g"] != "G" or {device["d"], device["s"]} != {"A", "B"}:
+        raise ValueError(f"{path}: {device['name']} is not an NMOS from A to B with its gate on G")
+    return device
+
+
+def read_driver(path=LODRV):
+    devices = read_devices(path, "busnip_lodrv")
     stages, net = [], "IN"
     for _ in range(len(devices)):
         pair = [device for device in devices if device["g"] == net]
@@ -304,7 +327,8 @@ def in_array(c, r):
 # -----------------------------------------------------------------------------
 
 def draw_switch(cell, record):
-    switch = Mos("busnip_switch", "nmos", 160, 0.13, 50, drain_bar=8.0, source_bar=8.0)
+    size = read_switch()
+    switch = Mos("busnip_switch", "nmos", size["w"], size["l"], size["ng"], drain_bar=8.0, source_bar=8.0)
     dx = SWITCH_X - switch.x1
     place(cell, switch.cell, dx, SWITCH_Y)
     x1, x2 = SWITCH_X, switch.x2 + dx

@@ -142,3 +142,57 @@ def test_missing_via_raises_the_figure(tmp_path):
     draw_stack(none, skip=36)
     with pytest.raises(pathres.OpenPath):
         pathres.stack_ohm(pathres.Drawing(str(none), record, 1), via_ohm, [0, 0, 4, 4])
+
+
+# -----------------------------------------------------------------------------
+# Switch size
+# -----------------------------------------------------------------------------
+
+SWITCH_DECK = """* switch
+.subckt busnip_switch A B G VSS
+* sized for Ron
+XM1  A G B VSS  sg13_lv_nmos  {params}
+.ends busnip_switch
+"""
+
+
+def switch_file(tmp_path, params="w=160u l=0.13u ng=50", deck=SWITCH_DECK):
+    path = tmp_path / "switch.spice"
+    path.write_text(deck.format(params=params))
+    return str(path)
+
+
+def test_switch_size_is_read(tmp_path):
+    import core
+    size = core.read_switch(switch_file(tmp_path, "w=16u l=0.13u ng=50  $ ten times narrower"))
+    assert (size["w"], size["l"], size["ng"]) == (16.0, 0.13, 50)
+    size = core.read_switch(switch_file(tmp_path, "w=1.6e-4 l=1.3e-7 ng=25"))
+    assert size["w"] == pytest.approx(160.0)
+    assert size["l"] == pytest.approx(0.13)
+    assert size["ng"] == 25
+
+    # the product's own file is readable
+    size = core.read_switch()
+    assert size["w"] > 0 and size["ng"] >= 1
+
+
+@pytest.mark.parametrize("params, deck", [
+    ("l=0.13u ng=50", SWITCH_DECK),
+    ("w=160x l=0.13u ng=50", SWITCH_DECK),
+    ("w=160u l=0.13u ng=50 m=2", SWITCH_DECK),
+    ("w=160u l=0.13u ng=50", SWITCH_DECK.replace("sg13_lv_nmos", "sg13_lv_pmos")),
+    ("w=160u l=0.13u ng=50", SWITCH_DECK.replace("XM1  A G B", "XM1  A B G")),
+    ("w=160u l=0.13u ng=50", SWITCH_DECK.replace(".ends", "XM2  A G B VSS  sg13_lv_nmos  w=1u l=0.13u\n.ends")),
+    ("w=160u l=0.13u ng=50", SWITCH_DECK.replace("XM1", "+ XM1")),
+    ("w=160u l=0.13u ng=50", SWITCH_DECK.replace("busnip_switch", "busnip_switch2")),
+])
+def test_garbled_switch_fails(tmp_path, params, deck):
+    import core
+    with pytest.raises(ValueError):
+        core.read_switch(switch_file(tmp_path, params, deck))
+
+
+def test_missing_switch_file_fails(tmp_path):
+    import core
+    with pytest.raises(OSError):
+        core.read_switch(str(tmp_path / "none.spice"))

@@ -118,7 +118,7 @@ def check_filter(result, response, width):
     peak = max(abs(response(FS + offset)) for offset in (-10e6, 0.0, 10e6))
     assert result["il_db"] == pytest.approx(-db(response(FS)), abs=0.005)
     assert result["rej_db"] == pytest.approx(db(peak / abs(response(FS + 200e6))), abs=0.005)
-    assert result["bw_untrimmed_mhz"] == pytest.approx(width / 1e6, abs=0.05)
+    assert result["bw_mhz"] == pytest.approx(width / 1e6, abs=0.05)
 
 
 def test_phasor_known_amplitude_and_phase():
@@ -375,6 +375,36 @@ def test_blocker_short_sweep_fails(tmp_path):
 # Bad input
 # -----------------------------------------------------------------------------
 
+# -----------------------------------------------------------------------------
+# Passband width from three points
+# -----------------------------------------------------------------------------
+
+def width_bench(folder, response, offsets=(-31.25e6, 31.25e6)):
+    bench = Bench(folder)
+    bench.group(FS, 27e-9, 59e-9)
+    bench.run("quiet.dat", None, [], linear_parts(response, [], FS, 0.0))
+    for index, offset in enumerate(offsets):
+        tones = [(FS + offset, 0.02, 0)]
+        bench.run(f"offset{index}.dat", "quiet.dat", tones, linear_parts(response, tones, FS, 0.01))
+    for phase in (0, 120, 240):
+        tones = [(FS, 0.02, phase)]
+        bench.run(f"centre{phase}.dat", "quiet.dat", tones, linear_parts(response, tones, FS, 0.01))
+    bench.save()
+
+
+@pytest.mark.parametrize("width, centre", [(72.5e6, FS), (55e6, FS), (60e6, FS - 6.5e6)])
+def test_width_of_known_resonance(tmp_path, width, centre):
+    width_bench(str(tmp_path), resonance(0.8, centre, width, turn=0.3))
+    result = figures("width", tmp_path)
+    assert result["bw_mhz"] == pytest.approx(width / 1e6, abs=0.05)
+
+
+def test_width_needs_both_sides(tmp_path, capsys):
+    width_bench(str(tmp_path), resonance(0.8, FS, 60e6), offsets=(62.5e6, 31.25e6))
+    assert tone.main(["tone.py", "width", str(tmp_path)]) == 1
+    assert "both sides" in capsys.readouterr().err
+
+
 def good_filter(folder):
     filter_bench(str(folder), resonance(0.75, FS, 60e6))
 
@@ -437,7 +467,7 @@ def test_good_input_exits_zero(tmp_path, capsys):
     assert tone.main(["tone.py", "filter", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.split("\n")
     assert [line.split(" = ")[0] for line in printed if line] == [
-        "il_db", "rej_db", "bw_untrimmed_mhz", "vx_offset_mv"]
+        "il_db", "rej_db", "bw_mhz", "vx_offset_mv"]
 
 
 def test_unknown_bench_and_no_folder(tmp_path, capsys, monkeypatch):

@@ -1,17 +1,7 @@
-BUSNIP filter testbench: tone gains at fs = 1 GHz, TRIM code 8 by default
 * -----------------------------------------------------------------------------
-* filter.spice : passband and rejection tones at fs = 1 GHz
+* filter_tones.ctl : passband and rejection tones at fs = 1 GHz
 * -----------------------------------------------------------------------------
-
-.include ../ip/busnip.spice
-
-.include surroundings.spice
-.include plates.spice
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
+* Runs inside .control after the circuit, with the trim code already set.
 
 .include calibrate.ctl
 
@@ -20,8 +10,8 @@ set wr_vecnames
 * then holds whole periods of every one of them, which also averages what is
 * left of their settling. The tone at fs alone at 0 deg starts cold too and
 * seeds the runs at 120 and 240 deg, which settle for 8 ns. Its window is
-* short, so it settles for 40 ns, since 27 ns left 0.05 dB at ss_cold. The quiet run is read in both windows, so that the clock's
-* start-up cancels. fs + d and fs - d never share a run, since path mismatch
+* short, so it settles for 40 ns, since 27 ns left 0.05 dB at ss_cold. The
+* quiet run is read in both windows, so that the clock's start-up cancels. fs + d and fs - d never share a run, since path mismatch
 * images one onto the other.
 save v(xbusnip.xcore.bank1) v(xbusnip.xcore.bank2) v(xbusnip.xcore.bank3) v(xbusnip.xcore.bank4)
 +    v(xbusnip.xcore.lo1) v(xbusnip.xcore.lo2) v(xbusnip.xcore.lo3) v(xbusnip.xcore.lo4)
@@ -93,6 +83,3 @@ tran 5p 10n 6n 5p
 wrdata third.dat v(vx) v(vref)
 echo "run third.dat quietwarm.dat 1e9 0.02 240" >> manifest
 destroy all
-.endc
-
-.end
