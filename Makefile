@@ -6,7 +6,7 @@ CONFIG  := signoff/busnip.toml
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup sim check test signoff trim-reach crossings clean
+.PHONY: all setup sim check test signoff sweeps plots crossings clean
 
 all: sim
 
@@ -19,7 +19,7 @@ setup:
 # The whole filter on transistors at the typical corner.
 
 sim: setup layout
-	signoff sim $(CONFIG) filter tune phase power --corner tt --samples 0 -j $(JOBS) --out build/sim
+	signoff sim $(CONFIG) filter model tune phase power --corner tt --samples 0 -j $(JOBS) --out build/sim
 	@cat build/sim/spec/table.md
 
 # -----------------------------------------------------------------------------
@@ -44,11 +44,24 @@ check: test signoff
 # -----------------------------------------------------------------------------
 # Longer sweeps, not in CI
 # -----------------------------------------------------------------------------
-# Bandwidth at the ends and the centre of the trim range, at typical.
+# Every trim code on the extracted core against the model at typical, the
+# whole compression and blocker curves and the model's inputs at every
+# corner, and the ports at typical. The runs stay in build/datasheet, from
+# which plots writes the datasheet's plots.
+SWEEPS  := build/datasheet
+CORNERS := tt ss_cold ff_hot
+CODES   := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-trim-reach: setup
-	signoff sim $(CONFIG) filter --corner tt --at code=0,8,15 -j 3 --out build/trim
-	@grep bandwidth_untrimmed build/trim/spec/values.csv
+sweeps: setup layout
+	signoff sim benches/sweeps.toml codes --corner tt --at code=$(CODES) -j $(JOBS) --out $(SWEEPS)/codes
+	@for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) p1db blocker --corner $$corner --at curve=1 -j $(JOBS) --out $(SWEEPS)/curves_$$corner || exit 1; \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(SWEEPS)/model_$$corner || exit 1; \
+	done
+	signoff sim $(CONFIG) ports --corner tt --samples 0 --out $(SWEEPS)/ports
+
+plots:
+	$(PYTHON) doc/plots.py
 
 # Each block's shortest bench at the crossings of process, supply,
 # temperature and passives that the sign-off corners leave out. A row that

@@ -108,21 +108,52 @@ def model_width(inputs, code):
         raise BenchError(f"model at TRIM = {code}: {error}")
 
 
+def error_pct(model_hz, transistors_mhz):
+    """|model - transistors| / transistors, in percent."""
+    return abs(model_hz / 1e6 - transistors_mhz) / transistors_mhz * 100.0
+
+
 # -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
 
-def main():
+def sweep_code(text):
+    """The code of a sweep point; signoff passes a parameter such as 8.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return int(value) if value.is_integer() and int(value) in busnip_model.CODES else None
+
+
+def sweep(folder, inputs, code):
+    """One code on transistors against the model, for the datasheet's sweep."""
+    measured = transistor_figures(os.path.join(folder, f"code{code}"), code, "filter_short.ctl", "width")
+    modelled = model_width(inputs, code)
+    print(f"code = {code}")
+    print(f"bw_mhz = {measured['bw_mhz']:.4f}")
+    print(f"bw_model_mhz = {modelled / 1e6:.4f}")
+    print(f"bw_model_error_pct = {error_pct(modelled, measured['bw_mhz']):.4f}")
+    print(f"vx_offset_mv = {measured['vx_offset_mv']:.4f}")
+
+
+def main(argv):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("filter.py: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
+    if len(argv) not in (1, 3) or len(argv) == 3 and (argv[1] != "--code" or sweep_code(argv[2]) is None):
+        print("usage: filter.py [--code N], N a whole number 0 to 15", file=sys.stderr)
+        return 2
 
     figures = []
     try:
         path = os.path.join(folder, "inputs.json")
         block_inputs.measure(path, figures)
         inputs = busnip_model.load_inputs(path)
+        if len(argv) == 3:
+            sweep(folder, inputs, sweep_code(argv[2]))
+            return 0
         gains = os.path.join(folder, "gains.csv")
         write_gains(gains, busnip_model.trim_gains(inputs))
         code = trim_code(gains)
@@ -143,7 +174,6 @@ def main():
     except BenchError as error:
         print(f"filter.py: {error}", file=sys.stderr)
         return 1
-    error_pct = abs(modelled / 1e6 - trimmed["bw_mhz"]) / trimmed["bw_mhz"] * 100
 
     print(f"code = {code}")
     print(f"il_db = {trimmed['il_db']:.4f}")
@@ -151,11 +181,11 @@ def main():
     print(f"bw_mhz = {trimmed['bw_mhz']:.4f}")
     print(f"bw_untrimmed_mhz = {untrimmed['bw_mhz']:.4f}")
     print(f"bw_model_mhz = {modelled / 1e6:.4f}")
-    print(f"bw_model_error_pct = {error_pct:.4f}")
+    print(f"bw_model_error_pct = {error_pct(modelled, trimmed['bw_mhz']):.4f}")
     print(f"vx_offset_mv = {trimmed['vx_offset_mv']:.4f}")
     print(f"vx_offset_mv = {untrimmed['vx_offset_mv']:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

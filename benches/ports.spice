@@ -17,8 +17,15 @@ set num_threads=1
 * 20 ns holds whole periods of fs and 4 fs. RFIN sees the 50 ohm source,
 * so the leaked power is that into the source resistance.
 save v(rfin) v(vx) v(vref) v(ckp) v(ckn) v(clk2p) v(clk2n)
++    v(xbusnip.xcore.lo1) v(xbusnip.xcore.lo2) v(xbusnip.xcore.lo3) v(xbusnip.xcore.lo4)
 reset
 tran 5p 30n 10n 5p
+
+* LO at the switch gates, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata lo.dat v(xbusnip.xcore.lo1) v(xbusnip.xcore.lo2) v(xbusnip.xcore.lo3) v(xbusnip.xcore.lo4)
+
 linearize v(rfin) v(vx) v(vref) v(ckp) v(ckn) v(clk2p) v(clk2n)
 let count = length(time)
 let span = time[count - 1] - time[0]

@@ -410,7 +410,8 @@ def same_phase(items, what):
         raise ToneError(f"{what} tones at fs must share one start phase")
 
 
-def p1db_figures(results):
+def p1db_curve(results):
+    """Input levels in dBm and the gain drop at each against the smallest level."""
     result = only_group(results, "p1db")
     items = at(result, result.fs)
     if len(items) < 3:
@@ -427,6 +428,11 @@ def p1db_figures(results):
     levels = [dbm(amp) for amp in amps]
     small = abs(items[0].gain)
     drops = [db(small / abs(item.gain)) for item in items]
+    return result, items, levels, drops
+
+
+def p1db_figures(results):
+    result, items, levels, drops = p1db_curve(results)
     for level, drop in zip(levels, drops):
         note(f"p1db: {level:7.2f} dBm  drop {drop:7.3f} dB")
 
@@ -437,7 +443,8 @@ def p1db_figures(results):
     ]
 
 
-def blocker_figures(results):
+def blocker_curve(results):
+    """Blocker levels in dBm and the drop of the gain at fs at each, and the run of fs alone."""
     result = only_group(results, "blocker")
     fs = result.fs
     items = at(result, fs)
@@ -473,6 +480,11 @@ def blocker_figures(results):
     if any(math.isclose(a, b) for a, b in zip(levels, levels[1:])):
         raise ToneError("blocker repeats a level")
     drops = [db(small / gain) for _, gain in sweep]
+    return result, alone[0], levels, drops
+
+
+def blocker_figures(results):
+    result, alone, levels, drops = blocker_curve(results)
     for level, drop in zip(levels, drops):
         note(f"blocker: {level:7.2f} dBm  drop {drop:7.3f} dB")
 
@@ -485,7 +497,7 @@ def blocker_figures(results):
     quiet = quiet_runs(result)
     return [
         ("b1db_dbm", crossing(levels, drops, "blocker")),
-        ("vx_offset_mv", worst_offset(result, quiet + [alone[0].run])),
+        ("vx_offset_mv", worst_offset(result, quiet + [alone.run])),
     ]
 
 

@@ -39,24 +39,27 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
        21.5 ps at ss_cold to 0.5 ps at ff_hot (doc/failures.rst, 2.2). It is made instead by a weak
        pull-up (P/N 1.5) in the final LO driver stage next to the gate load, where it spreads least.
      - phase_width and phase_overlap with their mismatch rows, every boundary printed by the phase
-       bench. Nominal rows met at all three corners. The mismatch rows miss (230.4 ps width at ss_cold,
-       -0.68 ps gap at ff_hot) and are open.
+       bench. Met at all three corners on the extracted core, nominal and with 8 samples (least width
+       235.8 ps at ss_cold, least gap 1.49 ps at ff_hot).
    * - DR2
      - serious
      - A complement made by one more inverter skews true against complement by 15 to 20 ps, so
        alternate gaps go negative.
      - Each latch output is written by its own clocked inverter on the same edge, with a small keeper.
-     - skew_ps in the phase bench: 0.85 ps at ff_hot, 2.8 ps at ss_cold and 4.2 ps at tt, so the 2 ps
-       budget is missed at tt and ss_cold. The widths and gaps it feeds are judged by the rows above.
+     - skew_ps in the phase bench: 1.2 ps at tt and 3.5 ps at ff_hot after the latches were balanced,
+       so the 2 ps budget is missed at ff_hot (doc/failures.rst, 2.9). The widths and gaps it feeds are
+       judged by the rows above and met.
    * - DR3
      - serious
      - With VX_DC at 0.3 V and slow edges each path conducts 82 % of the ideal, rejection falls to 9.2 dB,
        and a model fed a static Rsw reads the bandwidth 12 to 22 % high.
      - VX_DC near 0.15 V. The switch was widened to 160 um, which gives 7.4 ohm at ss_cold. The gate
        edges are 43 ps rising and 31 ps falling at ss_cold, over the 25 ps budget (doc/failures.rst, 2.5).
-       The model is to take g(t) from a clocked driver and switch run.
-     - rejection at every corner, met with 11.06 dB at ss_cold. model_agreement and bandwidth are
-       pending with the model and the trim.
+       The model takes g(t) from a clocked run of the phase generator and the extracted core at each
+       corner (model/inputs.py), and VX follows the source while every switch is off.
+     - rejection at the trimmed code at every corner, met with 11.29 dB at ss_cold. model_agreement met
+       with 0.64, 0.51 and 0.47 % at tt, ss_cold and ff_hot, and bandwidth met with 59.1 to 59.7 MHz.
+       The model bench prints the conduction fraction, 0.83, 0.70 and 0.90.
    * - DR4
      - moderate
      - VX_DC of 0.30 V leaves 0.13 V of swing at ss_cold, so in-band compression sits near -13 dBm and a
@@ -83,15 +86,17 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
        G(fs) picks C 7 % high.
      - The trim fits a parabola through 1/G^2 at fs and fs +/- 30 MHz. The same fit gives the bench's
        bandwidth.
-     - tests/test_tone.py fits a resonance whose centre is moved off fs. The trim and its tests are
-       pending.
+     - tests/test_tone.py and tests/test_trim.py fit a resonance whose centre is moved 6.5 MHz off fs,
+       and the trim test shows that the naive comparison picks another code. bandwidth met at every
+       corner at the trimmed code (codes 10, 6 and 14).
    * - DR8
      - moderate
      - The untrimmed bandwidth spreads from 55 to 72 MHz, and code 15 reached only 1.155 C(8).
      - Code 8 centred at tt. Cu is 3.6 % of C(8), C(15) is 1.257 C(8) and C(0) is 0.704 C(8) after the
        off branches' parasitics.
-     - make trim-reach (86.7, 61.8 and 49.6 MHz at codes 0, 8 and 15 at tt). bandwidth at every corner
-       is pending with the trim, and the crossings run is pending.
+     - bandwidth at the trimmed code at every corner, met. The code sweep of `make sweeps` gives every
+       code at tt on the extracted core (doc/datasheet.rst, section 5). make crossings ran the capacitor
+       bench at the crossings (README.md, section 6).
    * - DR9
      - moderate
      - Cc of 40 pF is 36 pF at cap bcs, 4.4 ohm at 1 GHz against a 4 ohm budget.
@@ -136,7 +141,9 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
      - The CPU budget does not add up with three tune samples, code 8 runs, the model and the faults.
      - Tone runs start warm at 120 and 240 degrees, windows are set per run, stretch benches have fewer
        levels, and the extracted core runs with parallel fingers merged and KLU.
-     - The CPU time that .ci/run prints, recorded in README.md.
+     - The CPU time that .ci/run prints, recorded in README.md, with the filter and model command benches
+       and every fault. The model fault is aimed at noise_figure, whose bench takes about 30 CPU
+       seconds a corner.
    * - DR15
      - moderate
      - Capacitance-only extraction hides a path resistance slip, and rejection at the trimmed ss_cold code

@@ -176,3 +176,52 @@ Magic returns one transistor a finger, which ran about 28 times slower than the 
 writes parallel fingers as one device. The 885 coupling capacitors still doubled the cost per step with the
 default solver, so the sign-off runs with KLU, which gave the same figures to the last printed digit.
 
+
+4. Model and trim
+=================
+
+4.1 Model bandwidth 7 % narrow
+------------------------------
+
+The first model added the 0.79 pF at VX, Cc and the LNA load to the kernels' node admittance as
+time-invariant elements. At tt and code 8 it gave 59.0 MHz and 1.79 dB of loss against 63.3 MHz and
+2.30 dB on the extracted core. The cause is the charge on the shunt capacitance at VX, which each phase
+change carries from one bank to the next. That is a loss that no single kernel shows, and the
+kernel analysis treats the paths as independent. The model now solves the whole switched network (Cc, VX
+with its shunt and the four banks) for its periodic steady state on the time grid of g(t), and keeps the
+kernel analysis for the known answers and the noise. At code 8 it then gives 63.70, 55.33 and 72.68 MHz at
+tt, ss_cold and ff_hot against 63.35, 54.90 and 72.50 MHz on the extracted core.
+
+4.2 Model fault that lowered the noise figure
+---------------------------------------------
+
+A switch typed ten times too narrow (tests/faults/switch_width.patch) raises Ron to 55 to 103 ohm on the
+extracted core, but it lowers the model's noise figure at VX, because VX then follows the source more
+closely. The same holds for any change of switch width, so no switch slip can be caught by noise_figure.
+The slip stays as a circuit fault caught by switch_ron. The fault aimed at noise_figure is a bias divider
+whose bottom resistor has its width and length swapped (tests/faults/bias_swapped_resistor.patch). The
+divider is then a few ohm at VX, and the model reads 9.94 dB at ss_cold.
+
+4.3 Trim fit on an asymmetric response
+--------------------------------------
+
+The shunt capacitance at VX makes the response slightly lopsided about its peak, so the parabola through
+1/G^2 at fs and fs +/- 30 MHz reads about 3 % wider than the exact -3 dB crossings of the model. The trim
+and the bandwidth rows use the same kind of fit, so the model's bandwidth for model_agreement is taken by
+the transistors' own fit over the same five tones and not from the exact crossings.
+
+4.4 Sweep parameter read as a real number
+-----------------------------------------
+
+signoff passes a swept parameter such as code = 8 as 8.0, which the first code sweep refused as a code.
+benches/filter.py now accepts a real number that is a whole code from 0 to 15 and refuses any other.
+
+4.5 Conductance at the falling LO edge
+--------------------------------------
+
+The difference of the two clocked runs at VX_DC +/- 10 mV still holds a signal-dependent part of the
+charge that the falling LO edge moves, so g_path(t) shows a bump of 7 % (tt) to 20 % (ss_cold) of its
+plateau as LO falls and a short dip below zero after it. The bump holds 0.5 to 2.3 % of the integral of
+g_path and is kept. The dip, at most 3 % of the peak and about 0.1 % of the area, is clipped to zero,
+because a conductance cannot be negative. The bump sets the peak, so ron_ohm (1/peak) reads low and
+ron_mid_ohm (the middle half of the window) is the figure to compare with the core bench.

@@ -9,15 +9,20 @@
 # period instead of an ideal switch, so the kernel is solved step by step on the
 # time grid of the inputs, with g constant within each step.
 #
+# The kernels give the known answers and the reference's quantities. The
+# filter's gain and noise figure come from the whole switched network (Cc, VX
+# with its shunt, the banks), because the charge on the shunt capacitance at
+# VX passes from path to path, which the independent kernels cannot show.
+#
 # Approximations:
-#   - Each path sees its own copy of the source resistance, as if only one path
-#     conducted at a time. Overlapping conduction tails are not coupled.
-#   - The shunt capacitance and conductance at VX, Cc and the LNA load are
-#     added to the N-path admittance as time-invariant elements, although the
-#     shunt capacitance couples the paths.
-#   - The noise figure refers the kernel noise to the source through the same
-#     surroundings as the signal. Only the bias conductance adds its own noise.
-#   - The four paths are identical copies of one path shifted by T_s/N.
+#   - The switch is the conductance g(t) of a clocked run at VX_DC, so it does
+#     not follow the signal, and the charge that its edges inject is left out.
+#   - The four paths are identical copies of their mean, shifted by T_s/N.
+#   - The kernels give each path its own copy of the source resistance, as if
+#     only one path conducted at a time, and kernel_gain and kernel_nf_db add
+#     the shunt at VX as time-invariant elements.
+#   - The network's noise sums the folding orders up to NOISE_ORDERS, which
+#     leaves out a tail of about 0.02 dB.
 #   - Noise is an estimate, because ngspice has no periodic noise analysis.
 
 import functools
@@ -34,6 +39,7 @@ ZERO_CELSIUS   = 273.15
 CODES          = tuple(range(16))
 TRIM_OFFSETS   = (-30e6, 0.0, 30e6)
 NF_OFFSET      = 1e6
+NOISE_ORDERS   = 96
 DECAY_BLOCK    = 10.0
 AXIS_TOLERANCE = 0.01
 
@@ -654,10 +660,19 @@ class Network:
 
         self.a, self.b = a, b
         self.step = expm_steps(a * self.dt)
+        self.gk, self.C, self.G_L, self.G_b, self.Cx = gk, C, G_L, G_b, Cx
+        self.vx_state = Cx > 0.0
 
-    def response(self, f):
-        """V(VX) at f for a source EMF exp(j 2 pi f t), with every path switching."""
+    def periodic(self, f, drives=None):
+        """VX on every step, q(t) = V(VX) exp(-j w t), for inputs exp(j w t) through drives.
+
+        drives is a stack (D, M, states) of per-step input vectors, by default
+        the source EMF alone. Returns an array (f, D, M).
+        """
         f = np.atleast_1d(np.asarray(f, float))
+        # without capacitance at VX the source also reaches VX directly
+        direct = self.d if drives is None else np.zeros(self.M)
+        drives = self.b[None] if drives is None else np.asarray(drives, float)
         size = self.a.shape[-1]
         identity = np.eye(size)
         omega = 2.0 * math.pi * f
@@ -666,22 +681,78 @@ class Network:
         # in the frame of the input, q = x exp(-j w t) is periodic
         step = self.step[None] * turn[:, None, None, None]
         shifted = self.a[None] - 1j * omega[:, None, None, None] * identity
-        drive = np.linalg.solve(shifted, ((step - identity) @ self.b[None, :, :, None]))[..., 0]
+        drive = np.linalg.solve(shifted, (step - identity) @ np.moveaxis(drives, 0, -1)[None])
+        drive = np.moveaxis(drive, -1, 1)
 
-        state = np.zeros((f.size, size), complex)
+        state = np.zeros((f.size, drives.shape[0], size), complex)
         for n in range(self.M):
-            state = np.einsum("fij,fj->fi", step[:, n], state) + drive[:, n]
+            state = np.einsum("fij,fdj->fdi", step[:, n], state) + drive[:, :, n]
         cycle = np.broadcast_to(identity, (f.size, size, size)).astype(complex)
         for n in range(self.M):
             cycle = step[:, n] @ cycle
-        state = np.linalg.solve(np.eye(size) - cycle, state[..., None])[..., 0]
+        state = np.linalg.solve((identity - cycle)[:, None], state[..., None])[..., 0]
 
-        total = np.zeros(f.size, complex)
+        output = np.zeros((f.size, drives.shape[0], self.M), complex)
         for n in range(self.M):
-            after = np.einsum("fij,fj->fi", step[:, n], state) + drive[:, n]
-            total += (self.c[n] @ (state + after).T) / 2.0 + self.d[n]
+            after = np.einsum("fij,fdj->fdi", step[:, n], state) + drive[:, :, n]
+            output[:, :, n] = (state + after) @ self.c[n] / 2.0 + direct[n]
             state = after
-        return total / self.M
+        return output
+
+    def response(self, f):
+        """V(VX) at f for a source EMF exp(j 2 pi f t), with every path switching."""
+        return self.periodic(f)[:, 0].mean(axis=-1)
+
+    def noise_drives(self):
+        """Unit white sources of the network and their temperatures, as drives for periodic.
+
+        A path's noise voltage of density 2kT R(t) in series with its
+        conductance g(t) injects g e, which is sqrt(g) times a unit source of
+        density 2kT. The leakage and the bias conductance inject across their
+        own nodes.
+        """
+        if not self.vx_state:
+            raise ModelError("the network's noise needs capacitance at VX")
+        size = self.a.shape[-1]
+        drives, kinds = [self.b], ["source"]
+        for path in range(self.N):
+            state = 2 + path
+            drive = np.zeros((self.M, size))
+            drive[:, 1] = -np.sqrt(self.gk[path]) / self.Cx
+            drive[:, state] = np.sqrt(self.gk[path]) / self.C
+            drives.append(drive)
+            kinds.append("device")
+            drive = np.zeros((self.M, size))
+            drive[:, state] = math.sqrt(self.G_L) / self.C
+            drives.append(drive)
+            kinds.append("device")
+        drive = np.zeros((self.M, size))
+        drive[:, 1] = math.sqrt(self.G_b) / self.Cx
+        drives.append(drive)
+        kinds.append("device")
+        return np.stack(drives), kinds
+
+    def noise_factor(self, f, kelvin, source_ohm, orders=NOISE_ORDERS, chunk=48):
+        """Spot noise factor at f against the source at 290 K.
+
+        Every input frequency f - k fs with |k| <= orders folds onto f, with the
+        transfer given by the k-th Fourier coefficient of the periodic VX.
+        """
+        drives, kinds = self.noise_drives()
+        orders_all = np.arange(-orders, orders + 1)
+        ramp = np.exp(-2j * math.pi * np.outer(orders_all, np.arange(self.M)) / self.M)
+        power = np.zeros(drives.shape[0])
+        signal = 0.0
+        for start in range(0, orders_all.size, chunk):
+            part = orders_all[start:start + chunk]
+            output = self.periodic(f - part / self.dt / self.M, drives)
+            coefficients = np.einsum("fdm,fm->fd", output, ramp[start:start + chunk]) / self.M
+            power += np.sum(np.abs(coefficients) ** 2, axis=0)
+            if 0 in part:
+                signal = abs(coefficients[list(part).index(0), 0]) ** 2
+        kelvins = np.array([SOURCE_KELVIN if kind == "source" else kelvin for kind in kinds])
+        weights = kelvins * np.array([source_ohm if kind == "source" else 1.0 for kind in kinds])
+        return float(np.sum(weights * power) / (SOURCE_KELVIN * source_ohm * signal))
 
 
 @functools.lru_cache(maxsize=32)
@@ -748,11 +819,20 @@ def conduction(inputs):
     return float(np.sum(inputs.siemens) * step / (inputs.siemens.max() * inputs.period / inputs.paths))
 
 
-def nf_db(inputs, code=8, offset=NF_OFFSET):
-    """Spot noise figure at fs + offset for the 50 ohm source at 290 K."""
+def kernel_nf_db(inputs, code=8, offset=NF_OFFSET):
+    """Spot noise figure at fs + offset from the kernels, with the shunt at VX time-invariant."""
     npath, gp = npath_for(inputs, code)
     factor = noise_factor(npath, inputs.fs_hz + offset, bank(inputs, code).series_ohm, gp, inputs.kelvin,
                           inputs.vx_shunt_s, inputs.coupling_f)
+    if not math.isfinite(factor) or factor < 1.0:
+        raise ModelError(f"{inputs.source}: noise factor {factor} at code {code}")
+    return 10.0 * math.log10(factor)
+
+
+def nf_db(inputs, code=8, offset=NF_OFFSET, orders=NOISE_ORDERS):
+    """Spot noise figure at fs + offset for the 50 ohm source at 290 K, from the whole network."""
+    network = network_for(inputs, code)
+    factor = network.noise_factor(inputs.fs_hz + offset, inputs.kelvin, inputs.source_ohm, orders)
     if not math.isfinite(factor) or factor < 1.0:
         raise ModelError(f"{inputs.source}: noise factor {factor} at code {code}")
     return 10.0 * math.log10(factor)

@@ -230,9 +230,9 @@ def test_vx_follows_the_source_while_every_switch_is_off():
 def test_noise_figure_of_the_ideal_filter():
     inputs = ideal_inputs()
     expected = 1.0 / np.sinc(0.25) ** 2
-    assert 10 ** (model.nf_db(inputs, 8) / 10) == pytest.approx(expected, rel=0.005)
-    assert 10 ** (model.nf_db(inputs, 8, offset=0.1e6) / 10) == pytest.approx(expected, rel=0.0005)
-    assert model.nf_db(inputs, 8) == pytest.approx(0.91, abs=0.01)
+    assert 10 ** (model.kernel_nf_db(inputs, 8) / 10) == pytest.approx(expected, rel=0.005)
+    assert 10 ** (model.kernel_nf_db(inputs, 8, offset=0.1e6) / 10) == pytest.approx(expected, rel=0.0005)
+    assert model.kernel_nf_db(inputs, 8) == pytest.approx(0.91, abs=0.01)
 
 
 def test_folded_source_noise_converges_to_the_adjoint_sum():
@@ -275,9 +275,58 @@ def test_noise_figure_against_the_network_of_fig_12(switch_ohm):
 
 def test_bias_conductance_noise():
     # a shunt resistor behind the source alone adds Rs/R_b to F at 290 K
-    plain = 10 ** (model.nf_db(ideal_inputs(temp_c=16.85)) / 10)
-    biased = 10 ** (model.nf_db(ideal_inputs(temp_c=16.85, shunt_s=1e-3)) / 10)
+    plain = 10 ** (model.kernel_nf_db(ideal_inputs(temp_c=16.85)) / 10)
+    biased = 10 ** (model.kernel_nf_db(ideal_inputs(temp_c=16.85, shunt_s=1e-3)) / 10)
     assert biased - plain == pytest.approx(RS * 1e-3, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Noise figure of the whole network
+# -----------------------------------------------------------------------------
+
+def small_shunt_inputs(switch_ohm, temp_c=16.85, **options):
+    # 1 fF at VX shares too little charge to matter, and the windows never overlap
+    data = corner_data(rectangle(switch_ohm, 0.24), farad=23e-12, shunt_f=1e-15, coupling=1.0,
+                       temp_c=temp_c, **options)
+    return model.parse_inputs(data)
+
+
+@pytest.mark.parametrize("switch_ohm", [0.5, 5.0])
+def test_network_noise_figure_matches_the_kernels_without_shunt(switch_ohm):
+    inputs = small_shunt_inputs(switch_ohm)
+    assert model.nf_db(inputs, 8) == pytest.approx(model.kernel_nf_db(inputs, 8), abs=0.03)
+
+
+def test_network_noise_figure_of_a_near_ideal_filter():
+    # a 0.02 ohm switch over exactly a quarter period, against 1/sinc^2(1/4) = 0.91 dB
+    data = corner_data(rectangle(0.02, 0.25), farad=23e-12, shunt_f=1e-15, coupling=1.0, temp_c=16.85)
+    assert model.nf_db(model.parse_inputs(data), 8) == pytest.approx(0.91, abs=0.05)
+
+
+def test_network_noise_converges_with_the_orders():
+    inputs = small_shunt_inputs(5.0)
+    values = [model.nf_db(inputs, 8, orders=orders) for orders in (24, 48, 96)]
+    assert values[0] < values[1] < values[2]
+    assert values[2] - values[1] < 0.7 * (values[1] - values[0])
+
+
+def test_charge_sharing_at_vx_adds_noise():
+    data = corner_data(rectangle(5.2, 0.24), farad=23e-12, shunt_f=0.8e-12, coupling=45e-12, load=100e-15)
+    inputs = model.parse_inputs(data)
+    assert model.nf_db(inputs, 8) > model.kernel_nf_db(inputs, 8) + 0.1
+
+
+def test_network_noise_needs_capacitance_at_vx():
+    with pytest.raises(model.ModelError, match="capacitance at VX"):
+        model.nf_db(ideal_inputs(), 8)
+
+
+def test_bias_conductance_noise_of_the_network():
+    # a shunt conductance at VX adds Rs G_b to F at 290 K at the input frequency, and its noise at
+    # the other frequencies that fold onto f adds a little more
+    plain = 10 ** (model.nf_db(small_shunt_inputs(0.5)) / 10)
+    biased = 10 ** (model.nf_db(small_shunt_inputs(0.5, shunt_s=1e-3)) / 10)
+    assert RS * 1e-3 < biased - plain < 1.3 * RS * 1e-3
 
 
 def test_leakage_and_bias_raise_the_noise_figure():

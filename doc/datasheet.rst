@@ -1,0 +1,245 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : BUSNIP 4-path bandpass filter macro
+.. ---------------------------------------------------------------------------
+
+================================
+BUSNIP 4-path bandpass filter IP
+================================
+
+1. Description
+==============
+
+BUSNIP is a 4-path switched-RC bandpass filter hard macro on IHP SG13G2 for the antenna node of a SAW-less
+receiver, ahead of the LNA. Four NMOS switches, each opened for a quarter of the period in turn, connect
+the shared node VX to four capacitor banks. The banks hold the baseband image of the signal, so the
+network shunts every frequency to ground except a band centred on the clock's half frequency. A clock at
+2 fs on CLK2P and CLK2N sets the centre fs from 0.3 to 1.0 GHz, and a 4-bit code on TRIM3..TRIM0 sets the
+bank capacitance, which trims the -3 dB bandwidth to 60 MHz in production.
+
+The macro contains a divide-by-2 phase generator of static latches with NAND decoding of adjacent phases,
+four three-stage LO drivers, four 160 um switches, four binary-weighted cap_cmim banks with NMOS
+bottom-plate trim switches, a high-impedance rppd divider that biases VX near 0.15 V, and a 45 pF cap_cmim
+coupling capacitor at RFIN. It has no feedback loop and no self-biased block. The switches, the final
+drivers and the banks form the drawn core (doc/layout.png).
+
+Every figure below names its source. "Extracted core" means a simulation with busnip_core drawn by
+layout/core.py and extracted for capacitance, the phase generator and the bias divider as schematics, and
+0.68 ohm of computed path resistance in series with the core. "Model" means the LPTV model
+(model/busnip_model.py) fed by block simulations of the extracted core at the same corner.
+
+2. Ports
+========
+
+The ports are listed below.
+
++--------------+-----------+------------------------------------------------------------------------+
+| Port         | Direction | Function                                                               |
++==============+===========+========================================================================+
+| RFIN         | input     | 50 ohm source, DC-blocked on chip by Cc                                |
++--------------+-----------+------------------------------------------------------------------------+
+| VX           | output    | filter node, to the LNA input (100 fF), DC level VX_DC near 0.15 V     |
++--------------+-----------+------------------------------------------------------------------------+
+| CLK2P, CLK2N | input     | complementary full-swing CMOS clock at 2 fs (0.6 to 2.0 GHz), 50 % duty |
++--------------+-----------+------------------------------------------------------------------------+
+| TRIM3..TRIM0 | input     | static bandwidth code, TRIM3 the MSB; a higher code gives more C       |
++--------------+-----------+------------------------------------------------------------------------+
+| VDD, VSS     | supply    | 1.08 to 1.32 V                                                         |
++--------------+-----------+------------------------------------------------------------------------+
+
+3. Operating conditions
+=======================
+
+The figures hold under the conditions below. Every bench drives RFIN from an ideal sine behind 50 ohm,
+loads VX with 100 fF and drives each clock leg from a pulse source with 30 ps 10-90 % edges behind 50 ohm.
+
++----------------------+----------------------+---------------------------------------------------+
+| Condition            | Range                | Sign-off corners                                  |
++======================+======================+===================================================+
+| Supply               | 1.08 to 1.32 V       | tt 1.2 V, ss_cold 1.08 V, ff_hot 1.32 V           |
++----------------------+----------------------+---------------------------------------------------+
+| Temperature          | -40 to 85 C          | tt 27 C, ss_cold -40 C, ff_hot 85 C               |
++----------------------+----------------------+---------------------------------------------------+
+| Process, passives    | tt, ss, ff           | ss_cold with res, cap wcs; ff_hot with bcs        |
++----------------------+----------------------+---------------------------------------------------+
+| Centre fs            | 0.3 to 1.0 GHz       | rows at fs = 1 GHz, tuning at 0.3, 0.65, 1.0 GHz  |
++----------------------+----------------------+---------------------------------------------------+
+
+4. Performance
+==============
+
+4.1 Results over corners
+------------------------
+
+The table gives every row of the specification at fs = 1 GHz on the extracted core, from the sign-off
+run of `bash .ci/run` (busnip.toml). The filter rows are taken at the code that the production trim
+picked at each corner (section 5). Rows with samples use fixed-seed mismatch and give the worst sample.
+
++--------------------------------------+-----------------+----------+----------+----------+
+| Row                                  | Limit           | tt       | ss_cold  | ff_hot   |
++======================================+=================+==========+==========+==========+
+| Insertion loss at fs (dB)            | at most 4       | 2.30     | 1.95     | 2.53     |
++--------------------------------------+-----------------+----------+----------+----------+
+| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.73    | 11.29    | 13.13    |
++--------------------------------------+-----------------+----------+----------+----------+
+| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 59.18    | 59.07    | 59.72    |
++--------------------------------------+-----------------+----------+----------+----------+
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.35    | 54.90    | 72.50    |
++--------------------------------------+-----------------+----------+----------+----------+
+| Model bandwidth error (%)            | at most 10      | 0.64     | 0.51     | 0.47     |
++--------------------------------------+-----------------+----------+----------+----------+
+| Phase width (ps)                     | 235 to 265      | 242.1    | 240.8    | 245.1    |
++--------------------------------------+-----------------+----------+----------+----------+
+| Phase width, 8 samples (ps)          | 235 to 265      | 237.5    | 235.8    | 241.1    |
++--------------------------------------+-----------------+----------+----------+----------+
+| Phase gap (ps)                       | at least 0      | 7.88     | 9.16     | 4.90     |
++--------------------------------------+-----------------+----------+----------+----------+
+| Phase gap, 8 samples (ps)            | at least 0      | 3.38     | 2.79     | 1.49     |
++--------------------------------------+-----------------+----------+----------+----------+
+| Noise figure, model (dB)             | at most 4       | 0.77     | 0.58     | 0.91     |
++--------------------------------------+-----------------+----------+----------+----------+
+| Power at tt (mW)                     | at most 7       | 6.33     |          |          |
++--------------------------------------+-----------------+----------+----------+----------+
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.47    |          |          |
++--------------------------------------+-----------------+----------+----------+----------+
+| Selectivity, 3 samples (dB)          | at least 10     | 12.42    | 11.29    | 12.20    |
++--------------------------------------+-----------------+----------+----------+----------+
+| In-band P1dB (dBm)                   | at least -5     | 7.3      | 6.9      | 1.3      |
++--------------------------------------+-----------------+----------+----------+----------+
+| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.7     | 15.4     | 12.9     |
++--------------------------------------+-----------------+----------+----------+----------+
+| Core area (um2)                      | reported        | 291,480  |          |          |
++--------------------------------------+-----------------+----------+----------+----------+
+
+The untrimmed bandwidth at code 8 falls outside 54 to 66 MHz at ff_hot, which the trim corrects. P1dB and
+blocker desensitisation are stretch rows of the specification, with their limits printed for reference.
+
+4.2 Passband
+------------
+
+The response at codes 0, 8 and 15 at tt is shown in doc/response.png. The curves are the model, and the
+points are transistor runs of the extracted core at fs and fs +/- 31.25 MHz (`make sweeps`, bench codes).
+The centre sits a few MHz below fs, because about 0.79 pF at VX (switch junctions, wiring and the LNA load)
+adds to the banks' reactance.
+
+.. image:: response.png
+
+4.3 Noise
+---------
+
+The noise figure is an estimate from the model, since ngspice has no periodic noise analysis and its
+devices are silent in transient. It is the spot noise figure at VX for a 50 ohm source at 290 K, with every
+resistance of the IP at the corner temperature. At fs + 1 MHz it lies between 0.75 and 0.77 dB at tt, 0.57
+and 0.58 dB at ss_cold, and 0.88 and 0.91 dB at ff_hot over the 16 codes (model bench, sign-off run).
+Folding of the source's own noise from 3 fs, 5 fs and above sets most of it. The ideal 4-path filter gives
+0.91 dB. A higher switch resistance and a longer dead time lower the figure at VX, because VX then
+follows the source more closely, at the cost of rejection. doc/noise_figure.png gives the figure against
+frequency at code 8 (`make sweeps`, model runs).
+
+.. image:: noise_figure.png
+
+4.4 Linearity
+-------------
+
+doc/linearity.png gives the gain drop at fs against the level of an in-band tone and against the level of
+a blocker at fs + 200 MHz beside a -22 dBm tone at fs, at code 8 on the extracted core (`make sweeps`, p1db
+and blocker with curve = 1). The crossings of 1 dB are given below.
+
++----------------------------------------+----------+----------+----------+
+| Figure (code 8, whole curve)           | tt       | ss_cold  | ff_hot   |
++========================================+==========+==========+==========+
+| In-band P1dB (dBm available)           | 7.35     | 6.87     | 1.45     |
++----------------------------------------+----------+----------+----------+
+| Blocker 1 dB desensitisation (dBm)     | 14.88    | 15.62    | 13.11    |
++----------------------------------------+----------+----------+----------+
+
+.. image:: linearity.png
+
+5. Production trim
+==================
+
+The trim code is chosen on the tester from the gain at fs and fs +/- 30 MHz at each of the 16 codes.
+model/trim.py fits a parabola in f through 1/G^2 at the three frequencies of each code, takes the -3 dB
+width of that parabola and picks the code nearest 60 MHz, the lower code on a tie. The fit is exact for a
+first-order resonance, so the shift of the centre by the capacitance at VX does not bias the choice. In
+sign-off the gains come from the model at each corner. The codes picked and the bandwidth that the
+extracted core then has are given below (filter bench, sign-off run).
+
++----------+------+--------------------------+-----------------------+-------------------+
+| Corner   | Code | Bandwidth, extracted     | Bandwidth, model      | Code 8, extracted |
++==========+======+==========================+=======================+===================+
+| tt       | 10   | 59.18 MHz                | 59.56 MHz             | 63.35 MHz         |
++----------+------+--------------------------+-----------------------+-------------------+
+| ss_cold  | 6    | 59.07 MHz                | 59.37 MHz             | 54.90 MHz         |
++----------+------+--------------------------+-----------------------+-------------------+
+| ff_hot   | 14   | 59.72 MHz                | 60.01 MHz             | 72.50 MHz         |
++----------+------+--------------------------+-----------------------+-------------------+
+
+Both bandwidths come from the same quadratic fit of 1/G^2 over fs, fs +/- 10 MHz and fs +/- 30 MHz, the
+model's on its own gains at those tones. Every code at tt is given below, on the extracted core in the
+shorter run of fs and fs +/- 31.25 MHz, against the model (`make sweeps`, bench codes).
+
+CODE_TABLE
+
+6. Power and clock input
+========================
+
+The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.33 mW on the extracted core (power bench,
+sign-off run). The clock sources deliver a further power into CLK2P and CLK2N, which the power row does
+not count. It is given below with the capacitance of each leg that takes the same C V^2 f (ports bench,
+sign-off run, extracted core).
+
++-------------------------------+----------+----------+----------+
+| Figure                        | tt       | ss_cold  | ff_hot   |
++===============================+==========+==========+==========+
+| Clock input power (mW)        | 0.093    | 0.063    | 0.118    |
++-------------------------------+----------+----------+----------+
+| CLK2 input capacitance (fF)   | 16.1     | 13.5     | 16.9     |
++-------------------------------+----------+----------+----------+
+| VX_DC (V)                     | 0.151    | 0.135    | 0.166    |
++-------------------------------+----------+----------+----------+
+
+7. LO leakage at RFIN
+=====================
+
+Each phase change puts a spike on VX, which reaches RFIN through Cc. The LO power that RFIN delivers into
+the 50 ohm source with no tone is given below (ports bench, sign-off run, extracted core). Path mismatch
+adds a component at fs, which the three fixed-seed samples at tt show.
+
++--------------------------------------+-------------------+----------+----------+
+| Figure                               | tt                | ss_cold  | ff_hot   |
++======================================+===================+==========+==========+
+| At fs (dBm)                          | -74.2             | -73.4    | -75.8    |
++--------------------------------------+-------------------+----------+----------+
+| At fs, 3 mismatch samples (dBm)      | -55.8 to -46.4    |          |          |
++--------------------------------------+-------------------+----------+----------+
+| At 4 fs (dBm)                        | -38.9             | -37.8    | -42.2    |
++--------------------------------------+-------------------+----------+----------+
+| At 4 fs, 3 mismatch samples (dBm)    | -39.1 to -38.2    |          |          |
++--------------------------------------+-------------------+----------+----------+
+
+8. Clock phases
+===============
+
+The four LO phases at the switch gates at tt on the extracted core are shown in doc/lo_phases.png (ports
+bench, `make sweeps`). Each is high for a quarter period less the gap, and adjacent phases are never
+above half supply together. The gap is set by the weak pull-up of each driver's final stage.
+
+.. image:: lo_phases.png
+
+9. Clock held
+=============
+
+While CLK2P and CLK2N sit at the same level, at 0 V or at VDD, the divider holds its state and no LO
+edge occurs (hold bench, every corner, extracted core, hold_edges = 0). The switch that was on stays on,
+so VX stays connected to one bank. The first boundary after the clock restarts from both legs high
+HOLD_RESTART
+
+10. Layout
+==========
+
+The core measures 291,480 um2. The four paths sit in 2 x 2 mirror symmetry about VX, which is a star of
+four equal TopMetal2 arms, with the switches and final drivers at the centre and each bank filling a
+quadrant of 8 x 8 cmim units with a ring of dummies. The worst path's wiring resistance is 0.68 ohm
+against a budget of 1 ohm (layout/pathres.py). The core passes DRC and LVS in busnip_core.toml.
+
+.. image:: layout.png

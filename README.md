@@ -28,32 +28,34 @@ signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulate
 (busnip_core drawn by layout/core.py, capacitance extracted, parallel fingers merged by layout/merge.py)
 with the phase generator and the bias divider as schematics, and 0.68 ohm of computed path resistance in
 XRPATH. signoff calls such a run "on the schematic" because two of its three cells are schematics. The
-model and the trim do not exist yet, so the rows that need them are pending.
+filter rows are taken at the code that the production trim picks from the model's gains at each corner
+(10, 6 and 14 at tt, ss_cold and ff_hot), and the noise figure comes from the model. doc/datasheet.rst
+gives the same figures with the conditions, the trim, the ports and the plots.
 
-| Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Status   |
-|-------------------------------|----------------|---------------|---------------|---------------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.30          | 1.95          | 2.55          | met      |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.48         | 11.43         | 12.23         | met      |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | -             | -             | -             | pending (trim) |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.3       | 55.0          | 72.5          | reported |
-| Model agreement of bandwidth  | at most 10 %   | -             | -             | -             | pending (model) |
-| Phase width                   | 235 to 265 ps  | 242.1         | 240.8         | 245.1         | met      |
-| Phase width, 8 samples        | 235 to 265 ps  | least 237.5   | least 235.8   | least 241.1   | met      |
-| Phase gap                     | at least 0 ps  | 7.88          | 9.16          | 4.90          | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 3.38    | least 2.79    | least 1.49    | met      |
-| Noise figure                  | at most 4 dB   | -             | -             | -             | pending (model) |
-| Power at tt                   | at most 7 mW   | 6.33          |               |               | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.29   | least 12.20   | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.3          | 6.9           | 1.3           | met      |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.9          | met      |
-| Core area (stretch)           | reported       | 291,480 um2   |               |               | reported |
+| Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source | Status   |
+|-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
+| Insertion loss at fs          | at most 4 dB   | 2.30          | 1.95          | 2.53          | extracted core, trimmed code | met      |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.73         | 11.29         | 13.13         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.18         | 59.07         | 59.72         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.35       | 54.90         | 72.50         | extracted core, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.64          | 0.51          | 0.47          | model against extracted core | met |
+| Phase width                   | 235 to 265 ps  | 242.1         | 240.8         | 245.1         | extracted core | met      |
+| Phase width, 8 samples        | 235 to 265 ps  | least 237.5   | least 235.8   | least 241.1   | extracted core | met      |
+| Phase gap                     | at least 0 ps  | 7.88          | 9.16          | 4.90          | extracted core | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 3.38    | least 2.79    | least 1.49    | extracted core | met      |
+| Noise figure at fs + 1 MHz    | at most 4 dB   | 0.77          | 0.58          | 0.91          | model, worst of 16 codes | met |
+| Power at tt                   | at most 7 mW   | 6.33          |               |               | extracted core | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | extracted core | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.29   | least 12.20   | extracted core | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.3          | 6.9           | 1.3           | extracted core, code 8 | met      |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.9          | extracted core, code 8 | met      |
+| Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
 The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
-| VX offset, filter             | within 5 mV    | 0.11          | 0.09          | 0.40          | met      |
+| VX offset, filter             | within 5 mV    | 0.11          | 0.09          | 0.28          | met      |
 | VX offset, tune               | within 5 mV    | 0.25          | 0.21          | 0.31          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
@@ -63,23 +65,12 @@ The project's own rows from the same run are given below.
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
-(tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The first gap
-after a restart from both CLK2 legs high misses at ss_cold since the LO driver was re-centred on the
-extracted core. It is listed in signoff/pending, as is the driver fault whose copy the layout script cannot
-draw.
-
-The untrimmed bandwidth at code 8 misses 54 to 66 MHz at ff_hot, as the plan expects. The first circuit's trim reach below was measured on the schematic. The
-trim must pull it in, and its reach was measured with `make trim-reach` at tt (schematic, filter bench at
-fs = 1 GHz):
-
-| Code | C relative to code 8 (block bench) | -3 dB bandwidth (MHz) | Rejection (dB) | Insertion loss (dB) |
-|------|------------------------------------|-----------------------|----------------|---------------------|
-| 0    | 0.704                              | 86.7                  | 11.00          | 2.12                |
-| 8    | 1                                  | 61.8                  | 12.41          | 2.10                |
-| 15   | 1.257                              | 49.6                  | 13.13          | 2.09                |
-
-The reach from 0.71 to 1.25 times C(8) covers the spread from ss_cold to ff_hot, since ff_hot needs
-about 1.18 times C(8) and ss_cold about 0.89 times.
+(tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
+faults are caught as follows: decode_wrong_pair and decode_balanced_slip by phase_overlap, switch_width
+(a 16 um switch, 55 to 103 ohm) by switch_ron, and bias_swapped_resistor (the divider's bottom resistor
+with w and l swapped) by noise_figure at 9.9 dB. The first gap after a restart from both CLK2 legs high
+misses at ss_cold since the LO driver was re-centred on the extracted core. It is listed in
+signoff/pending, as is the driver fault whose copy the layout script cannot draw.
 
 ## 2. Use
 
@@ -87,17 +78,22 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 
 | Command      | What it does                                                                              |
 |--------------|-------------------------------------------------------------------------------------------|
-| `make sim`   | installs the Python packages, then simulates the whole filter on transistors at typical (filter, tune, phase and power benches) and prints its table |
+| `make sim`   | installs the Python packages, then simulates the whole filter on transistors at typical (filter, model, tune, phase and power benches) and prints its table |
 | `make check` | installs the Python packages, runs the tests (`pytest tests`) and `signoff run` on each configuration in signoff/ |
 
 `bash .ci/run` does the same as `make check` on a clean machine, installs what is missing, prints the
 wall time and signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
+Longer runs are make targets outside CI. `make sweeps` runs every trim code at tt on the extracted core
+against the model, the whole P1dB and blocker curves and the model's inputs at every corner, and the ports
+at tt, into build/datasheet (about 100 CPU minutes). `make plots` then writes the datasheet's plots
+(doc/plots.py), and `make crossings` runs the block benches at the corner crossings.
+
 ## 3. Tools
 
 The project needs the machine's own sign-off command, `signoff`, with ngspice 45, KLayout, Magic and
-Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest and klayout
-(requirements.txt). `make layout` draws the core and extracts it, and every sign-off run needs it first. `signoff run` is the
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest, klayout and matplotlib
+(requirements.txt, matplotlib for the plots only). `make layout` draws the core and extracts it, and every sign-off run needs it first. `signoff run` is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending, which this revision still has.
 
@@ -118,9 +114,17 @@ The sources are arranged as follows.
 | layout/pathres.py         | series resistance of each drawn path, from the GDS                |
 | layout/merge.py           | extracted core with parallel fingers written as one device        |
 | benches/                  | ngspice testbenches, their shared surroundings, and tone.py       |
+| benches/filter.py         | filter command bench: blocks, model, trim, then transistors at the trimmed code and code 8 |
+| benches/model.py          | model command bench: noise figure at every code and the block figures |
+| benches/conductance.spice, benches/admittance.spice | block simulations that model/inputs.py includes |
 | benches/crossings.toml    | corners of the crossings run (`make crossings`), outside CI       |
+| benches/sweeps.toml       | the code sweep of `make sweeps`, outside CI                       |
+| model/busnip_model.py     | LPTV model from the adjoint network, and the whole switched network at VX |
+| model/inputs.py           | block simulations at the corner that give the model its inputs    |
+| model/trim.py             | production trim: the code nearest 60 MHz from gains at fs and fs +/- 30 MHz |
 | signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), the locked limits and the pending list |
 | tests/                    | tests of the measurement code, and the planted faults             |
+| doc/datasheet.rst         | datasheet, with plots generated by doc/plots.py                   |
 | doc/design_review.rst     | findings against the plan and the run that covers each            |
 | doc/failures.rst          | design failures met, with cause and fix                           |
 
