@@ -95,7 +95,7 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Phase gap, 8 samples (ps)            | at least 0      | 3.38     | 2.79     | 1.49     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Noise figure, model (dB)             | at most 4       | 0.77     | 0.58     | 0.91     |
+| Noise figure, model (dB)             | at most 4       | 1.03     | 0.74     | 1.26     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Power at tt (mW)                     | at most 7       | 6.33     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -128,12 +128,14 @@ adds to the banks' reactance.
 
 The noise figure is an estimate from the model, since ngspice has no periodic noise analysis and its
 devices are silent in transient. It is the spot noise figure at VX for a 50 ohm source at 290 K, with every
-resistance of the IP at the corner temperature. At fs + 1 MHz it lies between 0.75 and 0.77 dB at tt, 0.57
-and 0.58 dB at ss_cold, and 0.88 and 0.91 dB at ff_hot over the 16 codes (model bench, sign-off run).
-Folding of the source's own noise from 3 fs, 5 fs and above sets most of it. The ideal 4-path filter gives
-0.91 dB. A higher switch resistance and a longer dead time lower the figure at VX, because VX then
-follows the source more closely, at the cost of rejection. doc/noise_figure.png gives the figure against
-frequency at code 8 (`make sweeps`, model runs).
+resistance of the IP at the corner temperature, taken from the whole switched network with the noise of
+the source, of each path's resistance, of the bank leakage and of the bias divider folded from every
+harmonic up to 96 fs. At fs + 1 MHz it lies between 1.02 and 1.03 dB at tt, 0.73 and 0.74 dB at ss_cold,
+and 1.25 and 1.26 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
+noise from 3 fs, 5 fs and above sets most of it, since the ideal 4-path filter gives 0.91 dB. A higher
+switch resistance and a longer dead time lower the figure at VX, because VX then follows the source more
+closely, at the cost of rejection, which is why ss_cold reads lowest. doc/noise_figure.png gives the figure
+against frequency at code 8 (`make sweeps`, model runs).
 
 .. image:: noise_figure.png
 
@@ -176,9 +178,44 @@ extracted core then has are given below (filter bench, sign-off run).
 
 Both bandwidths come from the same quadratic fit of 1/G^2 over fs, fs +/- 10 MHz and fs +/- 30 MHz, the
 model's on its own gains at those tones. Every code at tt is given below, on the extracted core in the
-shorter run of fs and fs +/- 31.25 MHz, against the model (`make sweeps`, bench codes).
+shorter run of fs and fs +/- 31.25 MHz, against the model's fit over fs, fs +/- 10 MHz and fs +/- 30 MHz
+(`make sweeps`, bench codes).
 
-CODE_TABLE
++------+-----------------------------+--------------------+-----------+
+| Code | Bandwidth, extracted (MHz)  | Bandwidth, model   | Error (%) |
++======+=============================+====================+===========+
+| 0    | 88.94                       | 89.19              | 0.28      |
++------+-----------------------------+--------------------+-----------+
+| 1    | 84.74                       | 84.97              | 0.28      |
++------+-----------------------------+--------------------+-----------+
+| 2    | 80.78                       | 81.06              | 0.35      |
++------+-----------------------------+--------------------+-----------+
+| 3    | 77.41                       | 77.66              | 0.33      |
++------+-----------------------------+--------------------+-----------+
+| 4    | 73.87                       | 74.17              | 0.41      |
++------+-----------------------------+--------------------+-----------+
+| 5    | 71.06                       | 71.34              | 0.39      |
++------+-----------------------------+--------------------+-----------+
+| 6    | 68.28                       | 68.60              | 0.46      |
++------+-----------------------------+--------------------+-----------+
+| 7    | 65.92                       | 66.23              | 0.47      |
++------+-----------------------------+--------------------+-----------+
+| 8    | 63.35                       | 63.70              | 0.55      |
++------+-----------------------------+--------------------+-----------+
+| 9    | 61.24                       | 61.59              | 0.56      |
++------+-----------------------------+--------------------+-----------+
+| 10   | 59.19                       | 59.56              | 0.63      |
++------+-----------------------------+--------------------+-----------+
+| 11   | 57.39                       | 57.76              | 0.64      |
++------+-----------------------------+--------------------+-----------+
+| 12   | 55.46                       | 55.86              | 0.72      |
++------+-----------------------------+--------------------+-----------+
+| 13   | 53.90                       | 54.29              | 0.74      |
++------+-----------------------------+--------------------+-----------+
+| 14   | 52.31                       | 52.73              | 0.81      |
++------+-----------------------------+--------------------+-----------+
+| 15   | 50.93                       | 51.37              | 0.85      |
++------+-----------------------------+--------------------+-----------+
 
 6. Power and clock input
 ========================

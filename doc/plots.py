@@ -45,6 +45,14 @@ def results(folder):
     return tone.measure(tone.read_manifest(os.path.join(folder, "manifest")), folder)
 
 
+def label(axes, xlabel, ylabel=None, columns=1):
+    axes.set_xlabel(xlabel)
+    if ylabel:
+        axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=columns)
+
+
 def save(figure, name):
     figure.tight_layout()
     figure.savefig(os.path.join(DOC, name), dpi=DPI)
@@ -72,10 +80,7 @@ def response():
                    if not math.isclose(item.tone.freq, fs, rel_tol=tone.FREQ_MATCH)]
         axes.plot([p[0] / 1e6 for p in points], [20 * math.log10(p[1]) for p in points], "o",
                   color=line.get_color(), label=f"TRIM = {code}, extracted core")
-    axes.set_xlabel("offset from fs = 1 GHz (MHz)")
-    axes.set_ylabel("|V(VX)| / source EMF (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    label(axes, "offset from fs = 1 GHz (MHz)", "|V(VX)| / source EMF (dB)")
     save(figure, "response.png")
 
 
@@ -91,10 +96,7 @@ def lo_phases():
     figure, axes = plt.subplots(figsize=SIZE)
     for path_index in range(4):
         axes.plot((time[keep] - 20e-9) * 1e12, data[keep, 1 + path_index], label=f"LO{path_index + 1}")
-    axes.set_xlabel("time (ps)")
-    axes.set_ylabel("gate voltage (V)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=4)
+    label(axes, "time (ps)", "gate voltage (V)", columns=4)
     save(figure, "lo_phases.png")
 
 
@@ -111,10 +113,7 @@ def noise_figure():
         inputs = busnip_model.load_inputs(os.path.join(folder, "inputs.json"))
         values = [busnip_model.nf_db(inputs, 8, offset) for offset in offsets]
         axes.plot(offsets / 1e6, values, label=corner)
-    axes.set_xlabel("offset from fs = 1 GHz (MHz)")
-    axes.set_ylabel("spot noise figure (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    label(axes, "offset from fs = 1 GHz (MHz)", "spot noise figure (dB)")
     save(figure, "noise_figure.png")
 
 
@@ -129,13 +128,10 @@ def linearity():
         left.plot(levels, drops, "o-", label=corner)
         _, _, levels, drops = tone.blocker_curve(results(one(f"curves_{corner}/spec/blocker/{corner}_curve*")))
         right.plot(levels, drops, "o-", label=corner)
-    left.set_xlabel("tone at fs (dBm available)")
-    right.set_xlabel("blocker at fs + 200 MHz (dBm available)")
-    left.set_ylabel("gain drop at fs (dB)")
     for axes in (left, right):
         axes.axhline(1.0, color="grey", linewidth=0.8)
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=7)
+    label(left, "tone at fs (dBm available)", "gain drop at fs (dB)")
+    label(right, "blocker at fs + 200 MHz (dBm available)")
     save(figure, "linearity.png")
 
 

@@ -43,7 +43,7 @@ gives the same figures with the conditions, the trim, the ports and the plots.
 | Phase width, 8 samples        | 235 to 265 ps  | least 237.5   | least 235.8   | least 241.1   | extracted core | met      |
 | Phase gap                     | at least 0 ps  | 7.88          | 9.16          | 4.90          | extracted core | met      |
 | Phase gap, 8 samples          | at least 0 ps  | least 3.38    | least 2.79    | least 1.49    | extracted core | met      |
-| Noise figure at fs + 1 MHz    | at most 4 dB   | 0.77          | 0.58          | 0.91          | model, worst of 16 codes | met |
+| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.03          | 0.74          | 1.26          | model, worst of 16 codes | met |
 | Power at tt                   | at most 7 mW   | 6.33          |               |               | extracted core | met      |
 | Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | extracted core | met      |
 | Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.29   | least 12.20   | extracted core | met      |
@@ -158,19 +158,21 @@ allows and under the 120 aimed at. busnip.toml took 993 s and ended SIGNOFF OPEN
 ## 6. Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, on
-the schematic core (before the layout key was added), with the phase generator and drivers of attempt 3.
-The table gives the worst figure of each bench.
+the extracted core with the phase generator and the bias divider as schematics. The table gives the worst
+figure of each bench.
 
 | Row                      | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V | ss, bcs, -40 C, 1.08 V | ff, wcs, 85 C, 1.32 V |
 |--------------------------|-------------------|------------------|------------------|------------------------|-----------------------|
-| phase width (ps)         | 241.8             | 246.6            | 242.9            | 240.3                  | 245.8                 |
-| phase gap (ps)           | 8.22              | 3.35             | 7.04             | 9.67                   | 4.23                  |
-| C(0)/C(8)                | 0.698             | 0.700            | 0.699            | 0.700                  | 0.698                 |
-| C(15)/C(8)               | 1.262             | 1.260            | 1.262            | 1.260                  | 1.262                 |
-| VX_DC (V)                | 0.1657            | 0.1357           | 0.1355           | 0.1356                 | 0.1661                |
+| phase width (ps)         | 240.9             | 246.0            | 242.3            | 240.5                  | 245.1                 |
+| phase gap (ps)           | 9.13              | 4.02             | 7.68             | 9.50                   | 4.88                  |
+| both LOs high (ps)       | 0                 | 0                | 0                | 0                      | 0                     |
+| C(0)/C(8)                | 0.705             | 0.708            | 0.705            | 0.708                  | 0.705                 |
+| C(15)/C(8)               | 1.254             | 1.251            | 1.254            | 1.251                  | 1.254                 |
+| VX_DC (V)                | 0.1657            | 0.1357           | 0.1355           | 0.1357                 | 0.1661                |
 | bias current (uA)        | 7.66              | 7.50             | 6.14             | 7.66                   | 7.50                  |
-| switch Ron (ohm)         | 4.30              | 6.34             | 7.90             | 7.28                   | 4.79                  |
+| switch Ron (ohm)         | 4.29              | 6.33             | 7.85             | 7.24                   | 4.78                  |
 
-Every block works at every crossing. The switch misses its 7.5 ohm budget at ss, 85 C and 1.08 V, and the
-nominal gap falls under the driver's 4 ps budget at ff, 85 C and 1.08 V. Both are listed in signoff/pending.
-The crossings were not rerun on the extracted core.
+Every block works at every crossing. The switch misses its 7.5 ohm block budget at ss, 85 C and 1.08 V
+with 7.85 ohm, which is listed in signoff/pending. The locked corners meet it, and the filter's rows there
+were not run. On the schematic core the nominal gap had fallen to 3.35 ps at ff, 85 C and 1.08 V, under the
+driver's 4 ps budget; on the extracted core it is 4.02 ps.
