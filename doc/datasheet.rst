@@ -267,9 +267,19 @@ above half supply together. The gap is set by the weak pull-up of each driver's 
 =============
 
 While CLK2P and CLK2N sit at the same level, at 0 V or at VDD, the divider holds its state and no LO
-edge occurs (hold bench, every corner, extracted core, hold_edges = 0). The switch that was on stays on,
-so VX stays connected to one bank. The first boundary after the clock restarts from both legs high
-HOLD_RESTART
+edge occurs (hold bench, every corner, extracted core, hold_edges = 0). The LO that was high when the
+clock stopped stays high, so VX stays connected to one bank (seen at tt, where LO4 stays high through
+both holds). When the clock restarts, the first boundaries keep a positive gap and adjacent LOs are
+never above half supply together. The least first gap after a restart from both legs high is given
+below (hold bench, sign-off run).
+
++--------------------------------------+----------+----------+----------+
+| Figure                               | tt       | ss_cold  | ff_hot   |
++======================================+==========+==========+==========+
+| Least gap after a restart (ps)       | 6.55     | 3.98     | 4.47     |
++--------------------------------------+----------+----------+----------+
+| Both LOs high after a restart (ps)   | 0        | 0        | 0        |
++--------------------------------------+----------+----------+----------+
 
 10. Layout
 ==========

@@ -127,8 +127,9 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
      - serious
      - The divider free-runs in band while both CLK2 legs sit at the same level.
      - The latch writers draw from rails that are cut while the legs are equal (doc/failures.rst, 2.8).
-     - hold bench at every corner. hold_edges is met (no LO edge while the legs are equal).
-       hold_restart_gap misses at ss_cold (-5.01 ps) on the extracted core and is open.
+     - hold bench at every corner. hold_edges is met (no LO edge while the legs are equal), and
+       hold_restart_gap is met with 3.98 ps at ss_cold after the HOLD1 inverter was resized
+       (doc/failures.rst, 2.10).
    * - DR13
      - moderate
      - The gap search started 100 ps before the fall, so a long overlap read as a large positive gap.

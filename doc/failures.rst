@@ -116,7 +116,7 @@ the final NMOS was widened from 70 to 84 um. The extracted core then gives 235.8
 With both CLK2 legs at the same level the clocked writers were half open and the divider free-ran in band.
 The writers now draw from rails that a NOR and a NAND of the legs cut whenever the legs are equal. A first
 hold NOR was too slow and let a half-open latch flip as the clock stopped, and an undersized HOLD1 path made
-the divider miss the first edge after a restart at ss_cold. Both were resized.
+the divider miss the first edge after a restart at ss_cold. Both were resized, and HOLD1 again in 2.10.
 
 2.9 LO edges and latch skew still over their budgets
 ----------------------------------------------------
@@ -124,6 +124,19 @@ the divider miss the first edge after a restart at ss_cold. Both were resized.
 The LO rise is 46 ps at ss_cold on the schematic against the 25 ps budget, because the final pull-up is
 deliberately weak. The latch skew is 1.2 ps at tt and 3.5 ps at ff_hot against 2 ps. Neither budget is a
 locked row, and neither was mended.
+
+2.10 First gap after a restart from both legs high
+--------------------------------------------------
+
+On the extracted core the first boundary after the clock restarted from both legs high read -5.01 ps,
+with 4.5 ps of both LOs high, at ss_cold. The pull-up rail of the first latch to write opened one
+inverter after its pull-down rail, about 100 ps after the edge, so that latch was still at part swing
+(0.78 V) when the other latch opened. The other latch's complement, pulled down by a gate at part swing,
+then fell 31 ps after its true output rose. The HOLD1 inverter went from 64 um NMOS and 128 um PMOS to
+96 um and 8 um, so that HOLD1 falls about 30 ps after HOLD1B at ss_cold. The first gap is now 6.55, 3.98
+and 4.47 ps at tt, ss_cold and ff_hot, with the phase rows and power unchanged to 0.01 ps and 0.2 uW.
+The crossings ss, 85 C, 1.08 V (-7.50 ps) and ss with bcs passives (-4.78 ps), which missed as well, are
+mended with it (3.07 and 3.92 ps).
 
 3. Benches and measurement
 ==========================

@@ -66,8 +66,14 @@ XNH5   HOLD1B CLK2N  H4   VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
 XNH6   H4     CLK2P  VSS  VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
 XPH5   HOLD1B CLK2P  VDD  VDD  sg13_lv_pmos  w=64u     l=0.13u ng=43   $ NEN must be fully on by the second edge after a restart
 XPH6   HOLD1B CLK2N  VDD  VDD  sg13_lv_pmos  w=64u     l=0.13u ng=43
-XNH7   HOLD1  HOLD1B VSS  VSS  sg13_lv_nmos  w=64u     l=0.13u ng=43
-XPH7   HOLD1  HOLD1B VDD  VDD  sg13_lv_pmos  w=128u    l=0.13u ng=85   $ opens 240 um of PE1 in time for the first toggle at ss_cold
+
+* HOLD1 must fall soon after HOLD1B rises. Otherwise the first write after a
+* restart from both legs high is still at part swing when the other latch
+* opens, which then writes its complement late and closes the first gap.
+* The PMOS only sets the hold, while the clocked pull-ups are off anyway, and
+* a wide one fights XNH7 through the slow rise of HOLD1B.
+XNH7   HOLD1  HOLD1B VSS  VSS  sg13_lv_nmos  w=96u     l=0.13u ng=64   $ drops 240 um of PE1 gate in about 30 ps at ss_cold
+XPH7   HOLD1  HOLD1B VDD  VDD  sg13_lv_pmos  w=8u      l=0.13u ng=5    $ HOLD1 settles within 0.7 ns of a hold at ss_cold, and HOLD1B carries less load
 
 * gated rails, one pair for each latch
 * The pull-ups wait for HOLD1 as well as HOLD0. After a restart from both

@@ -61,16 +61,15 @@ The project's own rows from the same run are given below.
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
 | Switch Ron                    | at most 7.5 ohm | 5.18         | 7.19          | 4.78          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 4.90         | -5.01         | 3.97          | open     |
+| First gap after a clock restart | at least 0 ps | 6.55         | 3.98          | 4.47          | met      |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
 faults are caught as follows: decode_wrong_pair and decode_balanced_slip by phase_overlap, switch_width
 (a 16 um switch, 55 to 103 ohm) by switch_ron, and bias_swapped_resistor (the divider's bottom resistor
-with w and l swapped) by noise_figure at 9.9 dB. The first gap after a restart from both CLK2 legs high
-misses at ss_cold since the LO driver was re-centred on the extracted core. It is listed in
-signoff/pending, as is the driver fault whose copy the layout script cannot draw.
+with w and l swapped) by noise_figure at 10.1 dB. The driver fault, whose copy the layout script cannot
+draw, is listed in signoff/pending.
 
 ## 2. Use
 
@@ -173,6 +172,8 @@ figure of each bench.
 | switch Ron (ohm)         | 4.29              | 6.33             | 7.85             | 7.24                   | 4.78                  |
 
 Every block works at every crossing. The switch misses its 7.5 ohm block budget at ss, 85 C and 1.08 V
-with 7.85 ohm, which is listed in signoff/pending. The locked corners meet it, and the filter's rows there
-were not run. On the schematic core the nominal gap had fallen to 3.35 ps at ff, 85 C and 1.08 V, under the
+with 7.85 ohm, which is listed in signoff/pending. The locked corners meet it, and the whole filter
+bench at that crossing meets every filter row: trim code 6, insertion loss 2.01 dB, rejection 11.04 dB,
+bandwidth 59.29 MHz and model error 0.48 % (`signoff sim benches/crossings.toml filter --corner
+ss_hot_low`). On the schematic core the nominal gap had fallen to 3.35 ps at ff, 85 C and 1.08 V, under the
 driver's 4 ps budget; on the extracted core it is 4.02 ps.
