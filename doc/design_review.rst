@@ -40,7 +40,7 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
        pull-up (P/N 1.5) in the final LO driver stage next to the gate load, where it spreads least.
      - phase_width and phase_overlap with their mismatch rows, every boundary printed by the phase
        bench. Met at all three corners on the extracted core, nominal and with 8 samples (least width
-       235.8 ps at ss_cold, least gap 1.49 ps at ff_hot).
+       235.8 ps at ss_cold, least gap 1.50 ps at ff_hot).
    * - DR2
      - serious
      - A complement made by one more inverter skews true against complement by 15 to 20 ps, so
@@ -58,7 +58,7 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
        The model takes g(t) from a clocked run of the phase generator and the extracted core at each
        corner (model/inputs.py), and VX follows the source while every switch is off.
      - rejection at the trimmed code at every corner, met with 11.29 dB at ss_cold. model_agreement met
-       with 0.64, 0.51 and 0.47 % at tt, ss_cold and ff_hot, and bandwidth met with 59.1 to 59.7 MHz.
+       with 0.63, 0.51 and 0.47 % at tt, ss_cold and ff_hot, and bandwidth met with 59.1 to 59.7 MHz.
        The model bench prints the conduction fraction, 0.83, 0.70 and 0.90.
    * - DR4
      - moderate
@@ -122,7 +122,7 @@ needs is not built yet. Every open or pending item is listed in signoff/pending.
      - The structure changed: NAND decoding into a three-stage driver, latches balanced for skew, and a
        gap that spreads less across corners (doc/failures.rst, 2.6 and 2.7).
      - phase_width_mismatch and phase_overlap_mismatch on the extracted core, 8 samples at three corners.
-       Met with 235.8 ps and 1.49 ps at worst. Power met at tt.
+       Met with 235.8 ps and 1.50 ps at worst. Power met at tt.
    * - DR12
      - serious
      - The divider free-runs in band while both CLK2 legs sit at the same level.

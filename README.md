@@ -36,18 +36,18 @@ gives the same figures with the conditions, the trim, the ports and the plots.
 |-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
 | Insertion loss at fs          | at most 4 dB   | 2.30          | 1.95          | 2.53          | extracted core, trimmed code | met      |
 | Rejection at fs + 200 MHz     | at least 10 dB | 12.73         | 11.29         | 13.13         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.18         | 59.07         | 59.72         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.35       | 54.90         | 72.50         | extracted core, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.64          | 0.51          | 0.47          | model against extracted core | met |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.19         | 59.07         | 59.72         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.36       | 54.90         | 72.50         | extracted core, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.63          | 0.51          | 0.47          | model against extracted core | met |
 | Phase width                   | 235 to 265 ps  | 242.1         | 240.8         | 245.1         | extracted core | met      |
 | Phase width, 8 samples        | 235 to 265 ps  | least 237.5   | least 235.8   | least 241.1   | extracted core | met      |
-| Phase gap                     | at least 0 ps  | 7.88          | 9.16          | 4.90          | extracted core | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 3.38    | least 2.79    | least 1.49    | extracted core | met      |
+| Phase gap                     | at least 0 ps  | 7.89          | 9.16          | 4.91          | extracted core | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 3.39    | least 2.79    | least 1.50    | extracted core | met      |
 | Noise figure at fs + 1 MHz    | at most 4 dB   | 1.03          | 0.74          | 1.26          | model, worst of 16 codes | met |
 | Power at tt                   | at most 7 mW   | 6.33          |               |               | extracted core | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | extracted core | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.29   | least 12.20   | extracted core | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.3          | 6.9           | 1.3           | extracted core, code 8 | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.46        |               |               | extracted core | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.28   | least 12.20   | extracted core | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 6.9           | 1.3           | extracted core, code 8 | met      |
 | Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.9          | extracted core, code 8 | met      |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
@@ -59,7 +59,7 @@ The project's own rows from the same run are given below.
 | VX offset, tune               | within 5 mV    | 0.25          | 0.21          | 0.31          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
-| Switch Ron                    | at most 7.5 ohm | 5.18         | 7.19          | 4.78          | met      |
+| Switch Ron                    | at most 7.5 ohm | 5.18         | 7.22          | 4.78          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
 | First gap after a clock restart | at least 0 ps | 6.55         | 3.98          | 4.47          | met      |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
@@ -67,9 +67,10 @@ The project's own rows from the same run are given below.
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
 faults are caught as follows: decode_wrong_pair and decode_balanced_slip by phase_overlap, switch_width
-(a 16 um switch, 55 to 103 ohm) by switch_ron, and bias_swapped_resistor (the divider's bottom resistor
-with w and l swapped) by noise_figure at 10.1 dB. The driver fault, whose copy the layout script cannot
-draw, is listed in signoff/pending.
+(a 16 um switch, 55 to 103 ohm) by switch_ron, bias_swapped_resistor (the divider's bottom resistor with
+w and l swapped) by noise_figure at 10.1 dB, and driver_odd_polarity (the final driver stage fed from
+stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain when the core
+is drawn.
 
 ## 2. Use
 
@@ -149,10 +150,18 @@ runs at tt.
 | phase bench (6 ns)               | 5.6            | 19.0           | 11.8                |
 | filter bench                     | 363            | 779            | 444                 |
 
+The filter is one command bench (benches/filter.py). At each corner it simulates the blocks for the
+model (model/inputs.py, about 25 CPU s), computes the model's gains at all 16 codes, runs the production
+trim on them, and then simulates the whole filter at the picked code (the tone set above) and at code 8 in
+a shorter run of fs and fs +/- 31.25 MHz, whose 32 ns windows need 242 ns of simulation against 446 ns.
+Both transistor runs took 9 CPU minutes at ss_cold. The model bench (benches/model.py) repeats the block
+simulations and computes the noise figure at every code, about 50 CPU s a corner, so the model fault
+aimed at noise_figure costs little.
+
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1058 s on 8 cores and 110.7 CPU minutes, within the 180 minutes that a 2-core machine
-allows and under the 120 aimed at. busnip.toml took 993 s and ended SIGNOFF OPEN, and busnip_core.toml took
-42 s and ended SIGNOFF PASS.
+every fault) took 1451 s on 8 cores and 148.9 CPU minutes, within the 180 minutes that a 2-core machine
+allows but over the 120 aimed at. The filter's second transistor run, the model bench and two more faults
+account for most of the rise from 110.7 minutes. busnip.toml took 1343 s and busnip_core.toml 52 s.
 
 ## 6. Crossings
 
