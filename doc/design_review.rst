@@ -19,8 +19,9 @@ the gap in the LO driver. No limit of the specification was eased by any fix.
 ===========
 
 The table gives each finding, its severity, the fix taken, the test or run that covers it and its status
-in this revision. A status of "open" means the covering run exists and misses, "pending" that the part it
-needs is not built yet. Every open or pending item is listed in signoff/pending.
+in this revision. Every covering run exists and every row it names is met on the extracted core. Block
+budgets that still miss are named in their row, and the one that misses at a crossing is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1

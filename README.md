@@ -95,7 +95,9 @@ The project needs the machine's own sign-off command, `signoff`, with ngspice 45
 Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest, klayout and matplotlib
 (requirements.txt, matplotlib for the plots only). `make layout` draws the core and extracts it, and every sign-off run needs it first. `signoff run` is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in signoff/pending, which this revision still has.
+that every failing item is listed in signoff/pending. Both configurations end SIGNOFF PASS in this
+revision, and signoff/pending lists only a block budget that misses at a crossing outside the sign-off
+corners.
 
 ## 4. Files
 
@@ -159,9 +161,10 @@ simulations and computes the noise figure at every code, about 50 CPU s a corner
 aimed at noise_figure costs little.
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1451 s on 8 cores and 148.9 CPU minutes, within the 180 minutes that a 2-core machine
+every fault) took 1347 s on 8 cores and 139.0 CPU minutes, within the 180 minutes that a 2-core machine
 allows but over the 120 aimed at. The filter's second transistor run, the model bench and two more faults
-account for most of the rise from 110.7 minutes. busnip.toml took 1343 s and busnip_core.toml 52 s.
+account for most of the rise from 110.7 minutes. busnip.toml took 1236 s and busnip_core.toml 54 s, and
+both ended SIGNOFF PASS.
 
 ## 6. Crossings
 
