@@ -18,7 +18,6 @@ import inputs as block_inputs  # noqa: E402
 import tone  # noqa: E402
 
 UNTRIMMED_CODE = 8
-TRIM_TARGET_MHZ = 60.0
 
 
 class BenchError(Exception):
@@ -55,14 +54,8 @@ def write_deck(folder, code, control):
 
 def simulate(folder, code, control):
     os.makedirs(folder, exist_ok=True)
-    deck = write_deck(folder, code, control)
-    log = os.path.join(folder, "deck.log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice at TRIM = {code} exited with {done.returncode}, see {log}")
     try:
-        block_inputs.check_log(block_inputs.read_text(log), log)
+        block_inputs.run_deck(write_deck(folder, code, control))
     except block_inputs.InputsError as error:
         raise BenchError(f"ngspice at TRIM = {code}: {error}")
 

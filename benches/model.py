@@ -32,7 +32,7 @@ def main():
 
     # every code, since the trim may pick any of them
     for code, value in noise:
-        print(f"nf_db = {value:.4f}", file=sys.stdout)
+        print(f"nf_db = {value:.4f}")
         print(f"model: TRIM = {code:2d}  nf_db {value:.4f}", file=sys.stderr)
     print(f"conduction = {conduction:.4f}")
     for name, value in figures:

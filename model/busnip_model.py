@@ -684,11 +684,11 @@ class Network:
         drive = np.linalg.solve(shifted, (step - identity) @ np.moveaxis(drives, 0, -1)[None])
         drive = np.moveaxis(drive, -1, 1)
 
+        # one period from rest, and the period's transition, give the periodic start
         state = np.zeros((f.size, drives.shape[0], size), complex)
-        for n in range(self.M):
-            state = np.einsum("fij,fdj->fdi", step[:, n], state) + drive[:, :, n]
         cycle = np.broadcast_to(identity, (f.size, size, size)).astype(complex)
         for n in range(self.M):
+            state = np.einsum("fij,fdj->fdi", step[:, n], state) + drive[:, :, n]
             cycle = step[:, n] @ cycle
         state = np.linalg.solve((identity - cycle)[:, None], state[..., None])[..., 0]
 
@@ -704,7 +704,7 @@ class Network:
         return self.periodic(f)[:, 0].mean(axis=-1)
 
     def noise_drives(self):
-        """Unit white sources of the network and their temperatures, as drives for periodic.
+        """Unit white sources of the network as drives for periodic, the source EMF first.
 
         A path's noise voltage of density 2kT R(t) in series with its
         conductance g(t) injects g e, which is sqrt(g) times a unit source of
@@ -714,23 +714,20 @@ class Network:
         if not self.vx_state:
             raise ModelError("the network's noise needs capacitance at VX")
         size = self.a.shape[-1]
-        drives, kinds = [self.b], ["source"]
+        drives = [self.b]
         for path in range(self.N):
             state = 2 + path
             drive = np.zeros((self.M, size))
             drive[:, 1] = -np.sqrt(self.gk[path]) / self.Cx
             drive[:, state] = np.sqrt(self.gk[path]) / self.C
             drives.append(drive)
-            kinds.append("device")
             drive = np.zeros((self.M, size))
             drive[:, state] = math.sqrt(self.G_L) / self.C
             drives.append(drive)
-            kinds.append("device")
         drive = np.zeros((self.M, size))
         drive[:, 1] = math.sqrt(self.G_b) / self.Cx
         drives.append(drive)
-        kinds.append("device")
-        return np.stack(drives), kinds
+        return np.stack(drives)
 
     def noise_factor(self, f, kelvin, source_ohm, orders=NOISE_ORDERS, chunk=48):
         """Spot noise factor at f against the source at 290 K.
@@ -738,7 +735,7 @@ class Network:
         Every input frequency f - k fs with |k| <= orders folds onto f, with the
         transfer given by the k-th Fourier coefficient of the periodic VX.
         """
-        drives, kinds = self.noise_drives()
+        drives = self.noise_drives()
         orders_all = np.arange(-orders, orders + 1)
         ramp = np.exp(-2j * math.pi * np.outer(orders_all, np.arange(self.M)) / self.M)
         power = np.zeros(drives.shape[0])
@@ -750,9 +747,9 @@ class Network:
             power += np.sum(np.abs(coefficients) ** 2, axis=0)
             if 0 in part:
                 signal = abs(coefficients[list(part).index(0), 0]) ** 2
-        kelvins = np.array([SOURCE_KELVIN if kind == "source" else kelvin for kind in kinds])
-        weights = kelvins * np.array([source_ohm if kind == "source" else 1.0 for kind in kinds])
-        return float(np.sum(weights * power) / (SOURCE_KELVIN * source_ohm * signal))
+        # the source's EMF has density 2kT0 Rs, every device source 2kT
+        device = kelvin * np.sum(power[1:])
+        return float((SOURCE_KELVIN * source_ohm * power[0] + device) / (SOURCE_KELVIN * source_ohm * signal))
 
 
 @functools.lru_cache(maxsize=32)

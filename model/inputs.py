@@ -398,16 +398,21 @@ def write_deck(folder, name, title, header, netlist):
     return path
 
 
-def simulate(folder, name, title, header, netlist):
-    deck = write_deck(folder, name, title, header, netlist)
-    log = Path(folder) / f"{name}.log"
+def run_deck(deck):
+    """Run a deck in batch in its own folder, its log beside it, and fail on any error in the log."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
     log.unlink(missing_ok=True)
-    with open(Path(folder) / f"{name}.out", "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+    with open(deck.with_suffix(".out"), "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=deck.parent,
                                 stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise InputsError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
     check_log(read_text(log), log)
+
+
+def simulate(folder, name, title, header, netlist):
+    run_deck(write_deck(folder, name, title, header, netlist))
 
 
 def measure(out_path, figures=None):
