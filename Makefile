@@ -6,7 +6,7 @@ CONFIG  := signoff/busnip.toml
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: all setup sim check test signoff sweeps plots crossings clean
+.PHONY: all setup sim check test signoff sweeps plots crossings montecarlo clean
 
 all: sim
 
@@ -80,6 +80,24 @@ crossings: setup
 	done; \
 	cat build/crossings/table.md; \
 	exit $$status
+
+# Fixed-seed mismatch samples of the phase bench at each corner (about 40 CPU
+# minutes), then each width's and gap's mean and sigma against the
+# three-sigma goal in build/montecarlo/table.md. signoff sim exits non-zero
+# when one sample misses a locked row, which the table must still report, so
+# its status is only printed. The script fails on a missing or broken run.
+MONTECARLO := build/montecarlo
+SAMPLES    := 64
+
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+montecarlo: setup layout
+	@signoff sim $(CONFIG) phase --corner $(subst $(space),$(comma),$(strip $(CORNERS))) --samples $(SAMPLES) \
+	    -j $(JOBS) --out $(MONTECARLO) || echo "signoff sim exited with $$?, see the rows above"
+	$(PYTHON) benches/montecarlo.py $(MONTECARLO)/spec/phase --corners $(subst $(space),$(comma),$(strip $(CORNERS))) \
+	    --samples $(SAMPLES) --table $(MONTECARLO)/table.md
 
 # -----------------------------------------------------------------------------
 # Drawn core

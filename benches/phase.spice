@@ -7,6 +7,8 @@ busnip phase testbench: LO widths, gaps and latch skew at CLK2 = 2 GHz
 .param fclk   = 2e9
 .param tclk   = {1/fclk}
 .param tedge  = {30p/0.8}
+.param duty   = 0.5
+.param skew   = 0
 
 *==============================================================================
 * surroundings
@@ -19,8 +21,11 @@ rrf    rfsrc   rfin  50
 cvx    vx      0  100f
 
 * clock legs, 30 ps 10-90 % edges behind 50 ohm
-vckp   ckpsrc  0  pulse(0 {vdd} {tclk/4}          {tedge} {tedge} {tclk/2-tedge} {tclk})
-vckn   cknsrc  0  pulse(0 {vdd} {tclk/4+tclk/2}   {tedge} {tedge} {tclk/2-tedge} {tclk})
+* CLK2P is high for duty of the period and CLK2N is its complement, delayed
+* by skew. A duty error then moves the Q latch against the I latch, which a
+* common error of both legs would not.
+vckp   ckpsrc  0  pulse(0 {vdd} {tclk/4}                 {tedge} {tedge} {duty*tclk-tedge}     {tclk})
+vckn   cknsrc  0  pulse(0 {vdd} {tclk/4+duty*tclk+skew}  {tedge} {tedge} {(1-duty)*tclk-tedge} {tclk})
 rckp   ckpsrc  clk2p  50
 rckn   cknsrc  clk2n  50
 
