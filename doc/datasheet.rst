@@ -42,7 +42,7 @@ The ports are listed below.
 +--------------+-----------+------------------------------------------------------------------------+
 | VX           | output    | filter node, to the LNA input (100 fF), DC level VX_DC near 0.15 V     |
 +--------------+-----------+------------------------------------------------------------------------+
-| CLK2P, CLK2N | input     | complementary full-swing CMOS clock at 2 fs (0.6 to 2.0 GHz), 50 % duty |
+| CLK2P, CLK2N | input     | complementary full-swing CMOS clock, 2 fs (0.6 to 2.0 GHz), 50 % duty  |
 +--------------+-----------+------------------------------------------------------------------------+
 | TRIM3..TRIM0 | input     | static bandwidth code, TRIM3 the MSB; a higher code gives more C       |
 +--------------+-----------+------------------------------------------------------------------------+
@@ -65,6 +65,10 @@ loads VX with 100 fF and drives each clock leg from a pulse source with 30 ps 10
 | Process, passives    | tt, ss, ff           | ss_cold with res, cap wcs; ff_hot with bcs        |
 +----------------------+----------------------+---------------------------------------------------+
 | Centre fs            | 0.3 to 1.0 GHz       | rows at fs = 1 GHz, tuning at 0.3, 0.65, 1.0 GHz  |
++----------------------+----------------------+---------------------------------------------------+
+| CLK2 duty            | 49.5 to 50.5 %       | clock rows at both ends, every corner (section 8) |
++----------------------+----------------------+---------------------------------------------------+
+| CLK2N skew           | -5 to +5 ps          | clock rows at both ends, every corner (section 8) |
 +----------------------+----------------------+---------------------------------------------------+
 
 4. Performance
@@ -265,6 +269,20 @@ bench, `make sweeps`). Each is high for a quarter period less the gap, and adjac
 above half supply together. The gap is set by the weak pull-up of each driver's final stage.
 
 .. image:: lo_phases.png
+
+The I latch is written on CLK2P rising and the Q latch on CLK2N rising, so a duty error of CLK2 moves
+alternate widths by about 5 ps per 1 %, and a skew of CLK2N against CLK2P moves alternate gaps by about
+0.4 ps per ps. Without mismatch, the widths and gaps meet the phase rows' limits with 49.5 to 50.5 %
+duty combined with CLK2N 5 ps early or late. The figures over the four combinations are given below
+(clock bench, `signoff sim` at each corner, extracted core).
+
++--------------------------------------+------------------+------------------+------------------+
+| Figure                               | tt               | ss_cold          | ff_hot           |
++======================================+==================+==================+==================+
+| Phase width (ps)                     | 239.27 to 244.96 | 238.12 to 243.44 | 242.14 to 248.06 |
++--------------------------------------+------------------+------------------+------------------+
+| Least phase gap (ps)                 | 5.85             | 7.26             | 2.70             |
++--------------------------------------+------------------+------------------+------------------+
 
 9. Clock held
 =============

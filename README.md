@@ -63,6 +63,12 @@ The project's own rows from the same run are given below.
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
 | First gap after a clock restart | at least 0 ps | 6.55         | 3.98          | 4.47          | met      |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
+| Phase width, clock duty and skew | 235 to 265 ps | 239.27 to 244.96 | 238.12 to 243.44 | 242.14 to 248.06 | met |
+| Phase gap, clock duty and skew | at least 0 ps | 5.85         | 7.26          | 2.70          | met      |
+
+The two clock rows came after that run. Their figures are from `signoff sim signoff/busnip.toml clock
+--corner C --samples 0` at each corner on the extracted core, with CLK2 at 49.5 and 50.5 % duty and
+CLK2N 5 ps early and late.
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
@@ -87,7 +93,11 @@ wall time and signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 Longer runs are make targets outside CI. `make sweeps` runs every trim code at tt on the extracted core
 against the model, the whole P1dB and blocker curves and the model's inputs at every corner, and the ports
 at tt, into build/datasheet (about 100 CPU minutes). `make plots` then writes the datasheet's plots
-(doc/plots.py), and `make crossings` runs the block benches at the corner crossings.
+(doc/plots.py), and `make crossings` runs the block benches at the corner crossings. `make montecarlo`
+runs 64 fixed-seed mismatch samples of the phase bench at tt, ss_cold and ff_hot into build/montecarlo
+(about 40 CPU minutes), and benches/montecarlo.py writes each width's and gap's mean and sigma, with the
+three-sigma goal at each corner, to build/montecarlo/table.md. `make montecarlo SAMPLES=4 CORNERS=tt`
+makes a short trial.
 
 ## 3. Tools
 
@@ -121,6 +131,7 @@ The sources are arranged as follows.
 | benches/conductance.spice, benches/admittance.spice | block simulations that model/inputs.py includes |
 | benches/crossings.toml    | corners of the crossings run (`make crossings`), outside CI       |
 | benches/sweeps.toml       | the code sweep of `make sweeps`, outside CI                       |
+| benches/montecarlo.py     | mean and sigma of the phase widths and gaps over mismatch samples (`make montecarlo`) |
 | model/busnip_model.py     | LPTV model from the adjoint network, and the whole switched network at VX |
 | model/inputs.py           | block simulations at the corner that give the model its inputs    |
 | model/trim.py             | production trim: the code nearest 60 MHz from gains at fs and fs +/- 30 MHz |
@@ -151,6 +162,9 @@ runs at tt.
 | core bench (10 ns)               | 7.2            | 25.4           | 10.0                |
 | phase bench (6 ns)               | 5.6            | 19.0           | 11.8                |
 | filter bench                     | 363            | 779            | 444                 |
+
+The clock rows run the phase deck at four clock conditions a corner, at 8.4, 11.9 and 12.4 CPU s a run at
+ss_cold, tt and ff_hot, which adds about 2.2 CPU minutes to a sign-off run.
 
 The filter is one command bench (benches/filter.py). At each corner it simulates the blocks for the
 model (model/inputs.py, about 25 CPU s), computes the model's gains at all 16 codes, runs the production
