@@ -138,6 +138,62 @@ and 4.47 ps at tt, ss_cold and ff_hot, with the phase rows and power unchanged t
 The crossings ss, 85 C, 1.08 V (-7.50 ps) and ss with bcs passives (-4.78 ps), which missed as well, are
 mended with it (3.07 and 3.92 ps).
 
+2.11 Restart from both legs low
+-------------------------------
+
+With both CLK2 legs held at 0 V and CLK2P rising first, LO1 and LO2 were both above half supply for
+2.25 ps at ss_cold, the first gap read -2.2 ps, every LO stayed low for 598 ps and the first pulses were
+runts of 116 to 180 ps. At tt LO1 was skipped and at ff_hot LO1 was a 75 ps runt. HOLD0, the NOR of both
+legs, was pulled down by 2 um against 200 um of rail gate, so it crossed half supply about 0.65 ns after
+the edge while the pull-down rails were already open. The first latch wrote its pull-down half alone,
+and the other latch then read a part-swing input.
+
+Eleven changes to the hold gates were run first with a hold bench that restarts from both legs low and from
+both legs high, each with either leg first. The table gives the ones that taught something.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result (schematic phase generator, extracted core)
+   * - HOLD0 pull-down 16 um
+     - First gap -22.5 ps at ss_cold, and one LO edge while the legs were held at ff_hot.
+   * - Pull-down rails also cut by HOLD0, through a 72 um series NMOS
+     - Running gaps fell to 3.7 ps at tt, and the restarts still failed.
+   * - A light NOR of the legs drives a keeper on each latch output, and HOLD0 is a direct NOR
+     - Every hold clean, and a 206 ps first pulse at tt. Running gaps fell to 3.7, -0.1 and 0.5 ps. With
+       the writers at 28.5 um to restore them, the restarts from both legs high overlapped for 8.25 and
+       18 ps at ss_cold.
+
+Each of these is a race. A hold signal made from both legs comes one or two gate delays after the leg
+that closes or opens a latch, so at a hold the pending latch writes part of its next state, and at a
+restart one half of a writer opens before the other.
+
+The pull-ups of each latch now draw from a source device (XPR) gated by the NAND of the latch's own
+clock leg and HOLD1B, and HOLD0 is gone. A latch's pull-ups then need its own leg high and the other
+leg's clocked device on, so no writer can run alone while the legs are equal, and the pull-downs open
+one gate delay before the pull-ups on every edge. Three details were settled by the runs:
+
+- Gated by the inverted leg alone, the pull-ups opened at once after a restart from both legs high,
+  since the other leg's falling edge was the last to come. The first gap was -5 ps with 6 ps of both
+  LOs high at every corner. HOLD1B in the NAND makes them wait.
+- A gated device in series with each writer, next to the output, stored no charge, so each write started
+  late. The first write after a high hold was still at part swing when the other latch opened, with
+  -27 to -43 ps at ss_cold. XPR is shared by the two writers and sits above the clocked devices, so the
+  node M carries the charge for the start of each write.
+- A leaker that held M at VDD during a hold, or a discharge of M during a high hold, moved the first
+  gap of one restart up and of the other down, to -2.7 and -35.9 ps at ss_cold. M floats.
+
+The HOLD1B pull-ups went from 64 to 128 um, which raised the first gap after a high hold at ss_cold by
+about 2 ps. The latch NMOS went from 9.2 to 8 um, and the gates that drive XPR are 13 um PMOS and 26 um
+NMOS, which together set the running gaps to 7.97, 6.93 and 5.78 ps at tt, ss_cold and ff_hot, a spread
+of 2.2 ps where it was 4.3 ps. Every restart now keeps both LOs apart at every corner, and the least
+first gap is 1.16 ps (ss_cold, restart from both legs low with CLK2P first), with no first pulse under
+216 ps. The gates that toggle at 2 fs raised the power at tt from 6.33 to 6.82 mW. The figures are from
+signoff sim of the hold, phase and power benches with the schematic phase generator and the extracted
+core.
+
 3. Benches and measurement
 ==========================
 

@@ -6,22 +6,28 @@
 * differential static latch, transparent while CK is high and CKB is low
 *==============================================================================
 * X and XB are each written by their own clocked inverter in the same clock
-* edge. The writers draw from the gated rails PEN and NEN, which the clock
-* hold opens only while the legs differ. The PMOS stack has four devices in
-* series against three NMOS, and 3.6 to 1 keeps X and XB crossing together.
-.subckt busnip_phasegen_latch CK CKB D DB X XB PEN NEN VDD VSS
+* edge. The pull-ups draw from the node M, which XPR opens only while the
+* latch's own clock leg is high (CKR low), and the pull-downs from the rail
+* NEN, which the both-high hold cuts. Neither writer can then run alone while
+* the legs are equal, and no hold signal has to win a race against a leg.
+* XPR sits above the clocked devices, so that M holds its charge between
+* writes and starts each pull-up at once.
+.subckt busnip_phasegen_latch CK CKB CKR D DB X XB NEN VDD VSS
+
+* gated pull-up source
+XPR    M    CKR  VDD  VDD  sg13_lv_pmos  w=70u     l=0.13u ng=47   $ shared by both writers, only one conducts at a time
 
 * write X from DB
-XPC1   A1   CKB  PEN  VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22   $ divides 2.6 GHz at ss_cold behind the gated rail
+XPC1   A1   CKB  M    VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22   $ divides 2.6 GHz at ss_cold
 XPD1   X    DB   A1   VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
-XND1   X    DB   B1   VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
-XNC1   B1   CK   NEN  VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
+XND1   X    DB   B1   VSS  sg13_lv_nmos  w=8u      l=0.13u ng=5    $ sets the gap, 1 um moves ss_cold by about 12 ps
+XNC1   B1   CK   NEN  VSS  sg13_lv_nmos  w=8u      l=0.13u ng=5
 
 * write XB from D
-XPC2   A2   CKB  PEN  VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
+XPC2   A2   CKB  M    VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
 XPD2   XB   D    A2   VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
-XND2   XB   D    B2   VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
-XNC2   B2   CK   NEN  VSS  sg13_lv_nmos  w=9.2u    l=0.13u ng=6
+XND2   XB   D    B2   VSS  sg13_lv_nmos  w=8u      l=0.13u ng=5
+XNC2   B2   CK   NEN  VSS  sg13_lv_nmos  w=8u      l=0.13u ng=5
 
 * cross-coupled keeper
 XPK1   X    XB   VDD  VDD  sg13_lv_pmos  w=3.6u    l=0.13u ng=4    $ a tenth of the writer, holds the state through a 10 ns hold
@@ -48,47 +54,38 @@ XPB    Y    B    VDD  VDD  sg13_lv_pmos  w=12u     l=0.13u ng=8
 *==============================================================================
 .subckt busnip_phasegen CLK2P CLK2N PH1 PH2 PH3 PH4 VDD VSS
 
-* clock hold
-* HOLD0 is high while both legs are low and cuts the writers' pull-ups, and
-* HOLD1B is low while both legs are high and cuts their pull-downs, so the
-* latches keep their state whenever the legs are equal. In normal running
-* both are static. Each series pair is split in two with the legs swapped,
-* so that both legs see the same load and the two latches the same delay.
-XPH1   HOLD0  CLK2P  H1   VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33   $ HOLD0 must cut the pull-ups before a half-open latch flips
-XPH2   H1     CLK2N  VDD  VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33
-XPH3   HOLD0  CLK2N  H2   VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33
-XPH4   H2     CLK2P  VDD  VDD  sg13_lv_pmos  w=50u     l=0.13u ng=33
-XNH1   HOLD0  CLK2P  VSS  VSS  sg13_lv_nmos  w=2u      l=0.13u ng=1
-XNH2   HOLD0  CLK2N  VSS  VSS  sg13_lv_nmos  w=2u      l=0.13u ng=1
+* both-high hold
+* HOLD1B is low while both legs are high and cuts the pull-down rails. Each
+* series pair is split in two with the legs swapped, so that both legs see
+* the same load and the two latches the same delay.
 XNH3   HOLD1B CLK2P  H3   VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
 XNH4   H3     CLK2N  VSS  VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
 XNH5   HOLD1B CLK2N  H4   VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
 XNH6   H4     CLK2P  VSS  VSS  sg13_lv_nmos  w=10u     l=0.13u ng=7
-XPH5   HOLD1B CLK2P  VDD  VDD  sg13_lv_pmos  w=64u     l=0.13u ng=43   $ NEN must be fully on by the second edge after a restart
-XPH6   HOLD1B CLK2N  VDD  VDD  sg13_lv_pmos  w=64u     l=0.13u ng=43
+XPH5   HOLD1B CLK2P  VDD  VDD  sg13_lv_pmos  w=128u    l=0.13u ng=86   $ first write after a high hold must finish before the other latch opens
+XPH6   HOLD1B CLK2N  VDD  VDD  sg13_lv_pmos  w=128u    l=0.13u ng=86
 
-* HOLD1 must fall soon after HOLD1B rises. Otherwise the first write after a
-* restart from both legs high is still at part swing when the other latch
-* opens, which then writes its complement late and closes the first gap.
-* The PMOS only sets the hold, while the clocked pull-ups are off anyway, and
-* a wide one fights XNH7 through the slow rise of HOLD1B.
-XNH7   HOLD1  HOLD1B VSS  VSS  sg13_lv_nmos  w=96u     l=0.13u ng=64   $ drops 240 um of PE1 gate in about 30 ps at ss_cold
-XPH7   HOLD1  HOLD1B VDD  VDD  sg13_lv_pmos  w=8u      l=0.13u ng=5    $ HOLD1 settles within 0.7 ns of a hold at ss_cold, and HOLD1B carries less load
-
-* gated rails, one pair for each latch
-* The pull-ups wait for HOLD1 as well as HOLD0. After a restart from both
-* legs high they then open later than the pull-downs, so the first rising LO
-* can only come late and the first gap grows rather than shrinks.
-XPE0I  PE0I   HOLD0  VDD  VDD  sg13_lv_pmos  w=100u    l=0.13u ng=67
-XPE1I  PENI   HOLD1  PE0I VDD  sg13_lv_pmos  w=120u    l=0.13u ng=80
+* pull-down rails, one for each latch
 XNEI   NENI   HOLD1B VSS  VSS  sg13_lv_nmos  w=36u     l=0.13u ng=24
-XPE0Q  PE0Q   HOLD0  VDD  VDD  sg13_lv_pmos  w=100u    l=0.13u ng=67
-XPE1Q  PENQ   HOLD1  PE0Q VDD  sg13_lv_pmos  w=120u    l=0.13u ng=80
 XNEQ   NENQ   HOLD1B VSS  VSS  sg13_lv_nmos  w=36u     l=0.13u ng=24
 
+* pull-up gates, CKPB = NAND(CLK2P, HOLD1B) and CKNB = NAND(CLK2N, HOLD1B)
+* A latch's pull-ups open one gate delay after its own leg rises, so the
+* pull-downs always lead. After a high hold they also wait for HOLD1B, since
+* pull-ups that opened first would start the next phase before the last one
+* ends. Their outputs toggle at 2 fs and cost about 0.7 mW at tt.
+XPIP   CKPB  CLK2P  VDD  VDD  sg13_lv_pmos  w=13u     l=0.13u ng=9
+XPJP   CKPB  HOLD1B VDD  VDD  sg13_lv_pmos  w=13u     l=0.13u ng=9
+XNIP   CKPB  CLK2P  G1   VSS  sg13_lv_nmos  w=26u     l=0.13u ng=17   $ moves the tt and ff_hot gaps, hardly ss_cold
+XNJP   G1    HOLD1B VSS  VSS  sg13_lv_nmos  w=26u     l=0.13u ng=17
+XPIN   CKNB  CLK2N  VDD  VDD  sg13_lv_pmos  w=13u     l=0.13u ng=9
+XPJN   CKNB  HOLD1B VDD  VDD  sg13_lv_pmos  w=13u     l=0.13u ng=9
+XNIN   CKNB  CLK2N  G2   VSS  sg13_lv_nmos  w=26u     l=0.13u ng=17
+XNJN   G2    HOLD1B VSS  VSS  sg13_lv_nmos  w=26u     l=0.13u ng=17
+
 * divide-by-2, I and Q in quadrature at fs
-XLATI  CLK2P CLK2N QB Q  I  IB  PENI NENI VDD VSS  busnip_phasegen_latch
-XLATQ  CLK2N CLK2P I  IB Q  QB  PENQ NENQ VDD VSS  busnip_phasegen_latch
+XLATI  CLK2P CLK2N CKPB QB Q  I  IB  NENI VDD VSS  busnip_phasegen_latch
+XLATQ  CLK2N CLK2P CKNB I  IB Q  QB  NENQ VDD VSS  busnip_phasegen_latch
 
 * decoder, PH low while its phase is on
 XNAND1 I   QB  PH1  VDD VSS  busnip_phasegen_nand
