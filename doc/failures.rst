@@ -194,6 +194,88 @@ first gap is 1.16 ps (ss_cold, restart from both legs low with CLK2P first), wit
 signoff sim of the hold, phase and power benches with the schematic phase generator and the extracted
 core.
 
+2.12 Phase rows short of three sigma
+------------------------------------
+
+The goal holds each phase width's mean less 3 sigma at or above 235 ps and each gap's mean less 3 sigma
+at or above 0 ps, at every corner, over 64 fixed-seed samples (`make montecarlo`). It is missed. Since
+a width and its gap add up to about 250 ps, the goal needs the width's 3 sigma and the gap's 3 sigma to
+fit together within 15 ps, which at ss_cold takes sigmas near 2.5 ps for both. The phase generator
+reaches 2.1 to 3.1 ps of width sigma and 2.5 to 2.9 ps of gap sigma there. Three attempts are recorded
+below, each with the extracted core and the schematic phase generator.
+
+The first is the restart design of 2.11, which narrowed the gap's spread across corners from 4.3 to
+2.2 ps. Its `make montecarlo` run gives the table below (least mean less 3 sigma of the four phases).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (64 samples)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Width mean, sigma (ps)
+     - 241.6 to 242.1, 1.80 to 2.55
+     - 242.6 to 242.9, 2.13 to 3.10
+     - 243.8 to 244.3, 1.60 to 2.20
+   * - Width mean - 3 sigma (ps)
+     - 234.39
+     - 233.59
+     - 237.69
+   * - Gap mean, sigma (ps)
+     - 7.99 to 8.28, 1.98 to 2.33
+     - 7.12 to 7.38, 2.46 to 2.90
+     - 5.76 to 6.06, 1.70 to 1.95
+   * - Gap mean - 3 sigma (ps)
+     - 0.99
+     - -1.57
+     - -0.08
+
+One of the 768 gaps read below 0 ps (-0.20 ps, ss_cold sample 16). The locked rows take samples 1 to 8
+and are met (least width 238.70 ps and least gap 0.72 ps, both at ss_cold, in samples 1 to 8 of the
+same run).
+
+To find the sources, mismatch was switched off (mm_ok=0) in scratch copies of the phase generator, one
+group left on at a time, with 16 samples. The gap sigma splits as follows (root-sum-square parts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Mismatch left on
+     - Gap sigma at tt (ps)
+     - Gap sigma at ss_cold (ps)
+   * - Core only (LO drivers and switches)
+     - 1.28
+     - 1.45
+   * - Latches, their share
+     - 1.13
+     - 1.55
+   * - Decoder NANDs, their share
+     - 1.15
+     - 1.29
+   * - Pull-up gates and HOLD1B, their share
+     - 0.66
+     - 0.60
+
+The second attempt doubled the decoder NANDs' area (NMOS 20 um, PMOS 16 to 23 um) to cut their part by
+about 1.4. The heavier load on the latch outputs slowed the latches at ss_cold, where the gap fell to
+-8.1 ps at the first sizing and to -65 ps with 23 um PMOS, while tt and ff_hot moved by 4 to 8 ps.
+The one sizing that kept ss_cold positive (18 um and 17 um) left tt at 10.1 ps, which leaves less width
+margin than now, so the NANDs were kept.
+
+The third attempt lengthened the latch keepers to 0.26 um at twice the width, four times the area for
+the same strength. The NMOS keepers alone raised the gaps by 2 to 5 ps, and with the latch NMOS at
+7.6 um to re-centre them (8.76, 7.64 and 5.81 ps) the gap sigma over 16 samples at ss_cold was 2.6 to
+3.1 ps against 2.7 to 3.3 ps over the same 16 seeds of the first attempt, no real change. Lengthening
+the latch NMOS to 0.26 um at twice the width moved the ss_cold gap to 42 ps, beyond re-centring at the
+same power.
+
+The latches and the core's LO drivers carry most of the sigma, and every larger device in the latch
+loads the fastest node of the divider. The goal stays open with the figures of the first attempt, and
+the drawn phase generator, whose wiring will move the widths and gaps, is where it is taken up next.
+
 3. Benches and measurement
 ==========================
 
