@@ -13,15 +13,18 @@ The plan of BUSNIP was reviewed before any design work by reviewers who had only
 the plan. They worked concrete cases by hand and ran no simulation. Every finding below was shown with a
 failing case, and the plan carries its fix. A second reading of the plan added the case R1. A second round
 (DR11 to DR15) reviewed the revised plan against the first circuit, including the change of DR1 that makes
-the gap in the LO driver. No limit of the specification was eased by any fix.
+the gap in the LO driver. A third round (DR16 to DR26) reviewed the signed-off design beyond the
+specification: the clock restart, margins at three sigma, the clock's own errors, LO leakage at the
+antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. No limit of the
+specification was eased by any fix.
 
 2. Findings
 ===========
 
 The table gives each finding, its severity, the fix taken, the test or run that covers it and its status
-in this revision. Every covering run exists and every row it names is met on the extracted core. Block
-budgets that still miss are named in their row, and the one that misses at a crossing is listed in
-signoff/pending.
+in this revision. Every row that a covering run names is met on the extracted core. Block budgets that
+still miss are named in their row, and the one that misses at a crossing is listed in signoff/pending.
+Findings of the third round that belong to later work, or whose goal is missed, are marked open.
 
 .. list-table::
    :header-rows: 1
@@ -153,4 +156,77 @@ signoff/pending.
      - layout/pathres.py computes each path's resistance from the GDS, held to 1 ohm by the row
        path_resistance in busnip_core.toml. XRPATH carries the worst path, 0.68 ohm.
      - strip_single_via fault, caught by path_resistance at 1.29 ohm.
-
+   * - DR16
+     - serious
+     - After both CLK2 legs are held at 0 V and CLK2P rises first, HOLD0 releases the pull-up rails about
+       0.65 ns late. LO1 and LO2 overlap for 2.25 ps at ss_cold, the first gap reads -2.2 ps and the first
+       pulses are runts.
+     - HOLD0 is gone. Each latch's pull-ups draw from a device gated by the NAND of its own clock leg and
+       HOLD1B, so no writer runs alone while the legs are equal and the pull-downs lead on every edge
+       (doc/failures.rst, 2.11).
+     - The hold bench holds the clock low and high and restarts it with either leg first, every corner.
+       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 1.16 ps
+       at ss_cold and no overlap. The shortest first pulse is reported (hold_first_pulse). Met.
+   * - DR17
+     - serious
+     - The locked phase rows take the worst of 8 samples, about 2 sigma. The ss_cold width sits 2.3 sigma
+       and the ff_hot gap 2.9 sigma from their limits.
+     - `make montecarlo` runs 64 fixed-seed samples a corner, and benches/montecarlo.py gives each
+       width's and gap's mean less and plus 3 sigma.
+     - Missed after three recorded attempts (doc/failures.rst, 2.12). The least mean less 3 sigma is
+       233.59 ps of width and -1.57 ps of gap, both at ss_cold. Listed in signoff/pending. The locked
+       8-sample rows are met. Open.
+   * - DR18
+     - moderate
+     - LO power leaves RFIN at -38.9 dBm at 4 fs and up to -46.4 dBm at fs with mismatch, over the
+       customary receiver limits of -47 and -57 dBm.
+     - See DR21.
+     - The ports bench reports both lines at every corner and with 3 samples at tt. Open.
+   * - DR19
+     - moderate
+     - CI took 184.3 CPU minutes in a fresh clone.
+     - See DR22.
+     - The CPU time that .ci/run prints.
+   * - DR20
+     - moderate
+     - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
+       sits at the lower limit at 0.3 GHz.
+     - A trim code for each of 0.3, 0.65 and 1.0 GHz, confirmed on transistors at 0.3 GHz.
+     - Not built yet. Open.
+   * - DR21
+     - serious
+     - The 4 fs leakage grows with the gap, so -47 dBm needs a gap of at most 2.8 ps at ff_hot while
+       three sigma needs at least 5.4 ps.
+     - The charge injected per boundary must fall instead of the gap.
+     - The ports bench. Open.
+   * - DR22
+     - serious
+     - The same CI run took 113 to 232 CPU minutes on machines of this kind, while a 2-core machine must
+       finish CI within 120 minutes.
+     - CI held to 150 CPU minutes in a fresh-clone run, aiming at 120. Each new bench is priced first.
+     - The CPU time that .ci/run prints.
+   * - DR23
+     - serious
+     - With EN joining the clock hold, the hold gates still see CLK2 and draw 0.29 mW at tt while the
+       clock runs.
+     - EN gates the clock ahead of the hold gates.
+     - Not built yet (no EN pin). Open.
+   * - DR24
+     - serious
+     - An asynchronous EN release during a pending write leaves a latch at part swing.
+     - EN retimed by a latch clocked from CLK2.
+     - Not built yet. Open.
+   * - DR25
+     - moderate
+     - In bypass VX is unloaded, so an off switch turns on near -2.5 dBm, and a 0 dBm blocker pumps the
+       banks 0.3 V below ground for about 10 us after EN rises.
+     - The enable bench releases EN with a tone present, and the banks are reset while EN is low.
+     - Not built yet. Open.
+   * - DR26
+     - serious
+     - The benches drive CLK2 at exactly 50 % duty with no leg skew. A duty error moves alternate widths
+       by 5 ps per 1 %, and the ss_cold width margin allowed only about 0.16 %.
+     - The datasheet states the tolerance, 49.5 to 50.5 % duty with CLK2N 5 ps early or late, and the
+       clock bench runs the phase deck at its four combinations.
+     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.02 ps (tt)
+       and a least gap of 5.62 ps (ff_hot).
