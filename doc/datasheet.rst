@@ -26,9 +26,9 @@ Every figure below names its source. "Extracted core" means a simulation with bu
 layout/core.py and extracted for capacitance, the phase generator and the bias divider as schematics, and
 0.68 ohm of computed path resistance in series with the core. "Model" means the LPTV model
 (model/busnip_model.py) fed by block simulations of the extracted core at the same corner. The sweeps of
-`make sweeps` (the code table, the curves and the plots) were run on the revision before the HOLD1
-inverter of the phase generator was resized for the clock restart. That change moved the sign-off
-figures of the running filter by less than 0.02 %.
+`make sweeps` (the code table, the curves and the plots) were run on an earlier revision of the phase
+generator, before its pull-ups were gated by the clock legs for the restart (doc/failures.rst, 2.11).
+The phase rows, the restart, the power and the mismatch statistics below are from the present one.
 
 2. Ports
 ========
@@ -227,8 +227,9 @@ shorter run of fs and fs +/- 31.25 MHz, against the model's fit over fs, fs +/- 
 6. Power and clock input
 ========================
 
-The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.33 mW on the extracted core (power bench,
-sign-off run). The clock sources deliver a further power into CLK2P and CLK2N, which the power row does
+The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.82 mW on the extracted core (power bench,
+sign-off run). A run of the same bench at tt with the phase generator's supply split by block gives
+2.74 mW for the phase generator, 0.74 mW of it in the gates that open the latch pull-ups at 2 fs. The clock sources deliver a further power into CLK2P and CLK2N, which the power row does
 not count. It is given below with the capacitance of each leg that takes the same C V^2 f (ports bench,
 sign-off run, extracted core).
 
@@ -271,17 +272,38 @@ above half supply together. The gap is set by the weak pull-up of each driver's 
 .. image:: lo_phases.png
 
 The I latch is written on CLK2P rising and the Q latch on CLK2N rising, so a duty error of CLK2 moves
-alternate widths by about 5 ps per 1 %, and a skew of CLK2N against CLK2P moves alternate gaps by about
-0.4 ps per ps. Without mismatch, the widths and gaps meet the phase rows' limits with 49.5 to 50.5 %
-duty combined with CLK2N 5 ps early or late. The figures over the four combinations are given below
-(clock bench, `signoff sim` at each corner, extracted core).
+alternate widths by about 5 ps per 1 %. A skew of CLK2N against CLK2P moves the gaps by under 0.4 ps,
+because each latch opens on its own leg. Without mismatch, the widths and gaps meet the phase rows'
+limits with 49.5 to 50.5 % duty combined with CLK2N 5 ps early or late. The figures over the four
+combinations are given below (clock bench, sign-off run, extracted core).
 
 +--------------------------------------+------------------+------------------+------------------+
 | Figure                               | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Phase width (ps)                     | 239.27 to 244.96 | 238.12 to 243.44 | 242.14 to 248.06 |
+| Phase width (ps)                     | 236.02 to 247.94 | 238.57 to 247.73 | 238.06 to 250.24 |
 +--------------------------------------+------------------+------------------+------------------+
-| Least phase gap (ps)                 | 5.85             | 7.26             | 2.70             |
+| Least phase gap (ps)                 | 7.88             | 6.55             | 5.62             |
++--------------------------------------+------------------+------------------+------------------+
+
+With mismatch, the widths and gaps spread as given below, over 64 fixed-seed samples of the phase bench
+at 50 % duty (`make montecarlo`, extracted core). Each figure is the range over the four phases. The
+locked rows take samples 1 to 8 and are met. The goal of a mean less 3 sigma at or above 235 ps of width
+and 0 ps of gap is missed at every corner (doc/failures.rst, 2.12).
+
++--------------------------------------+------------------+------------------+------------------+
+| Figure (64 samples)                  | tt               | ss_cold          | ff_hot           |
++======================================+==================+==================+==================+
+| Width mean (ps)                      | 241.57 to 242.05 | 242.61 to 242.89 | 243.77 to 244.28 |
++--------------------------------------+------------------+------------------+------------------+
+| Width sigma (ps)                     | 1.80 to 2.55     | 2.13 to 3.10     | 1.60 to 2.20     |
++--------------------------------------+------------------+------------------+------------------+
+| Width mean - 3 sigma, least (ps)     | 234.39           | 233.59           | 237.69           |
++--------------------------------------+------------------+------------------+------------------+
+| Gap mean (ps)                        | 7.99 to 8.28     | 7.12 to 7.38     | 5.76 to 6.06     |
++--------------------------------------+------------------+------------------+------------------+
+| Gap sigma (ps)                       | 1.98 to 2.33     | 2.46 to 2.90     | 1.70 to 1.95     |
++--------------------------------------+------------------+------------------+------------------+
+| Gap mean - 3 sigma, least (ps)       | 0.99             | -1.57            | -0.08            |
 +--------------------------------------+------------------+------------------+------------------+
 
 9. Clock held
@@ -289,18 +311,26 @@ duty combined with CLK2N 5 ps early or late. The figures over the four combinati
 
 While CLK2P and CLK2N sit at the same level, at 0 V or at VDD, the divider holds its state and no LO
 edge occurs (hold bench, every corner, extracted core, hold_edges = 0). The LO that was high when the
-clock stopped stays high, so VX stays connected to one bank (seen at tt, where LO4 stays high through
-both holds). When the clock restarts, the first boundaries keep a positive gap and adjacent LOs are
-never above half supply together. The least first gap after a restart from both legs high is given
-below (hold bench, sign-off run).
+clock stopped stays high, so VX stays connected to one bank. When the clock restarts, with either leg
+first, adjacent LOs are never above half supply together and the first boundaries keep a positive gap.
+The first pulse can be short, which only costs a fraction of one LO period. The figures of the four
+restarts after 10 ns holds are given below (hold bench, sign-off run, extracted core).
 
-+--------------------------------------+----------+----------+----------+
-| Figure                               | tt       | ss_cold  | ff_hot   |
-+======================================+==========+==========+==========+
-| Least gap after a restart (ps)       | 6.55     | 3.98     | 4.47     |
-+--------------------------------------+----------+----------+----------+
-| Both LOs high after a restart (ps)   | 0        | 0        | 0        |
-+--------------------------------------+----------+----------+----------+
++------------------------------------------------+----------+----------+----------+
+| Figure                                         | tt       | ss_cold  | ff_hot   |
++================================================+==========+==========+==========+
+| Least first gap, held low, CLK2P first (ps)    | 6.34     | 1.16     | 5.25     |
++------------------------------------------------+----------+----------+----------+
+| Least first gap, held high, CLK2N first (ps)   | 7.94     | 2.69     | 5.74     |
++------------------------------------------------+----------+----------+----------+
+| Least first gap, held low, CLK2N first (ps)    | 7.54     | 3.47     | 5.68     |
++------------------------------------------------+----------+----------+----------+
+| Least first gap, held high, CLK2P first (ps)   | 7.94     | 5.97     | 5.79     |
++------------------------------------------------+----------+----------+----------+
+| Shortest first pulse (ps)                      | 219.29   | 216.79   | 229.12   |
++------------------------------------------------+----------+----------+----------+
+| Both LOs high after a restart (ps)             | 0        | 0        | 0        |
++------------------------------------------------+----------+----------+----------+
 
 10. Layout
 ==========
