@@ -238,3 +238,326 @@ plateau as LO falls and a short dip below zero after it. The bump holds 0.5 to 2
 g_path and is kept. The dip, at most 3 % of the peak and about 0.1 % of the area, is clipped to zero,
 because a conductance cannot be negative. The bump sets the peak, so ron_ohm (1/peak) reads low and
 ron_mid_ohm (the middle half of the window) is the figure to compare with the core bench.
+
+
+5. Antenna port
+===============
+
+5.1 LO leakage at 4 fs
+----------------------
+
+With no tone the ports bench gives -38.9 dBm at 4 fs into the 50 ohm source at tt, -37.8 dBm at ss_cold
+and -42.2 dBm at ff_hot, against the customary -47 dBm above 1 GHz. The runs in this section use scratch
+copies of the extracted core, simulated as schematic cells through ``signoff sim``. Each copy has a 0 V
+source in series with the VX terminal of every switch and of every added device. A copy of the ports bench
+makes the quiet run of the ports bench and then a second run with VX held at VX_DC through 1 mohm, so that
+the hold current is the charge that the core puts into VX. With no device added, the copy gives the same
+leakage as the ports bench to 0.01 dB.
+
+With VX held, each LO edge puts 74.1 fC into VX through its switch at tt (61.9 fC at ss_cold, 88.0 fC at
+ff_hot), negative as LO falls and positive as it rises, equal within 0.4 %. The two charges of one
+boundary are not centred on the half-supply crossings. The charge of a falling edge is centred 1.0 ps
+before its crossing and that of a rising edge 6.4 ps after it. This fits a channel that exists only in the
+upper half of the swing and a bank share of the channel charge that flows back through the switch after it
+turns on. At the gap of 8.0 ps the two centroids are therefore 15.3 ps apart. Two charges of 74.1 fC that
+far apart, four times a period, give 226 uA at 4 fs, and the hold current carries 222 uA.
+
+The gap was moved by the width of the first NMOS of all four LO drivers, which shifts the falling LO edges
+and leaves the edge shapes within 0.4 ps. The figures at tt are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage 1 NMOS (um)
+     - Gap (ps)
+     - 4 fs (dBm)
+     - fs (dBm)
+   * - 16
+     - -8.81
+     - -53.19
+     - -78.29
+   * - 22
+     - -1.26
+     - -45.93
+     - -76.03
+   * - 28
+     - 3.92
+     - -41.65
+     - -74.93
+   * - 34
+     - 8.01
+     - -38.90
+     - -74.24
+   * - 40
+     - 11.43
+     - -36.83
+     - -73.79
+   * - 46
+     - 14.38
+     - -35.17
+     - -73.46
+
+From a gap of 3.9 ps to 14.4 ps the 4 fs line at RFIN grows by about 0.28 mV per ps and extrapolates to
+zero near -5.5 ps, close to the -7.3 ps at which the two charge centroids would meet. The line follows the
+centroid distance (the gap plus about 7 ps) and not the gap. The fit of DR21, proportional to the gap,
+describes the corners, where the gap and the edge rates move together, but not a change of the gap alone.
+At tt, -47 dBm needs an overlap of about 3 ps, so no gap that the phase rows allow can reach it.
+
+The charge scales with the switch, as the table below shows (tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Charge per edge (fC)
+     - Gap (ps)
+     - 4 fs (dBm)
+   * - 120 um
+     - 55.7
+     - 7.77
+     - -40.38
+   * - 160 um
+     - 74.1
+     - 8.01
+     - -38.90
+   * - 200 um
+     - 92.4
+     - 8.28
+     - -37.70
+   * - 160 um, L = 0.16 um
+     - 90.5
+     - 7.21
+     - -36.68
+
+The charge is 0.463 fC per um of width at every width. An AC run of the bare 160 um device at tt, with its
+VX side at 0.15 V, gives 64 fF from the gate to the VX side with the gate low, the same at both lengths,
+and 126 fF with the gate at 1.2 V. Integrated over the swing, about 70 % of the gate charge that reaches
+the VX side passes the overlap and fringe capacitance and the rest the channel. The injection therefore
+scales with width, and its channel part with width times length. A narrower switch cuts it only as fast as
+Ron rises, and 1.1 leaves no room for that.
+
+5.2 Cutting the charge per boundary
+-----------------------------------
+
+Each attempt adds devices to the scratch copy of the extracted core as schematic devices, without
+extracted wiring, and is run like 5.1 at tt. The compensating devices are NMOS dummies with source and
+drain on VX, whose gate is a complementary LO (LOB) made in each driver. A dummy adds 2.1 fF per um of
+width to VX while it conducts and 1.3 fF per um while it is off (AC run of the bare device at tt), and
+three of the four dummies conduct at any time. Power is that of the supply in the quiet run, against
+6.33 mW without change and the 7 mW of the power row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Power at tt (mW)
+     - Added C at VX (pF)
+     - 4 fs at tt (dBm)
+     - fs at tt (dBm)
+   * - 1
+     - matched edges: final PMOS 68 to 102 um, stage 1 NMOS 34 to 40.5 um (rise 28.1 ps, fall 21.4 ps,
+       gap 5.6 ps)
+     - 6.68
+     - 0
+     - -42.04
+     - -74.59
+   * - 2
+     - 54 um dummy on the stage 2 output
+     - 6.71
+     - 0.41
+     - -38.75
+     - -75.16
+   * - 3
+     - 80 um dummy, LOB through two inverters from the stage 2 output
+     - 7.62
+     - 0.60
+     - -42.18
+     - -76.93
+   * - 4
+     - 54 um dummy, LOB from a NAND of LO and an inverter of the stage 2 output
+     - 7.69
+     - 0.41
+     - -49.19
+     - -76.02
+   * - 5
+     - complementary switch: 160 um PMOS across each switch, gate on the LOB of attempt 4
+     - 8.07
+     - 0.30
+     - -41.84
+     - -86.49
+   * - 6
+     - 54 um dummy, LOB from an inverter on LO (PMOS 12 um, NMOS 3 um)
+     - 6.95
+     - 0.41
+     - -46.18
+     - -76.11
+   * - 7
+     - 30 um dummy, LOB from a NAND of LO and the stage 1 output (PMOS 6 and 1 um, NMOS 5 um), stage 1
+       NMOS 34 to 31 um
+     - 6.79
+     - 0.23
+     - -52.29
+     - -77.06
+
+Matched edges moved the rising centroid in by 1.6 ps, and attempt 1 lies 1.8 dB below the gap sweep at the
+same gap, for 0.35 mW. At VX_DC the PMOS of a complementary switch never conducts, so it acts only as an
+overlap capacitor, and it adds 0.30 pF at VX and as much at each bank. In attempt 2 LOB is the stage 2
+output, which rises 21 ps before LO falls and falls 27 ps before LO rises, and the line moved by 0.15 dB.
+That dummy alone costs 0.38 mW, so the LOB drivers of attempts 3 and 4 take about 0.7 and 1.0 mW.
+
+Ideal LOB pulses at the gate of a 54 um dummy (24 ps edges, no driver) placed the target. Ten timings were
+run with LOB rising 5 ps before to 10 ps after LO falls. The six with LOB falling 10 to 20 ps after LO rises
+gave -48.4 to -61.4 dBm, and the four with LOB falling within 5 ps of the LO rise gave -38.5 to
+-47.7 dBm. In attempt 7 LOB rises
+7.8 ps before LO falls, as soon as the stage 1 output falls, and falls 32.5 ps after LO rises through the
+weak NMOS stack. Held at VX_DC, the core then puts only 5.7 dB less current into VX at 4 fs, but at RFIN
+the line falls by 13.4 dB. The dummy's falling-edge charge is centred 46.5 ps after LO rises, when that
+path's switch conducts and its bank is in parallel with VX.
+
+5.3 Chosen compensation
+-----------------------
+
+Attempt 7 is the best, and the only one below -47 dBm at tt within the power row. Seven other sizings of
+the same NAND and dummy gave -46.7 to -53.3 dBm at 6.71 to 7.21 mW. Its figures are given below from the
+quiet runs of 5.1 (scratch copy of the extracted core, added devices without wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 4 fs (dBm), before
+     - -38.90
+     - -37.76
+     - -42.22
+   * - 4 fs (dBm), attempt 7
+     - -52.29
+     - -56.82
+     - -58.75
+   * - fs (dBm), before
+     - -74.24
+     - -73.42
+     - -75.75
+   * - fs (dBm), attempt 7
+     - -77.06
+     - -76.32
+     - -78.59
+   * - Gap in the quiet run (ps), before
+     - 8.01
+     - 9.15
+     - 4.90
+   * - Gap in the quiet run (ps), attempt 7
+     - 7.83
+     - 9.36
+     - 4.29
+   * - Quiet power (mW), before
+     - 6.33
+     - 4.87
+     - 8.26
+   * - Quiet power (mW), attempt 7
+     - 6.79
+     - 5.23
+     - 8.83
+
+The committed benches on the same copy at tt give 6.79 mW in the power bench and the leakage above in the
+ports bench. With 3 mismatch samples the ports bench gives -52.6 to -51.0 dBm at 4 fs and -59.6 to
+-47.1 dBm at fs, against -39.1 to -38.2 dBm and -55.8 to -46.4 dBm without the change. The fs line follows
+the mismatch of the gaps and is cut by less than 1 dB, so -57 dBm at fs remains open.
+
+The phase bench with 8 mismatch samples on the same copy gives the figures below. Those before the change
+are from the sign-off run, and the run of the unchanged copy at tt agreed with it within 0.02 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (8 samples)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Least width (ps), before
+     - 237.5
+     - 235.8
+     - 241.1
+   * - Least width (ps), attempt 7
+     - 237.6
+     - 235.4
+     - 241.6
+   * - Least gap (ps), before
+     - 3.39
+     - 2.79
+     - 1.50
+   * - Least gap (ps), attempt 7
+     - 3.08
+     - 2.85
+     - 0.81
+   * - Gap sigma (ps), attempt 7
+     - 2.10
+     - 2.51
+     - 1.80
+
+The gap sigma at tt was 2.05 ps before, so the NAND loading of the stage 1 output and of LO adds 0.05 ps.
+The narrower stage 1 NMOS moves the least gap at ff_hot from 1.50 to 0.81 ps, and the least width at
+ss_cold is 0.44 ps above its limit.
+
+The filter bench on the same copy gives the figures below. Those before the change are from the sign-off
+run, and the unchanged copy at tt agreed with it within 0.01 dB and 0.01 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code, before and attempt 7
+     - 10, 11
+     - 6, 6
+     - 14, 15
+   * - Insertion loss (dB), before
+     - 2.30
+     - 1.95
+     - 2.53
+   * - Insertion loss (dB), attempt 7
+     - 2.64
+     - 2.27
+     - 2.90
+   * - Rejection at fs + 200 MHz (dB), before
+     - 12.73
+     - 11.29
+     - 13.13
+   * - Rejection at fs + 200 MHz (dB), attempt 7
+     - 12.62
+     - 11.12
+     - 12.98
+   * - Bandwidth, trimmed (MHz), before
+     - 59.19
+     - 59.07
+     - 59.72
+   * - Bandwidth, trimmed (MHz), attempt 7
+     - 59.69
+     - 61.20
+     - 60.69
+   * - Bandwidth, code 8 (MHz), before
+     - 63.36
+     - 54.90
+     - 72.50
+   * - Bandwidth, code 8 (MHz), attempt 7
+     - 65.89
+     - 56.87
+     - 75.60
+
+The 0.23 pF of dummies at VX costs about 0.35 dB of loss and 0.15 dB of rejection and widens the band by
+about 4 %, so ff_hot needs the top trim code. That leaves no trim reserve there for the wiring of LOB and
+the dummies, which these runs leave out.
+
+The same change made in copies of the schematic cells (stage 1 NMOS 31 um, the NAND in each LO driver,
+a 30 um dummy in each switch cell) and run through a copy of the ports bench without the plate start
+state gives -44.0 dBm at 4 fs at tt against -35.9 dBm for the unchanged schematic. The cut of 8.1 dB on
+the schematic against 13.4 dB on the extracted copy shows how much the timing of LOB against LO depends on
+the LO wiring. Attempt 7 is therefore not yet in the IP. The drivers, switches and core schematics, the
+drawn core and the check in layout/core.py that every driver stage drives exactly one inverter must take
+it, and the leakage, power, phase and trim margins must be run again on the extracted core with the LOB
+wiring. Until then the ports rows report the figures of 5.1.
