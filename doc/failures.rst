@@ -385,8 +385,9 @@ ron_mid_ohm (the middle half of the window) is the figure to compare with the co
 ----------------------
 
 With no tone the ports bench gives -38.9 dBm at 4 fs into the 50 ohm source at tt, -37.8 dBm at ss_cold
-and -42.2 dBm at ff_hot, against the customary -47 dBm above 1 GHz. The runs in this section use scratch
-copies of the extracted core, simulated as schematic cells through ``signoff sim``. Each copy has a 0 V
+and -42.2 dBm at ff_hot, against the customary -47 dBm above 1 GHz. The runs in this section were made
+with the phase generator as it was before 2.11, whose design drew 6.33 mW, and use scratch copies of the
+extracted core, simulated as schematic cells through ``signoff sim``. Each copy has a 0 V
 source in series with the VX terminal of every switch and of every added device. A copy of the ports bench
 makes the quiet run of the ports bench and then a second run with VX held at VX_DC through 1 mohm, so that
 the hold current is the charge that the core puts into VX. With no device added, the copy gives the same
@@ -698,4 +699,7 @@ the schematic against 13.4 dB on the extracted copy shows how much the timing of
 the LO wiring. Attempt 7 is therefore not yet in the IP. The drivers, switches and core schematics, the
 drawn core and the check in layout/core.py that every driver stage drives exactly one inverter must take
 it, and the leakage, power, phase and trim margins must be run again on the extracted core with the LOB
-wiring. Until then the ports rows report the figures of 5.1.
+wiring. The restart fix of 2.11 has since raised the power at tt to 6.82 mW, so the 0.46 mW of attempt 7
+would now give about 7.28 mW, over the 7 mW row. A cheaper LOB, or power found elsewhere in the clock path,
+must come first. Until then the ports rows report the leakage without a limit, and signoff/pending lists
+the two leakage limits as not met.
