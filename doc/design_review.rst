@@ -181,7 +181,8 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - LO power leaves RFIN at -38.9 dBm at 4 fs and up to -46.4 dBm at fs with mismatch, over the
        customary receiver limits of -47 and -57 dBm.
      - See DR21.
-     - The ports bench reports both lines at every corner and with 3 samples at tt. Open.
+     - The ports bench reports both lines at every corner and with 3 samples at tt. The limits are not
+       met and are listed in signoff/pending. Open.
    * - DR19
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
@@ -197,8 +198,12 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - serious
      - The 4 fs leakage grows with the gap, so -47 dBm needs a gap of at most 2.8 ps at ff_hot while
        three sigma needs at least 5.4 ps.
-     - The charge injected per boundary must fall instead of the gap.
-     - The ports bench. Open.
+     - The charge injected per boundary must fall instead of the gap. Runs with VX held showed 74 fC per
+       edge at tt, with the two charges of a boundary centred 7 ps further apart than the gap, so the
+       4 fs line follows the gap plus 7 ps (doc/failures.rst, 5.1). Seven compensations were priced
+       (5.2). Dummy switches driven by a NAND-made complement reach -52.3 dBm at 4 fs at tt for
+       0.46 mW, but leave the fs line and would put the power over 7 mW with the restart fix (5.3).
+     - The ports bench and the recorded attempts. Not built. Open.
    * - DR22
      - serious
      - The same CI run took 113 to 232 CPU minutes on machines of this kind, while a 2-core machine must
