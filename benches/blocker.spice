@@ -8,6 +8,10 @@ BUSNIP blocker testbench: desensitisation by a blocker at fs + 200 MHz
 .include surroundings.spice
 .include plates.spice
 
+* step control
+* The clock edges set most steps, at twice the default truncation tolerance.
+.options trtol=14
+
 * level sweep
 * curve = 1 runs the whole curve from 0 to 19 dBm for the datasheet, and
 * the sign-off keeps the levels around the crossing.

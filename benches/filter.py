@@ -36,6 +36,8 @@ def write_deck(folder, code, control):
         f'.include "{ROOT}/ip/busnip.spice"',
         f'.include "{HERE}/surroundings.spice"',
         f'.include "{HERE}/plates.spice"',
+        # twice the default truncation tolerance, as in the tone decks
+        ".options trtol=14",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

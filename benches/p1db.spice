@@ -8,6 +8,10 @@ BUSNIP p1db testbench: in-band compression at fs = 1 GHz
 .include surroundings.spice
 .include plates.spice
 
+* step control
+* The clock edges set most steps, at twice the default truncation tolerance.
+.options trtol=14
+
 * level sweep
 * curve = 1 runs the whole curve from -30 to 12 dBm for the datasheet, and
 * the sign-off keeps the levels around the crossing.

@@ -9,9 +9,9 @@ BUSNIP tune testbench: selectivity at fs = 0.3, 0.65 and 1 GHz
 .include plates.spice
 
 * step control
-* The clock edges set most steps. Twice the default truncation tolerance cut
-* the steps by a fifth and moved no figure by more than 0.005 dB at tt.
-.options trtol=14
+* The clock edges set most steps. Four times the default truncation
+* tolerance moved no figure by more than 0.02 dB at tt, ss_cold and ff_hot.
+.options trtol=28
 
 .control
 set num_threads=1
@@ -51,7 +51,14 @@ while index < 3
   let number = index + 1
   alterparam fs = $&centre
 
-  .include calibrate.ctl
+  * bias and plate levels once, clock charge at each fs
+  * The levels are read at t = 0, before the clock moves, so they do not
+  * depend on fs.
+  if index = 0
+    .include calibrate.ctl
+  else
+    .include charge.ctl
+  end
   save v(xbusnip.xcore.bank1) v(xbusnip.xcore.bank2) v(xbusnip.xcore.bank3) v(xbusnip.xcore.bank4)
   +    v(xbusnip.xcore.lo1) v(xbusnip.xcore.lo2) v(xbusnip.xcore.lo3) v(xbusnip.xcore.lo4)
 

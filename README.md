@@ -166,6 +166,29 @@ allows but over the 120 aimed at. The filter's second transistor run, the model 
 account for most of the rise from 110.7 minutes. busnip.toml took 1236 s and busnip_core.toml 54 s, and
 both ended SIGNOFF PASS.
 
+The four tone benches were then cut in CPU time. Their steps are set mostly by the clock edges, so every
+one runs with a looser truncation tolerance (trtol = 14 in filter, p1db and blocker, 28 in tune). The tune
+bench also takes a largest step of a hundredth of a period of fs, reads the bias and plate levels once for all
+three centres, and lets fs + 200 MHz settle for 14 and 16 ns instead of 20 ns at 0.65 and 1 GHz. p1db and
+blocker no longer run every level of the sign-off sweep. Each reads its gain drop in the deck, starts at
+6 dBm or 14 dBm, and adds the next level up or down until the lowest level run is less than 0.9 dB down
+and the highest more than 1.1 dB down. Each level is still a cold run of its own, so tone.py finds the
+same pair of levels around 1 dB as in the whole sweep. Starting the run at fs from the banks of the last
+centre cut tune by a further 5 to 13 %, but it moved the insertion loss by 0.034 dB at ss_cold, so that
+run keeps its cold start.
+
+Each bench was run before and after with `signoff sim signoff/busnip.toml BENCH --corner C --samples 0`
+at tt, ss_cold and ff_hot, on the extracted core with the phase generator and the bias divider as
+schematics. The table gives the CPU seconds (user and system) summed over the three corners and the
+largest change of any figure at any corner.
+
+| Bench   | CPU s before | CPU s after | Cut  | Largest figure change                                          |
+|---------|--------------|-------------|------|----------------------------------------------------------------|
+| tune    | 890          | 510         | 43 % | sel_db +0.018 dB (0.65 GHz, tt), VX offset -0.025 mV (ss_cold) |
+| p1db    | 844          | 403         | 52 % | p1db_dbm +0.007 dB (ff_hot)                                    |
+| blocker | 1237         | 485         | 61 % | b1db_dbm +0.002 dB (ff_hot)                                    |
+| filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
+
 ## 6. Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, on
