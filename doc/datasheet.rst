@@ -84,35 +84,35 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Row                                  | Limit           | tt       | ss_cold  | ff_hot   |
 +======================================+=================+==========+==========+==========+
-| Insertion loss at fs (dB)            | at most 4       | 2.30     | 1.95     | 2.53     |
+| Insertion loss at fs (dB)            | at most 4       | 2.29     | 2.00     | 2.50     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.73    | 11.29    | 13.13    |
+| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.73    | 11.38    | 13.13    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 59.19    | 59.07    | 59.72    |
+| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 59.14    | 59.50    | 59.48    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.36    | 54.90    | 72.50    |
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.29    | 55.29    | 72.19    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Model bandwidth error (%)            | at most 10      | 0.63     | 0.51     | 0.47     |
+| Model bandwidth error (%)            | at most 10      | 0.68     | 0.35     | 0.61     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width (ps)                     | 235 to 265      | 242.1    | 240.8    | 245.1    |
+| Phase width (ps)                     | 235 to 265      | 242.0    | 243.1    | 244.2    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width, 8 samples (ps)          | 235 to 265      | 237.5    | 235.8    | 241.1    |
+| Phase width, 8 samples (ps)          | 235 to 265      | 238.8    | 238.7    | 241.4    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap (ps)                       | at least 0      | 7.89     | 9.16     | 4.91     |
+| Phase gap (ps)                       | at least 0      | 7.97     | 6.92     | 5.78     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap, 8 samples (ps)            | at least 0      | 3.39     | 2.79     | 1.50     |
+| Phase gap, 8 samples (ps)            | at least 0      | 2.73     | 0.73     | 1.20     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Noise figure, model (dB)             | at most 4       | 1.03     | 0.74     | 1.26     |
+| Noise figure, model (dB)             | at most 4       | 1.03     | 0.76     | 1.26     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Power at tt (mW)                     | at most 7       | 6.33     |          |          |
+| Power at tt (mW)                     | at most 7       | 6.82     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.46    |          |          |
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.45    |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity, 3 samples (dB)          | at least 10     | 12.42    | 11.28    | 12.20    |
+| Selectivity, 3 samples (dB)          | at least 10     | 12.42    | 11.51    | 12.19    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| In-band P1dB (dBm)                   | at least -5     | 7.4      | 6.9      | 1.3      |
+| In-band P1dB (dBm)                   | at least -5     | 7.5      | 6.0      | 2.0      |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.7     | 15.4     | 12.9     |
+| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.8     | 15.5     | 12.8     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Core area (um2)                      | reported        | 291,480  |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -137,8 +137,8 @@ The noise figure is an estimate from the model, since ngspice has no periodic no
 devices are silent in transient. It is the spot noise figure at VX for a 50 ohm source at 290 K, with every
 resistance of the IP at the corner temperature, taken from the whole switched network with the noise of
 the source, of each path's resistance, of the bank leakage and of the bias divider folded from every
-harmonic up to 96 fs. At fs + 1 MHz it lies between 1.02 and 1.03 dB at tt, 0.73 and 0.74 dB at ss_cold,
-and 1.25 and 1.26 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
+harmonic up to 96 fs. At fs + 1 MHz it lies between 1.01 and 1.03 dB at tt, 0.75 and 0.76 dB at ss_cold,
+and 1.24 and 1.26 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
 noise from 3 fs, 5 fs and above sets most of it, since the ideal 4-path filter gives 0.91 dB. A higher
 switch resistance and a longer dead time lower the figure at VX, because VX then follows the source more
 closely, at the cost of rejection, which is why ss_cold reads lowest. doc/noise_figure.png gives the figure
@@ -236,11 +236,11 @@ sign-off run, extracted core).
 +-------------------------------+----------+----------+----------+
 | Figure                        | tt       | ss_cold  | ff_hot   |
 +===============================+==========+==========+==========+
-| Clock input power (mW)        | 0.093    | 0.063    | 0.118    |
+| Clock input power (mW)        | 0.192    | 0.131    | 0.257    |
 +-------------------------------+----------+----------+----------+
-| CLK2 input capacitance (fF)   | 16.1     | 13.4     | 16.9     |
+| CLK2 input capacitance (fF)   | 33.3     | 28.1     | 36.9     |
 +-------------------------------+----------+----------+----------+
-| VX_DC (V)                     | 0.151    | 0.135    | 0.166    |
+| VX_DC (V)                     | 0.151    | 0.136    | 0.166    |
 +-------------------------------+----------+----------+----------+
 
 7. LO leakage at RFIN
@@ -253,14 +253,22 @@ adds a component at fs, which the three fixed-seed samples at tt show.
 +--------------------------------------+-------------------+----------+----------+
 | Figure                               | tt                | ss_cold  | ff_hot   |
 +======================================+===================+==========+==========+
-| At fs (dBm)                          | -74.2             | -73.4    | -75.8    |
+| At fs (dBm)                          | -74.2             | -73.9    | -75.4    |
 +--------------------------------------+-------------------+----------+----------+
-| At fs, 3 mismatch samples (dBm)      | -55.8 to -46.4    |          |          |
+| At fs, 3 mismatch samples (dBm)      | -61.6 to -49.1    |          |          |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs (dBm)                        | -38.9             | -37.8    | -42.2    |
+| At 4 fs (dBm)                        | -38.8             | -38.7    | -41.3    |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs, 3 mismatch samples (dBm)    | -39.1 to -38.2    |          |          |
+| At 4 fs, 3 mismatch samples (dBm)    | -39.5 to -38.5    |          |          |
 +--------------------------------------+-------------------+----------+----------+
+
+The customary receiver limits of -47 dBm above 1 GHz and -57 dBm below it are not met. Each LO edge puts
+about 74 fC into VX at tt, and the charges of the falling and the rising edge at one boundary are centred
+about 7 ps further apart than the gap, so the line at 4 fs follows the gap plus 7 ps and no gap that the
+phase rows allow reaches -47 dBm. The line at fs follows the mismatch of the gaps. Dummy switches driven
+by a complementary LO reached -52 to -59 dBm at 4 fs over the corners in scratch runs, for 0.46 mW more
+supply power, which the power row cannot take with the present phase generator (doc/failures.rst,
+section 5).
 
 8. Clock phases
 ===============
@@ -319,15 +327,15 @@ restarts after 10 ns holds are given below (hold bench, sign-off run, extracted 
 +------------------------------------------------+----------+----------+----------+
 | Figure                                         | tt       | ss_cold  | ff_hot   |
 +================================================+==========+==========+==========+
-| Least first gap, held low, CLK2P first (ps)    | 6.34     | 1.16     | 5.25     |
+| Least first gap, held low, CLK2P first (ps)    | 6.47     | 1.19     | 5.31     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2N first (ps)   | 7.94     | 2.69     | 5.74     |
+| Least first gap, held high, CLK2N first (ps)   | 8.10     | 2.84     | 5.84     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held low, CLK2N first (ps)    | 7.54     | 3.47     | 5.68     |
+| Least first gap, held low, CLK2N first (ps)    | 7.71     | 3.55     | 5.76     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2P first (ps)   | 7.94     | 5.97     | 5.79     |
+| Least first gap, held high, CLK2P first (ps)   | 8.12     | 6.02     | 5.88     |
 +------------------------------------------------+----------+----------+----------+
-| Shortest first pulse (ps)                      | 219.29   | 216.79   | 229.12   |
+| Shortest first pulse (ps)                      | 219.22   | 216.77   | 229.10   |
 +------------------------------------------------+----------+----------+----------+
 | Both LOs high after a restart (ps)             | 0        | 0        | 0        |
 +------------------------------------------------+----------+----------+----------+

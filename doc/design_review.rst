@@ -165,8 +165,8 @@ Findings of the third round that belong to later work, or whose goal is missed, 
        HOLD1B, so no writer runs alone while the legs are equal and the pull-downs lead on every edge
        (doc/failures.rst, 2.11).
      - The hold bench holds the clock low and high and restarts it with either leg first, every corner.
-       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 1.16 ps
-       at ss_cold and no overlap. The shortest first pulse is reported (hold_first_pulse). Met.
+       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 1.19 ps
+       at ss_cold and no overlap (sign-off run). The planted fault pullup_gate_ungated is caught. The shortest first pulse is reported (hold_first_pulse). Met.
    * - DR17
      - serious
      - The locked phase rows take the worst of 8 samples, about 2 sigma. The ss_cold width sits 2.3 sigma
@@ -187,7 +187,7 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints.
+     - The CPU time that .ci/run prints, 104.2 CPU minutes in the last fresh-clone run. Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -209,7 +209,11 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - The same CI run took 113 to 232 CPU minutes on machines of this kind, while a 2-core machine must
        finish CI within 120 minutes.
      - CI held to 150 CPU minutes in a fresh-clone run, aiming at 120. Each new bench is priced first.
-     - The CPU time that .ci/run prints.
+       The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
+       blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
+       (README.md, section 5). The new hold bench costs what the old one did.
+     - The CPU time that .ci/run prints, 104.2 CPU minutes and 1086 s on 8 cores in the last fresh-clone
+       run. Met.
    * - DR23
      - serious
      - With EN joining the clock hold, the hold gates still see CLK2 and draw 0.29 mW at tt while the
