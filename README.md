@@ -220,8 +220,8 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1086 s on 8 cores and 104.2 CPU minutes, within the 150 minutes that CI is held to and
-the 120 aimed at. busnip.toml took 975 s and busnip_core.toml 48 s, and both ended SIGNOFF PASS. An
+every fault) took 1088 s on 8 cores and 104.1 CPU minutes, within the 150 minutes that CI is held to and
+the 120 aimed at. busnip.toml took 977 s and busnip_core.toml 51 s, and both ended SIGNOFF PASS. An
 earlier fresh-clone run of the design before these cuts and the restart fix took 184.3 CPU minutes.
 
 ## 6. Crossings
