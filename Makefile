@@ -100,12 +100,13 @@ montecarlo: setup layout
 	    --samples $(SAMPLES) --table $(MONTECARLO)/table.md
 
 # -----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # -----------------------------------------------------------------------------
 # layout writes build/gds/busnip_core.gds, prints each path's series wire
 # resistance, extracts the core and merges its parallel fingers into
-# build/extracted/busnip_core_merged.spice, which the rows simulate.
-# layout-picture generates doc/layout.png from the GDS.
+# build/extracted/busnip_core_merged.spice, which the rows simulate. It then
+# draws the VX divider and Cc (busnip_bias.gds, busnip_cc.gds) and extracts
+# both with Magic. layout-picture generates doc/layout.png from the GDS.
 
 .PHONY: layout layout-picture
 
@@ -114,6 +115,9 @@ layout:
 	$(PYTHON) layout/pathres.py
 	signoff extract signoff/busnip_core.toml -D merged=
 	$(PYTHON) layout/merge.py
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/cc.py
+	signoff extract signoff/busnip_bias.toml -D divider= -D coupling=
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py

@@ -340,4 +340,11 @@ four equal TopMetal2 arms, with the switches and final drivers at the centre and
 quadrant of 8 x 8 cmim units with a ring of dummies. The worst path's wiring resistance is 0.68 ohm
 against a budget of 1 ohm (layout/pathres.py). The core passes DRC and LVS in busnip_core.toml.
 
+The VX divider (busnip_bias, 1,952 um2) is a row of 16 equal rppd strips of 1 x 38.2 um, 14 above VX and
+2 below, joined in series on Metal1, with a dummy strip tied to VSS at each end and a substrate tie
+underneath. Cc (busnip_cc, 32,467 um2) is ten 55 um cmim squares in two rows, with the bottom plates
+joined on Metal5 (VX) and the top plates on a TopMetal2 grid (RFIN). Both pass DRC and LVS in
+busnip_bias.toml, where the extracted divider gives VX_DC of 0.135, 0.150 and 0.165 V at ss_cold, tt and
+ff_hot.
+
 .. image:: layout.png

@@ -78,6 +78,25 @@ w and l swapped) by noise_figure at 10.1 dB, and driver_odd_polarity (the final 
 stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain when the core
 is drawn.
 
+The VX divider and Cc are drawn as well, and pass DRC and LVS in signoff/busnip_bias.toml, whose one row
+holds VX_DC of the extracted divider alone. busnip.toml still simulates both as schematics. The divider's
+schematic became 16 equal units after the run above, and the patch of bias_swapped_resistor now swaps w
+and l of its two lower units. On a copy of the project with that patch, `signoff sim signoff/busnip.toml
+model --corner tt --samples 0` read a noise figure of 6.62 dB, so the fault is still caught. Without the
+patch the same bench read 1.014 dB and VX_DC 0.1500 V, against 1.026 dB and 0.1506 V with the former
+two-resistor divider.
+
+| Cell        | Script          | Drawn                                            | Area (um2) |
+|-------------|-----------------|--------------------------------------------------|------------|
+| busnip_bias | layout/bias.py  | 14 + 2 rppd units of 1 x 38.2 um, two dummies    | 1,952      |
+| busnip_cc   | layout/cc.py    | ten 55 x 55 um cmim units, 45 pF                 | 32,467     |
+
+bias_level in busnip_bias.toml read 0.135, 0.150 and 0.165 V at ss_cold, tt and ff_hot, equal to four
+digits on the schematic and on the extracted divider (`signoff sim signoff/busnip_bias.toml bias`, with
+and without --schematic). On the extracted divider at tt, ngspice's .noise gives 16.93 nV/rtHz at VX at
+1 MHz, which is sqrt(4kT R) of its 17.30 kohm output resistance from .tf, and a transient from a supply
+ramp settles at the .op value of VX to 0.1 uV.
+
 ## 2. Use
 
 Two commands set up and run everything on a fresh machine with the tools listed below:
@@ -103,7 +122,7 @@ makes a short trial.
 
 The project needs the machine's own sign-off command, `signoff`, with ngspice 45, KLayout, Magic and
 Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest, klayout and matplotlib
-(requirements.txt, matplotlib for the plots only). `make layout` draws the core and extracts it, and every sign-off run needs it first. `signoff run` is the
+(requirements.txt, matplotlib for the plots only). `make layout` draws the core, the VX divider and Cc and extracts them, and every sign-off run needs it first. `signoff run` is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending. Both configurations end SIGNOFF PASS in this
 revision, and signoff/pending lists only a block budget that misses at a crossing outside the sign-off
@@ -121,10 +140,13 @@ The sources are arranged as follows.
 | ip/lodrv.spice            | tapered inverter chain driving one switch gate                    |
 | ip/switch.spice           | NMOS series switch                                                |
 | ip/capbank.spice          | binary-weighted cap_cmim bank with trim switches                  |
-| ip/bias.spice             | rppd divider that sets VX_DC                                      |
+| ip/bias.spice             | rppd divider that sets VX_DC, as drawn units                      |
+| ip/cc.spice               | coupling capacitor as its own cell, for LVS of the drawn Cc       |
 | layout/core.py            | klayout.db script that draws busnip_core from IHP's PCells        |
 | layout/pathres.py         | series resistance of each drawn path, from the GDS                |
 | layout/merge.py           | extracted core with parallel fingers written as one device        |
+| layout/bias.py            | klayout.db script that draws busnip_bias, the VX divider          |
+| layout/cc.py              | klayout.db script that draws busnip_cc, the coupling capacitor    |
 | benches/                  | ngspice testbenches, their shared surroundings, and tone.py       |
 | benches/filter.py         | filter command bench: blocks, model, trim, then transistors at the trimmed code and code 8 |
 | benches/model.py          | model command bench: noise figure at every code and the block figures |
@@ -135,7 +157,7 @@ The sources are arranged as follows.
 | model/busnip_model.py     | LPTV model from the adjoint network, and the whole switched network at VX |
 | model/inputs.py           | block simulations at the corner that give the model its inputs    |
 | model/trim.py             | production trim: the code nearest 60 MHz from gains at fs and fs +/- 30 MHz |
-| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), the locked limits and the pending list |
+| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_bias.toml (drawn divider and Cc), the locked limits and the pending list |
 | tests/                    | tests of the measurement code, and the planted faults             |
 | doc/datasheet.rst         | datasheet, with plots generated by doc/plots.py                   |
 | doc/design_review.rst     | findings against the plan and the run that covers each            |
