@@ -100,11 +100,14 @@ montecarlo: setup layout
 	    --samples $(SAMPLES) --table $(MONTECARLO)/table.md
 
 # -----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # -----------------------------------------------------------------------------
 # layout writes build/gds/busnip_core.gds, prints each path's series wire
 # resistance, extracts the core and merges its parallel fingers into
-# build/extracted/busnip_core_merged.spice, which the rows simulate.
+# build/extracted/busnip_core_merged.spice, which the rows simulate. The
+# phase generator is drawn, extracted and merged the same way. Its schematic
+# keeps the estimated wire loads for the top level until the layout replaces
+# them there, so it is compared without them from build/schematic.
 # layout-picture generates doc/layout.png from the GDS.
 
 .PHONY: layout layout-picture
@@ -114,6 +117,11 @@ layout:
 	$(PYTHON) layout/pathres.py
 	signoff extract signoff/busnip_core.toml -D merged=
 	$(PYTHON) layout/merge.py
+	$(PYTHON) layout/phasegen.py
+	@mkdir -p build/schematic
+	grep -v cparasitic ip/phasegen.spice > build/schematic/phasegen.spice
+	signoff extract signoff/busnip_phasegen.toml -D merged=
+	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py

@@ -1,0 +1,310 @@
+# -----------------------------------------------------------------------------
+# phasegen.py : drawn BUSNIP phase generator, two mirrored halves
+# -----------------------------------------------------------------------------
+
+import os
+import re
+
+from core import DEVICE_LINE, Mos, label, layout, micron, place, rect, vias
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "busnip_phasegen.gds")
+PHASEGEN = os.path.join(ROOT, "ip", "phasegen.spice")
+TOP = "busnip_phasegen"
+
+# -----------------------------------------------------------------------------
+# Device sizes from the schematic
+# -----------------------------------------------------------------------------
+# The subcircuits are flattened with the instance name before each inner net
+# (XLATI.A1). The estimated wire loads are not drawn.
+
+INSTANCE_LINE = re.compile(r"^\s*(X\S+)\s+(.*?)\s+(busnip_phasegen_\w+)\s*$", re.I)
+WIRE_LOAD = re.compile(r"^\s*X\S+\s+\S+\s+\S+\s+cparasitic\b", re.I)
+
+
+def read_subcircuits(path=PHASEGEN):
+    subcircuits, current = {}, None
+    with open(path) as handle:
+        for line in handle:
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subcircuits[words[1].lower()] = {"ports": [w.upper() for w in words[2:]],
+                                                           "devices": [], "instances": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is None:
+                raise ValueError(f"{path}: {line!r} is outside a subcircuit")
+            elif DEVICE_LINE.match(line):
+                match = DEVICE_LINE.match(line)
+                params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(7).lower()))
+                if "w" not in params or "l" not in params or float(params.get("m", "1")) != 1:
+                    raise ValueError(f"{path}: {match.group(1)} needs w and l and no m")
+                current["devices"].append({
+                    "name": match.group(1).upper(), "d": match.group(2).upper(), "g": match.group(3).upper(),
+                    "s": match.group(4).upper(), "b": match.group(5).upper(),
+                    "kind": "pmos" if "pmos" in match.group(6).lower() else "nmos",
+                    "w": micron(params["w"]), "l": micron(params["l"]), "ng": int(params.get("ng", "1"))})
+            elif INSTANCE_LINE.match(line):
+                match = INSTANCE_LINE.match(line)
+                current["instances"].append((match.group(1).upper(), match.group(2).upper().split(),
+                                             match.group(3).lower()))
+            elif not WIRE_LOAD.match(line):
+                raise ValueError(f"{path}: cannot read {line!r}")
+    return subcircuits
+
+
+def flatten(subcircuits, name=TOP, prefix="", nets=None):
+    """Every transistor of a subcircuit with its nets, in the order of the file."""
+    nets = nets or {}
+    cell = subcircuits[name]
+
+    def net(local):
+        return nets.get(local, f"{prefix}{local}")
+
+    devices = []
+    for device in cell["devices"]:
+        devices.append(dict(device, name=prefix + device["name"], d=net(device["d"]), g=net(device["g"]),
+                            s=net(device["s"]), b=net(device["b"]), group=prefix.rstrip(".") or "top"))
+    for instance, pins, child in cell["instances"]:
+        ports = subcircuits[child]["ports"]
+        if len(pins) != len(ports):
+            raise ValueError(f"{instance}: {len(pins)} pins for {len(ports)} ports of {child}")
+        mapping = {port: net(pin) for port, pin in zip(ports, pins)}
+        devices += flatten(subcircuits, child, f"{prefix}{instance}.", mapping)
+    if not prefix:
+        devices = [dict(device, index=index) for index, device in enumerate(devices)]
+    return devices
+
+
+# -----------------------------------------------------------------------------
+# Halves
+# -----------------------------------------------------------------------------
+# The Q half is the I half shifted by half a CLK2 period, which maps every net
+# of the I half onto one of the Q half. The script draws the I half, mirrors
+# it about x = 0, and refuses a schematic whose Q half does not follow.
+
+SHIFT = {"CLK2P": "CLK2N", "CLK2N": "CLK2P", "CKPB": "CKNB", "NENI": "NENQ", "H3": "H4", "G1": "G2",
+         "I": "Q", "Q": "IB", "IB": "QB", "QB": "I", "PH1": "PH2", "PH3": "PH4",
+         "XLATI.": "XLATQ.", "XNAND1.": "XNAND2.", "XNAND3.": "XNAND4."}
+SUPPLIES = ("VDD", "VSS")
+OUTPUTS = ("PH1", "PH2", "PH3", "PH4")
+
+
+def shift(net):
+    for key, image in SHIFT.items():
+        if key.endswith(".") and net.startswith(key):
+            return image + net[len(key):]
+    return SHIFT.get(net, net)
+
+
+def split_halves(devices):
+    def signature(device, rename=lambda net: net):
+        return (device["kind"], rename(device["g"]), frozenset((rename(device["d"]), rename(device["s"]))),
+                device["w"], device["l"], device["ng"])
+
+    free = {}
+    for device in devices:
+        free.setdefault(signature(device), []).append(device["name"])
+    half, paired = [], set()
+    for device in devices:
+        if device["name"] in paired:
+            continue
+        images = [name for name in free.get(signature(device, shift), []) if name not in paired | {device["name"]}]
+        if images:
+            half.append(device)
+            paired |= {device["name"], images[0]}
+    unpaired = [device["name"] for device in devices if device["name"] not in paired]
+    if unpaired:
+        raise ValueError(f"{PHASEGEN}: no mirror image for {', '.join(unpaired)}")
+    return half
+
+
+def column_order(device):
+    """Hold and pull-up gates at the bottom, then the latch's NMOS, the decoder
+    and the latch's PMOS, so that I, IB, Q and QB span as few rows as can be."""
+    group, pmos = device["group"], device["kind"] == "pmos"
+    if group == "top":
+        return (0, not pmos, device["index"])
+    if group.startswith("XNAND"):
+        return (2, group, pmos, device["index"])
+    return (3 if pmos else 1, -device["index"] if pmos else device["index"])
+
+
+# -----------------------------------------------------------------------------
+# Half cell
+# -----------------------------------------------------------------------------
+# Devices are stacked in one column with their right edges at x = 0. Every
+# source, drain and gate runs on Metal2 to a vertical Metal3 track of its net:
+# the outputs and supplies to the left, all other nets to the right, towards
+# the axis. The stubs are narrow and take the far edges of the drain bar and
+# the gate strap, because the latch's widths and gaps follow the coupling
+# between a gate and the drain beside it. The nets that cross to the other
+# half get the tracks nearest to the column.
+
+MAX_FINGERS = 24
+GAP = 0.6
+TRACK, TRACK_PITCH = 0.3, 1.5
+STUB = 0.3
+RAIL = 1.5
+JUMPER, JUMPER_PITCH = 0.3, 2.0
+AXIS_GAP = 1.0
+
+
+def pieces(device):
+    count = -(-device["ng"] // MAX_FINGERS)
+    fingers = [device["ng"] // count + (1 if k < device["ng"] % count else 0) for k in range(count)]
+    return [dict(device, w=device["w"] * ng / device["ng"], ng=ng) for ng in fingers]
+
+
+def assign(intervals, first, step):
+    """Left-edge packing of net intervals into track columns. Returns {net: x}."""
+    columns, where = [], {}
+    for net, (low, high) in intervals:
+        for index, end in enumerate(columns):
+            if end + 1.0 < low:
+                columns[index] = high
+                break
+        else:
+            index = len(columns)
+            columns.append(high)
+        where[net] = first + step * index
+    return where
+
+
+def draw_devices(cell, devices):
+    stubs, runs, y, previous = [], [], 0.0, None
+    for device in sorted(devices, key=column_order):
+        if device["d"] in SUPPLIES:
+            device = dict(device, d=device["s"], s=device["d"])
+        supply = "VSS" if device["kind"] == "nmos" else "VDD"
+        if device["b"] != supply:
+            raise ValueError(f"{device['name']}: body on {device['b']}, not {supply}")
+        for number, piece in enumerate(pieces(device)):
+            name = "busnip_phasegen_" + device["name"].lower().replace(".", "_") + f"_{number}"
+            mos = Mos(name, piece["kind"], piece["w"], piece["l"], piece["ng"], drain_bar=0.6, source_bar=1.2,
+                      tie=device["s"] == supply)
+            if previous is not None:
+                y += GAP if previous == piece["kind"] else 2 * GAP
+            y -= mos.drain[0]
+            place(cell, mos.cell, -mos.x2, y)
+            x1 = mos.x1 - mos.x2
+            if piece["kind"] == "pmos":
+                if previous != "pmos":
+                    runs.append([x1, y - 0.6, None, False])
+                runs[-1][0] = min(runs[-1][0], x1)
+                runs[-1][2] = y + mos.source[1] + 0.4
+                runs[-1][3] |= device["s"] == supply
+            stubs.append((device["d"], y + mos.drain[0], y + mos.drain[0] + STUB, x1, False))
+            stubs.append((device["s"], y + mos.source[0], y + mos.source[0] + STUB, x1, False))
+            stubs.append((device["g"], y + mos.gate[1] - STUB, y + mos.gate[1], x1, True))
+            y += mos.source[1]
+            previous = piece["kind"]
+
+    # one well for each run of PMOS
+    for x1, y1, y2, tied in runs:
+        if not tied:
+            raise ValueError("a run of PMOS has no device with its source on VDD to tie the well")
+        rect(cell, "NWell", x1 - 0.6, y1, 0.6, y2)
+    return stubs, y
+
+
+def draw_half(devices, cross):
+    cell = layout.create_cell("busnip_phasegen_half")
+    stubs, _ = draw_devices(cell, devices)
+
+    # track spans
+    spans = {}
+    for net, low, high, *_ in stubs:
+        old = spans.get(net, (low, high))
+        spans[net] = (min(old[0], low), max(old[1], high))
+
+    # A net's jumper lies in the middle of the rows that its two tracks share,
+    # and each track runs on to every jumper that meets it.
+    jumpers = {}
+    for net in cross:
+        image = next(other for other in cross if shift(other) == net)
+        jumpers[net] = (max(spans[net][0], spans[image][0]) + min(spans[net][1], spans[image][1])) / 2
+    level = None
+    for net in sorted(cross, key=jumpers.get):
+        if level is not None and jumpers[net] < level + JUMPER_PITCH:
+            jumpers[net] = level + JUMPER_PITCH
+        level = jumpers[net]
+    for net in cross:
+        ends = (jumpers[net], jumpers[shift(net)])
+        spans[net] = (min(spans[net][0], *ends) - JUMPER, max(spans[net][1], *ends) + JUMPER)
+
+    # track columns
+    outside = OUTPUTS + SUPPLIES
+    outer = sorted(((net, span) for net, span in spans.items() if net in outside),
+                   key=lambda item: (item[0] in SUPPLIES, item[1][0]))
+    inner = sorted(((net, span) for net, span in spans.items() if net not in outside),
+                   key=lambda item: (item[0] not in cross, item[1][0]))
+    x_left = min(stub[3] for stub in stubs) - 2.5
+    where = assign(outer, x_left, -TRACK_PITCH - RAIL)
+    where.update(assign(inner, 2.5, TRACK_PITCH))
+    width = {net: (RAIL if net in SUPPLIES else TRACK) / 2 for net in where}
+    for net, (low, high) in spans.items():
+        rect(cell, "Metal3", where[net] - width[net], low, where[net] + width[net], high)
+
+    # stubs, gates through a Via1 at the strap's right end
+    for net, low, high, x1, gate in stubs:
+        x, w = where[net], width[net]
+        if x > 0:
+            start = 0.9 if gate else 0.0
+            rect(cell, "Metal2", start, low, x + w, high)
+            if gate:
+                vias(cell, "Via1", 0.9, low, 1.5, high)
+        elif gate:
+            raise ValueError(f"the gate on {net} would leave the column outwards")
+        else:
+            rect(cell, "Metal2", x - w, low, x1, high)
+        vias(cell, "Via2", x - w, low, x + w, high)
+    return cell, where, width, spans, jumpers
+
+
+# -----------------------------------------------------------------------------
+# Top cell
+# -----------------------------------------------------------------------------
+# The I half lies left of x = 0 and the Q half is its mirror image. A net's
+# jumper on Metal4 joins its track in the I half to the track in the Q half
+# that carries it.
+
+def build():
+    half = split_halves(flatten(read_subcircuits()))
+    nets = {net for device in half for net in (device["d"], device["g"], device["s"])}
+    cross = sorted(net for net in nets if any(shift(other) == net for other in nets))
+    cell, where, width, spans, jumpers = draw_half(half, cross)
+    offset = max(where.values()) + TRACK / 2 + AXIS_GAP / 2
+    top = layout.create_cell(TOP)
+    place(top, cell, -offset, 0)
+    place(top, cell, offset, 0, 2, True)
+
+    for net in cross:
+        source = next(other for other in nets if shift(other) == net)
+        y = jumpers[net]
+        xa, wa = where[net] - offset, width[net]
+        xb, wb = offset - where[source], width[source]
+        rect(top, "Metal4", min(xa - wa, xb - wb), y - JUMPER / 2, max(xa + wa, xb + wb), y + JUMPER / 2)
+        vias(top, "Via3", xa - wa, y - JUMPER / 2, xa + wa, y + JUMPER / 2)
+        vias(top, "Via3", xb - wb, y - JUMPER / 2, xb + wb, y + JUMPER / 2)
+        if net in ("CLK2P", "CLK2N") + SUPPLIES:
+            label(top, "Metal4", net, (xa + xb) / 2, y)
+
+    for net in OUTPUTS:
+        if net in where:
+            low, high = spans[net]
+            label(top, "Metal3", net, where[net] - offset, (low + high) / 2)
+            label(top, "Metal3", shift(net), offset - where[net], (low + high) / 2)
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    layout.write(GDS)
+    return top
+
+
+if __name__ == "__main__":
+    cell = build()
+    box = cell.dbbox()
+    print(f"wrote {GDS}: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
