@@ -106,7 +106,10 @@ montecarlo: setup layout
 # resistance, extracts the core and merges its parallel fingers into
 # build/extracted/busnip_core_merged.spice, which the rows simulate. It then
 # draws the VX divider and Cc (busnip_bias.gds, busnip_cc.gds) and extracts
-# both with Magic. layout-picture generates doc/layout.png from the GDS.
+# both with Magic. The phase generator is drawn, extracted and merged like
+# the core. Its schematic keeps the estimated wire loads for the top level
+# until the layout replaces them there, so it is compared without them from
+# build/schematic. layout-picture generates doc/layout.png from the GDS.
 
 .PHONY: layout layout-picture
 
@@ -118,6 +121,11 @@ layout:
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/cc.py
 	signoff extract signoff/busnip_bias.toml -D divider= -D coupling=
+	$(PYTHON) layout/phasegen.py
+	@mkdir -p build/schematic
+	grep -v cparasitic ip/phasegen.spice > build/schematic/phasegen.spice
+	signoff extract signoff/busnip_phasegen.toml -D merged=
+	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py
