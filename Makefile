@@ -100,12 +100,16 @@ montecarlo: setup layout
 	    --samples $(SAMPLES) --table $(MONTECARLO)/table.md
 
 # -----------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # -----------------------------------------------------------------------------
 # layout writes build/gds/busnip_core.gds, prints each path's series wire
 # resistance, extracts the core and merges its parallel fingers into
-# build/extracted/busnip_core_merged.spice, which the rows simulate.
-# layout-picture generates doc/layout.png from the GDS.
+# build/extracted/busnip_core_merged.spice, which the rows simulate. It then
+# draws the VX divider and Cc (busnip_bias.gds, busnip_cc.gds) and extracts
+# both with Magic. The phase generator is drawn, extracted and merged like
+# the core. Its schematic keeps the estimated wire loads for the top level
+# until the layout replaces them there, so it is compared without them from
+# build/schematic. layout-picture generates doc/layout.png from the GDS.
 
 .PHONY: layout layout-picture
 
@@ -114,6 +118,14 @@ layout:
 	$(PYTHON) layout/pathres.py
 	signoff extract signoff/busnip_core.toml -D merged=
 	$(PYTHON) layout/merge.py
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/cc.py
+	signoff extract signoff/busnip_bias.toml -D divider= -D coupling=
+	$(PYTHON) layout/phasegen.py
+	@mkdir -p build/schematic
+	grep -v cparasitic ip/phasegen.spice > build/schematic/phasegen.spice
+	signoff extract signoff/busnip_phasegen.toml -D merged=
+	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py
