@@ -109,7 +109,12 @@ montecarlo: setup layout
 # both with Magic. The phase generator is drawn, extracted and merged like
 # the core. Its schematic keeps the estimated wire loads for the top level
 # until the layout replaces them there, so it is compared without them from
-# build/schematic. layout-picture generates doc/layout.png from the GDS.
+# build/schematic. The macro script then places the four leaves, draws the
+# top wires, writes build/gds/busnip.gds and build/lef/busnip.lef and prints
+# the top wire loads. The top level is compared without its wire loads and
+# without Rpath, which the drawn macro holds as wire, and its extraction is
+# merged like the core's. layout-picture generates doc/layout.png from the
+# core's GDS.
 
 .PHONY: layout layout-picture
 
@@ -126,6 +131,10 @@ layout:
 	grep -v cparasitic ip/phasegen.spice > build/schematic/phasegen.spice
 	signoff extract signoff/busnip_phasegen.toml -D merged=
 	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice
+	$(PYTHON) layout/macro.py
+	grep -v -e cparasitic -e Rparasitic ip/busnip.spice | sed 's/\bVXC\b/VX/' > build/schematic/busnip.spice
+	signoff extract signoff/busnip_macro.toml -D merged=
+	$(PYTHON) layout/merge.py build/extracted/busnip.spice build/extracted/busnip_merged.spice
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py

@@ -91,6 +91,7 @@ SHIFT = {"CLK2P": "CLK2N", "CLK2N": "CLK2P", "CKPB": "CKNB", "NENI": "NENQ", "H3
          "XLATI.": "XLATQ.", "XNAND1.": "XNAND2.", "XNAND3.": "XNAND4."}
 SUPPLIES = ("VDD", "VSS")
 OUTPUTS = ("PH1", "PH2", "PH3", "PH4")
+LATCHES = ("I", "IB", "Q", "QB")          # labelled for the macro's probes
 
 
 def shift(net):
@@ -290,7 +291,7 @@ def build():
         rect(top, "Metal4", min(xa - wa, xb - wb), y - JUMPER / 2, max(xa + wa, xb + wb), y + JUMPER / 2)
         vias(top, "Via3", xa - wa, y - JUMPER / 2, xa + wa, y + JUMPER / 2)
         vias(top, "Via3", xb - wb, y - JUMPER / 2, xb + wb, y + JUMPER / 2)
-        if net in ("CLK2P", "CLK2N") + SUPPLIES:
+        if net in ("CLK2P", "CLK2N") + SUPPLIES + LATCHES:
             label(top, "Metal4", net, (xa + xb) / 2, y)
 
     for net in OUTPUTS:

@@ -1,0 +1,517 @@
+# -----------------------------------------------------------------------------
+# macro.py : BUSNIP macro assembly, top wires and LEF
+# -----------------------------------------------------------------------------
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from core import KIT, LAYERS, METALS, ROOT, VIAS, db, label, layout, nm, rect, stack, vias  # noqa: E402
+
+GDS_DIR = os.path.join(ROOT, "build", "gds")
+GDS = os.path.join(GDS_DIR, "busnip.gds")
+LEF = os.path.join(ROOT, "build", "lef", "busnip.lef")
+BUSNIP = os.path.join(ROOT, "ip", "busnip.spice")
+EXTRACT_TECH = os.path.join(KIT, "libs.tech", "magic", "ihp-sg13g2-extract.tech")
+TOP = "busnip"
+
+# -----------------------------------------------------------------------------
+# Floorplan, in um, with the core centred on the origin
+# -----------------------------------------------------------------------------
+
+PHASE_GAP = 12.0             # core bottom to phase generator top
+CC_GAP = 64.0                # core top to Cc bottom plate
+BIAS_GAP = 8.0               # core top to the divider's port stubs
+ROW_GAP = 3.0                # phase generator top to the first PH row
+WIRE = 0.5                   # PH wires on Metal3 (vertical) and Metal4 (horizontal)
+CHANNEL = 0.6                # PH wires on Metal2 inside the core, as the driver's input pad
+EXIT = {"PH1": 40.0, "PH2": 40.0, "PH3": 44.0, "PH4": 44.0}
+COLUMN = {"PH1": 9.0, "PH2": 9.0, "PH3": 3.0, "PH4": 3.0}    # beyond the core's edge
+SUPPLY_GAP, SUPPLY = 4.0, 10.0                                # supply columns beyond the PH columns
+TRUNK = 3.0                  # half width of the VX trunk on TopMetal2
+TRIM_PITCH = 2.5
+EDGE_PIN = 5.0               # length of a pin rectangle along its wire
+INNER = "{block}/{net}"      # a net inside an instance, as the schematic names it
+
+# -----------------------------------------------------------------------------
+# Leaves
+# -----------------------------------------------------------------------------
+
+NUMBERS = {spec[0]: name for name, spec in LAYERS.items()}
+
+
+class Leaf:
+    """A leaf GDS copied into the macro's layout, with its labelled ports."""
+
+    def __init__(self, name):
+        source = db.Layout()
+        source.read(os.path.join(GDS_DIR, f"{name}.gds"))
+        top = source.cell(name)
+        if top is None:
+            raise RuntimeError(f"{name}.gds has no cell {name}")
+        self.cell = layout.create_cell(name)
+        self.cell.copy_tree(top)
+        self.box = self.cell.dbbox()
+        self.ports = {}
+        for index in layout.layer_indexes():
+            info = layout.get_info(index)
+            if info.datatype != 25 or info.layer not in NUMBERS:
+                continue
+            for shape in self.cell.shapes(index).each():
+                if shape.is_text():
+                    text = shape.text
+                    self.ports.setdefault(text.string, []).append(
+                        (NUMBERS[info.layer], text.x * layout.dbu, text.y * layout.dbu))
+
+    def port(self, name, metal=None):
+        found = [port for port in self.ports.get(name, []) if metal in (None, port[0])]
+        if len(found) != 1:
+            raise RuntimeError(f"{self.cell.name}: {len(found)} labels {name} on {metal or 'any metal'}")
+        return found[0]
+
+    def region(self, metal):
+        return db.Region(self.cell.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
+
+    def pieces(self, metal, x, y, along):
+        """Spans of the leaf's metal on a line through a point, along x or y."""
+        far = 10 ** 9
+        band = db.Box(-far, nm(y) - 5, far, nm(y) + 5) if along == "x" else db.Box(nm(x) - 5, -far, nm(x) + 5, far)
+        spans = []
+        for piece in (self.region(metal) & db.Region(band)).merged().each():
+            b = piece.bbox()
+            spans.append((b.left * layout.dbu, b.right * layout.dbu) if along == "x" else
+                         (b.bottom * layout.dbu, b.top * layout.dbu))
+        return sorted(spans)
+
+    def extent(self, metal, x, y, along):
+        """Span of the leaf's metal through a point, along x or y."""
+        where = x if along == "x" else y
+        for low, high in self.pieces(metal, x, y, along):
+            if low - 0.01 <= where <= high + 0.01:
+                return low, high
+        raise RuntimeError(f"{self.cell.name}: no {metal} at ({x:.3f}, {y:.3f})")
+
+
+class Placed:
+    """A leaf instance and its ports in macro coordinates."""
+
+    def __init__(self, parent, leaf, x, y, mirror_x=False):
+        self.leaf = leaf
+        self.sign = -1.0 if mirror_x else 1.0
+        self.x, self.y = x, y
+        trans = db.Trans(2, True, nm(x), nm(y)) if mirror_x else db.Trans(nm(x), nm(y))
+        parent.insert(db.CellInstArray(leaf.cell.cell_index(), trans))
+
+    def at(self, x, y):
+        return self.x + self.sign * x, self.y + y
+
+    def port(self, name, metal=None):
+        metal, x, y = self.leaf.port(name, metal)
+        return (metal,) + self.at(x, y)
+
+
+# -----------------------------------------------------------------------------
+# Nets of the top wires
+# -----------------------------------------------------------------------------
+# Every rectangle drawn for a net is kept, so that its load can be computed
+# from the drawn area and perimeter.
+
+drawn = {}
+
+
+def wire(cell, net, metal, x1, y1, x2, y2):
+    rect(cell, metal, x1, y1, x2, y2)
+    drawn.setdefault(net, []).append((metal, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def joint(cell, net, lower, upper, x, y, half):
+    """Metals from lower to upper over a square at a bend, with their vias."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        wire(cell, net, metal, x - half, y - half, x + half, y + half)
+    for level in range(first, last):
+        vias(cell, VIAS[level], x - half, y - half, x + half, y + half)
+
+
+def route(cell, net, points, last="Metal4"):
+    """Rectilinear run through points: horizontal on Metal4 (the last on
+    last), vertical on Metal3, with a via at every bend. Returns its length."""
+    length = 0.0
+    for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
+        horizontal = y1 == y2
+        if not horizontal and x1 != x2:
+            raise ValueError(f"{net}: segment ({x1}, {y1}) to ({x2}, {y2}) is not straight")
+        metal = "Metal3" if not horizontal else (last if index == len(points) - 2 else "Metal4")
+        half = (CHANNEL if metal == "Metal2" else WIRE) / 2
+        if horizontal:
+            wire(cell, net, metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+        else:
+            wire(cell, net, metal, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        length += abs(x2 - x1) + abs(y2 - y1)
+    for index, (x, y) in enumerate(points[1:-1], start=1):
+        outgoing = "Metal3" if points[index + 1][0] == x else (last if index == len(points) - 2 else "Metal4")
+        incoming = "Metal3" if points[index - 1][0] == x else "Metal4"
+        lower, upper = sorted((incoming, outgoing), key=METALS.index)
+        half = (CHANNEL if "Metal2" in (lower, upper) else WIRE) / 2
+        joint(cell, net, lower, upper, x, y, half)
+    return length
+
+
+# -----------------------------------------------------------------------------
+# Assembly
+# -----------------------------------------------------------------------------
+
+def build():
+    core, phase, bias, cc = (Leaf(name) for name in ("busnip_core", "busnip_phasegen", "busnip_bias", "busnip_cc"))
+    top = layout.create_cell(TOP)
+    pins = {}
+
+    # placement
+    core_box = core.box
+    y_phase = core_box.bottom - PHASE_GAP - phase.box.top
+    xcore = Placed(top, core, 0, 0)
+    xphase = Placed(top, phase, -phase.box.center().x, y_phase)
+    xcc = Placed(top, cc, -cc.box.center().x, core_box.top + CC_GAP - cc.box.bottom)
+    cc_box = db.DBox(xcc.x + cc.box.left, xcc.y + cc.box.bottom, xcc.x + cc.box.right, xcc.y + cc.box.top)
+
+    # The divider is mirrored so that its VX stub faces the trunk.
+    _, vx_local, _ = bias.port("VX")
+    xbias = Placed(top, bias, 14.0 + vx_local, core_box.top + BIAS_GAP - bias.box.bottom, mirror_x=True)
+    bias_bottom = xbias.y + bias.box.bottom
+
+    # edges
+    column = {net: core_box.right + offset for net, offset in COLUMN.items()}
+    supply_x = max(column.values()) + WIRE / 2 + SUPPLY_GAP
+    right = supply_x + SUPPLY
+    top_edge = cc_box.top + 6.0
+
+    # -------------------------------------------------------------------------
+    # PH1..PH4
+    # -------------------------------------------------------------------------
+    # Each phase leaves its track sideways, turns towards its row, runs to its
+    # column beside the core and climbs to the driver's row, which it follows
+    # inwards on Metal2. PH1 and PH2 change sides in rows above the phase
+    # generator. PH3 and PH4 stay on their side and are held to the same
+    # length by rows below their tracks, since such a row adds twice its
+    # depth. Adjacent phases run side by side (PH1 with PH2 above the phase
+    # generator, PH1 with PH4 and PH2 with PH3 beside the core), so they are
+    # kept 4.5 um or more apart to hold their coupling down.
+    side = {"PH1": 1, "PH2": -1, "PH3": -1, "PH4": 1}
+    over = {"PH1": 0.0, "PH2": 5.0}
+    above = y_phase + phase.box.top + ROW_GAP
+    plan, rows = {}, {}
+    for net in ("PH1", "PH2", "PH3", "PH4"):
+        _, xs, ys = xphase.port(net, "Metal3")
+        _, xd, yd = xcore.port(net, "Metal1")
+        out = EXIT[net] if xs > 0 else -EXIT[net]
+        xc = side[net] * column[net]
+        plan[net] = {"start": (xs, ys), "end": (xd, yd), "out": out, "column": xc,
+                     "flat": abs(out - xs) + abs(xc - out) + abs(xd - xc)}
+        if net in over:
+            rows[net] = above + over[net]
+    length = max(plan[net]["flat"] + plan[net]["end"][1] - plan[net]["start"][1] for net in over)
+    for net, p in plan.items():
+        if net not in over:
+            rows[net] = (p["flat"] + p["start"][1] + p["end"][1] - length) / 2
+            if rows[net] > p["start"][1] - 2.0:
+                raise RuntimeError(f"{net} would need a row above its track")
+    spans = {net: sorted((p["out"], p["column"])) for net, p in plan.items()}
+    for net, other in ((a, b) for a in rows for b in rows if a < b):
+        apart = spans[net][1] < spans[other][0] or spans[other][1] < spans[net][0]
+        if not apart and abs(rows[net] - rows[other]) < 1.5:
+            raise RuntimeError(f"PH rows collide: {rows}")
+    lengths = {}
+    for net, p in plan.items():
+        (xs, ys), (xd, yd), out, xc, row = p["start"], p["end"], p["out"], p["column"], rows[net]
+        # the first bend sits on the phase generator's track
+        vias(top, "Via3", xs - 0.15, ys - WIRE / 2, xs + 0.15, ys + WIRE / 2)
+        points = [(xs, ys), (out, ys), (out, row), (xc, row), (xc, yd), (xd, yd)]
+        lengths[net] = route(top, net, points, last="Metal2")
+    if max(lengths.values()) - min(lengths.values()) > 0.01:
+        raise RuntimeError(f"PH runs differ: {lengths}")
+    phase_bottom = y_phase + phase.box.bottom
+
+    # -------------------------------------------------------------------------
+    # CLK2P and CLK2N
+    # -------------------------------------------------------------------------
+    # Each clock drops from its jumper to the bottom edge on Metal5, which the
+    # phase generator leaves free.
+    bottom = phase_bottom - 8.0
+    for net, offset in (("CLK2P", -4.25), ("CLK2N", 4.25)):
+        _, x, y = xphase.port(net, "Metal4")
+        x += offset
+        wire(top, net, "Metal4", x - 0.5, y - 0.15, x + 0.5, y + 0.15)
+        vias(top, "Via4", x - 0.5, y - 0.15, x + 0.5, y + 0.15)
+        wire(top, net, "Metal5", x - 0.5, bottom, x + 0.5, y + 0.15)
+        pins[net] = ("Metal5", x - 0.5, bottom, x + 0.5, bottom + EDGE_PIN)
+
+    # -------------------------------------------------------------------------
+    # Supplies
+    # -------------------------------------------------------------------------
+    # A column on each side carries VDD on Metal5 and VSS on TopMetal1 from the
+    # bottom edge. The core takes VDD from its Metal5 line along y = 0, and VSS
+    # from its TopMetal1 line and its top and bottom buses.
+    column_top = core_box.top + 4.0
+    for sign in (-1, 1):
+        x1, x2 = sorted((sign * supply_x, sign * right))
+        rect(top, "Metal5", x1, bottom, x2, column_top)
+        rect(top, "TopMetal1", x1, bottom, x2, column_top)
+
+        _, xv, yv = xcore.port("VDD", "Metal5")
+        span = core.extent("Metal5", xv, yv, "y")
+        reach = core.extent("Metal5", xv, yv, "x")
+        inner = reach[1] if sign > 0 else reach[0]
+        rect(top, "Metal5", inner, span[0], sign * right, span[1])
+
+        rect(top, "TopMetal1", sign * core_box.right, -4.0, sign * right, 4.0)
+        bus = core.extent("TopMetal1", sign * (core_box.right - 1.0), core_box.top - 1.0, "y")
+        rect(top, "TopMetal1", sign * core_box.right, bus[1] - 20.0, sign * right, bus[1])
+        rect(top, "TopMetal1", sign * core_box.right, -bus[1], sign * right, -bus[1] + 20.0)
+
+        # phase generator rails: VDD on Metal5, VSS on TopMetal1
+        _, xj, yj = xphase.port("VDD", "Metal4")
+        jump = phase.extent("Metal4", xj - xphase.x, yj - xphase.y, "x")
+        rail = jump[1] - 0.75 if sign > 0 else jump[0] + 0.75
+        rail = xphase.x + rail
+        y = xphase.y + 140.0
+        stack(top, "Metal3", "Metal5", rail - 0.75, y - 1.0, rail + 0.75, y + 1.0)
+        rect(top, "Metal5", rail, y - 1.0, sign * right, y + 1.0)
+
+        _, xj, yj = xphase.port("VSS", "Metal4")
+        jump = phase.extent("Metal4", xj - xphase.x, yj - xphase.y, "x")
+        rail = xphase.x + (jump[1] - 0.75 if sign > 0 else jump[0] + 0.75)
+        y = xphase.y + 75.0
+        stack(top, "Metal3", "Metal5", rail - 0.75, y - 1.5, rail + 0.75, y + 1.5)
+        vias(top, "TopVia1", rail - 0.75, y - 1.5, rail + 0.75, y + 1.5)
+        rect(top, "TopMetal1", rail - sign * 0.75, y - 1.5, sign * right, y + 1.5)
+
+    pins["VDD"] = [("Metal5", x1, bottom, x1 + SUPPLY, bottom + SUPPLY) for x1 in (-right, supply_x)]
+    pins["VSS"] = [("TopMetal1", x1, bottom, x1 + SUPPLY, bottom + SUPPLY) for x1 in (-right, supply_x)]
+
+    # divider supplies: VSS down to the core's top bus, VDD along Metal5 to the right column
+    _, xt, _ = xbias.port("VSS", "Metal1")
+    tap = bias.extent("Metal1", bias.port("VSS")[1], bias.port("VSS")[2], "y")
+    y_tap = xbias.y + tap[0]
+    box = (xt - 5.0, core_box.top + 1.0, xt + 5.0, y_tap + 0.2)
+    stack(top, "Metal1", "TopMetal1", *box)
+    rect(top, "TopMetal1", box[0], core_box.top - 6.0, box[2], box[1] + 2.0)
+
+    _, xv, yv = xbias.port("VDD", "Metal2")
+    y_strap = core_box.top + 2.0
+    rect(top, "Metal2", xv - 0.5, y_strap - 1.0, xv + 0.5, yv)
+    stack(top, "Metal2", "Metal5", xv - 1.0, y_strap - 1.0, xv + 1.0, y_strap + 1.0)
+    rect(top, "Metal5", xv - 1.0, y_strap - 1.0, right, y_strap + 1.0)
+
+    # -------------------------------------------------------------------------
+    # VX and RFIN
+    # -------------------------------------------------------------------------
+    # VX leaves Cc's bottom plate through a Metal5 tab below it, rises to
+    # TopMetal2 and runs down the core's free axis to the centre of the star.
+    _, xh, yh = xcore.port("VX", "TopMetal2")
+    tab = (-2 * TRUNK, cc_box.bottom - 12.0, 2 * TRUNK, cc_box.bottom + 1.0)
+    wire(top, "VX", "Metal5", *tab)
+    low = (tab[0], tab[1], tab[2], tab[1] + 6.0)
+    wire(top, "VX", "TopMetal1", *low)
+    wire(top, "VX", "TopMetal2", *low)
+    vias(top, "TopVia1", *low)
+    vias(top, "TopVia2", *low)
+    wire(top, "VX", "TopMetal2", xh - TRUNK, yh, xh + TRUNK, low[3])
+
+    # divider tap onto the trunk
+    _, xb, yb = xbias.port("VX", "Metal2")
+    y_vx = bias_bottom - 1.5
+    wire(top, "VX", "Metal2", xb - 0.5, y_vx - 1.0, xb + 0.5, yb)
+    joint(top, "VX", "Metal2", "TopMetal2", xh + TRUNK + 4.0, y_vx, 1.0)
+    wire(top, "VX", "Metal2", xh + TRUNK + 3.0, y_vx - 1.0, xb + 0.5, y_vx + 1.0)
+    wire(top, "VX", "TopMetal2", xh, y_vx - 1.0, xh + TRUNK + 5.0, y_vx + 1.0)
+
+    # VX pin at the left edge, above the divider
+    y_pin = xbias.y + bias.box.top + 4.0
+    wire(top, "VX", "TopMetal2", -right, y_pin - 2.0, xh, y_pin + 2.0)
+    pins["VX"] = ("TopMetal2", -right, y_pin - 2.0, -right + EDGE_PIN, y_pin + 2.0)
+
+    # RFIN from the middle column of Cc's top plate grid to the top edge
+    _, _, y_rfin = cc.port("RFIN", "TopMetal2")
+    columns = cc.pieces("TopMetal2", 0, y_rfin + 28.7, "x")
+    low, high = min(columns, key=lambda span: abs(xcc.x + (span[0] + span[1]) / 2))
+    reach = cc.extent("TopMetal2", (low + high) / 2, y_rfin, "y")
+    x1, x2 = xcc.x + low, xcc.x + high
+    wire(top, "RFIN", "TopMetal2", x1, xcc.y + reach[1] - 10.0, x2, top_edge)
+    xm, width = (x1 + x2) / 2, x2 - x1
+    pins["RFIN"] = ("TopMetal2", xm - width / 2, top_edge - EDGE_PIN, xm + width / 2, top_edge)
+
+    # -------------------------------------------------------------------------
+    # TRIM0..TRIM3
+    # -------------------------------------------------------------------------
+    # The core stacks the four TRIM lines on Metal1 to Metal4 along x = 0. Each
+    # rises on its own metal to its row and turns to the left edge.
+    for bit in range(4):
+        metal = METALS[bit]
+        _, x, y = xcore.port(f"TRIM{bit}", metal)
+        span = core.extent(metal, x, y, "x")
+        reach = core.extent(metal, x, y, "y")
+        row = core_box.top + 2.5 + bit * TRIM_PITCH
+        wire(top, f"TRIM{bit}", metal, span[0], reach[1] - 1.0, span[1], row + 0.5)
+        wire(top, f"TRIM{bit}", metal, -right, row - 0.5, span[1], row + 0.5)
+        pins[f"TRIM{bit}"] = (metal, -right, row - 0.5, -right + EDGE_PIN, row + 0.5)
+
+    # -------------------------------------------------------------------------
+    # Inner nets
+    # -------------------------------------------------------------------------
+    # The four paths are alike, so the layout's PH, LO and bank nets are
+    # labelled in the top cell with their schematic names, for the benches'
+    # probes and initial conditions.
+    inner = []
+    for k in range(1, 5):
+        inner.append(xcore.port(f"PH{k}", "Metal1") + (f"PH{k}",))
+        inner.append(xcore.port(f"LO{k}", "Metal3") + (INNER.format(block="xcore", net=f"lo{k}"),))
+        inner.append(xcore.port(f"BANK{k}", "TopMetal2") + (INNER.format(block="xcore", net=f"bank{k}"),))
+    for net in ("I", "IB", "Q", "QB"):
+        inner.append(xphase.port(net, "Metal4") + (INNER.format(block="xphase", net=net.lower()),))
+
+    # -------------------------------------------------------------------------
+    # Pins, origin at the lower left corner
+    # -------------------------------------------------------------------------
+    frame = db.DBox(-right, bottom, right, top_edge)
+    shift = db.Trans(db.Vector(-nm(frame.left), -nm(frame.bottom)))
+    top.transform(shift)
+    moved = {}
+    for net, shapes in pins.items():
+        shapes = shapes if isinstance(shapes, list) else [shapes]
+        moved[net] = [(metal, x1 - frame.left, y1 - frame.bottom, x2 - frame.left, y2 - frame.bottom)
+                      for metal, x1, y1, x2, y2 in shapes]
+        metal, x1, y1, x2, y2 = moved[net][0]
+        label(top, metal, net, (x1 + x2) / 2, (y1 + y2) / 2)
+    for metal, x, y, name in inner:
+        label(top, metal, name, x - frame.left, y - frame.bottom)
+
+    # only the macro and its leaves are written
+    for cell in [cell for cell in layout.each_cell() if cell.is_top() and cell.name != TOP]:
+        layout.delete_cell_rec(cell.cell_index())
+    os.makedirs(GDS_DIR, exist_ok=True)
+    layout.write(GDS)
+    return top, frame, moved, lengths
+
+
+# -----------------------------------------------------------------------------
+# Wire loads
+# -----------------------------------------------------------------------------
+# Capacitance to substrate from the area and perimeter of each top wire, with
+# the nominal per-area and fringe values of Magic's extraction rules. A wire
+# over a leaf sees that leaf's metal below it, which this leaves out.
+
+MAGIC_METALS = {"Metal1": "allm1", "Metal2": "allm2", "Metal3": "allm3", "Metal4": "allm4",
+                "Metal5": "allm5", "TopMetal1": "allm6", "TopMetal2": "allm7"}
+
+
+def read_caps(path=EXTRACT_TECH):
+    caps, nominal = {}, False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == ["variants"]:
+                nominal = words[1:] == ["()"]
+            elif nominal and len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter"):
+                caps.setdefault(words[1], {})[words[0]] = float(words[3])
+    missing = [name for name in MAGIC_METALS.values() if len(caps.get(name, {})) != 2]
+    if missing:
+        raise ValueError(f"{path}: no nominal area or perimeter value for {', '.join(missing)}")
+    return caps
+
+
+def plate(cc_cell, caps=None):
+    """Capacitance of Cc's bottom plate (VX) to substrate, in fF."""
+    caps = caps or read_caps()
+    region = db.Region(cc_cell.begin_shapes_rec(layout.layer(*LAYERS["Metal5"]))).merged()
+    value = caps[MAGIC_METALS["Metal5"]]
+    return (region.area() * layout.dbu ** 2 * value["defaultareacap"]
+            + region.perimeter() * layout.dbu * value["defaultperimeter"]) * 1e-3
+
+
+def loads():
+    caps = read_caps()
+    result = {}
+    for net, boxes in drawn.items():
+        total = 0.0
+        for metal in METALS:
+            region = db.Region()
+            for layer, x1, y1, x2, y2 in boxes:
+                if layer == metal:
+                    region.insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+            region.merge()
+            if region.is_empty():
+                continue
+            value = caps[MAGIC_METALS[metal]]
+            area = region.area() * layout.dbu ** 2
+            perimeter = region.perimeter() * layout.dbu
+            total += area * value["defaultareacap"] + perimeter * value["defaultperimeter"]
+        result[net] = total * 1e-3
+    return result
+
+
+# -----------------------------------------------------------------------------
+# LEF abstract
+# -----------------------------------------------------------------------------
+
+DIRECTIONS = {"RFIN": "INPUT", "VX": "OUTPUT", "CLK2P": "INPUT", "CLK2N": "INPUT",
+              "TRIM0": "INPUT", "TRIM1": "INPUT", "TRIM2": "INPUT", "TRIM3": "INPUT",
+              "VDD": "INOUT", "VSS": "INOUT"}
+
+
+def subckt_ports(path=BUSNIP, name=TOP):
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
+                return words[2:]
+    raise ValueError(f"{path}: no subcircuit {name}")
+
+
+def write_lef(top, frame, pins, path=LEF):
+    width, height = frame.width(), frame.height()
+    used = [metal for metal in METALS if not db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[metal]))).is_empty()]
+    lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {TOP}", "  CLASS BLOCK ;", f"  FOREIGN {TOP} 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+    for net in subckt_ports():
+        if net not in pins:
+            raise RuntimeError(f"port {net} of .subckt {TOP} has no pin")
+        use = "POWER" if net == "VDD" else "GROUND" if net == "VSS" else "SIGNAL"
+        lines += [f"  PIN {net}", f"    DIRECTION {DIRECTIONS[net]} ;", f"    USE {use} ;"]
+        for metal, x1, y1, x2, y2 in pins[net]:
+            lines += ["    PORT", f"      LAYER {metal} ;", f"        RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;", "    END"]
+        lines.append(f"  END {net}")
+
+    # everything else is obstruction, cut back from the pins on their metal
+    lines.append("  OBS")
+    for metal in used:
+        region = db.Region(db.Box(0, 0, nm(width), nm(height)))
+        for shapes in pins.values():
+            for layer, x1, y1, x2, y2 in shapes:
+                if layer == metal:
+                    region -= db.Region(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+        lines.append(f"    LAYER {metal} ;")
+        for polygon in region.merged().each():
+            for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple):
+                box = piece.bbox()
+                lines.append(f"      RECT {box.left * layout.dbu:.3f} {box.bottom * layout.dbu:.3f} "
+                             f"{box.right * layout.dbu:.3f} {box.top * layout.dbu:.3f} ;")
+    lines += ["  END", f"END {TOP}", "", "END LIBRARY", ""]
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+if __name__ == "__main__":
+    top, frame, pins, lengths = build()
+    write_lef(top, frame, pins)
+    print(f"wrote {GDS} and {LEF}: {frame.width():.1f} x {frame.height():.1f} um, "
+          f"area_um2 = {frame.width() * frame.height():.0f}")
+    print("* PH run lengths " + ", ".join(f"{net} {value:.2f} um" for net, value in sorted(lengths.items())))
+    for net, farad in sorted(loads().items()):
+        if net in ("VX", "RFIN", "PH1", "PH2", "PH3", "PH4"):
+            print(f"{net.lower()}_wire_ff = {farad:.1f}")
+    print(f"* Cc's bottom plate adds {plate(layout.cell('busnip_cc')):.0f} fF from VX to substrate, "
+          "which only the extracted macro holds")
