@@ -114,7 +114,7 @@ montecarlo: setup layout
 # the top wire loads. The top level is compared without its wire loads and
 # without Rpath, which the drawn macro holds as wire, and its extraction is
 # merged like the core's. layout-picture generates doc/layout.png from the
-# core's GDS.
+# macro's GDS.
 
 .PHONY: layout layout-picture
 

@@ -21,17 +21,16 @@ XBIAS    VX VDD VSS  busnip_bias
 * the drawn core, against a layout budget of 1 ohm.
 XRPATH   VX VXC  Rparasitic  R=0.68
 
-* top wire loads
-* Printed by layout/macro.py in make layout, from the area and perimeter of
-* the drawn top wires with the nominal values of the kit's extraction rules.
-* The PH runs are of equal length (905 um). The metal of a leaf below a wire
-* is not counted, nor is Cc's bottom plate, which adds 254 fF from VX to
-* substrate in the extracted macro.
-XWVX     VX   VSS  cparasitic  c=56.1f
-XWRF     RFIN VSS  cparasitic  c=5.6f
-XWPH1    PH1  VSS  cparasitic  c=62.8f
-XWPH2    PH2  VSS  cparasitic  c=62.8f
-XWPH3    PH3  VSS  cparasitic  c=63.3f
-XWPH4    PH4  VSS  cparasitic  c=63.3f
+* estimated wire loads
+* VX runs about 300 um from the coupling cap to the core centre on TopMetal2.
+* The assembled macro (layout/macro.py) prints 56 fF on VX, 6 fF on RFIN and
+* 63 fF on each of its 905 um PH runs. Those PH loads miss the power row, so
+* the estimates stand until the placement shortens the PH runs.
+XWVX     VX   VSS  cparasitic  c=60f
+XWRF     RFIN VSS  cparasitic  c=40f
+XWPH1    PH1  VSS  cparasitic  c=15f
+XWPH2    PH2  VSS  cparasitic  c=15f
+XWPH3    PH3  VSS  cparasitic  c=15f
+XWPH4    PH4  VSS  cparasitic  c=15f
 
 .ends busnip

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# picture.py : plan view of the drawn core for the datasheet
+# picture.py : plan view of the drawn macro for the datasheet
 # -----------------------------------------------------------------------------
 # Run as klayout -zz -r layout/picture.py after make layout.
 
@@ -8,7 +8,7 @@ import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "busnip_core.gds")
+GDS = os.path.join(ROOT, "build", "gds", "busnip.gds")
 PNG = os.path.join(ROOT, "doc", "layout.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
