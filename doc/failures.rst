@@ -703,3 +703,38 @@ wiring. The restart fix of 2.11 has since raised the power at tt to 6.82 mW, so 
 would now give about 7.28 mW, over the 7 mW row. A cheaper LOB, or power found elsewhere in the clock path,
 must come first. Until then the ports rows report the leakage without a limit, and signoff/pending lists
 the two leakage limits as not met.
+
+6. Layout
+=========
+
+6.1 Drawn phase generator overlapping the phases
+------------------------------------------------
+
+The first drawing of the phase generator (layout/phasegen.py) passed DRC and LVS, but its extracted
+wiring on I, IB, Q and QB and inside the latch writers slowed the latches so much that adjacent LOs
+overlapped, with a least gap of -5.3, -13.6 and -3.3 ps at tt, ss_cold and ff_hot and widths up to
+263 ps at ss_cold (phase generator bench, four schematic LO drivers as the load). The four boundaries
+also differed by up to 6.6 ps at ss_cold, because the I and Q nets do not see the same cross-wiring,
+while the schematic kept them within 0.02 ps. Halving the extracted capacitance of those nets in a
+scratch copy brought the widths back near the schematic's, and halving that of HOLD1B, M, CKPB and NEN
+did almost nothing. Raising the latch NMOS from 8 to 10 um re-centred the gaps (least 6.2, 5.2 and
+4.3 ps on busnip.toml's phase bench with the drawn phase generator), but the power at tt rose to
+7.02 mW and clock_error_width fell to 234.56 ps at ss_cold, so the main configuration still simulates
+the schematic phase generator.
+
+6.2 Long PH runs in the assembled macro
+---------------------------------------
+
+The core's PH inputs sit at the two ends of its middle channel, so the phase generator placed below the
+core reaches them through four runs of 905 um, equal in length, which layout/macro.py computes at 62.8
+to 63.3 fF each against the 15 fF estimated before. With these loads in ip/busnip.spice, single benches
+of busnip.toml gave 7.106 mW at tt (against 7 mW) and, over 8 samples at ss_cold, a least gap of
+-4.66 ps with 4.5 ps of adjacent LOs high. The top level keeps its estimates until the placement
+shortens the PH runs, for example with the decoder moved next to the core's driver inputs.
+
+6.3 MIM area
+------------
+
+The assembled macro holds 182,750 um2 of MIM (the four banks with their dummy rings, and Cc), over the
+kit's recommended total of 174,800 um2 for a whole chip (rule MIM.gR). A smaller dummy ring or Cc would
+meet it. It is pending.
