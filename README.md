@@ -98,7 +98,7 @@ driver_odd_polarity (the final driver stage fed from stage 1) by layout/core.py,
 chain that is not a plain inverter chain when the core is drawn.
 
 The VX divider and Cc are drawn as well, and pass DRC and LVS in signoff/busnip_bias.toml, whose one row
-holds VX_DC of the extracted divider alone. busnip.toml still simulates both as schematics. The divider's
+holds VX_DC of the extracted divider alone. busnip.toml simulates the divider extracted. The divider's
 schematic became 16 equal units after the run above, and the patch of bias_swapped_resistor now swaps w
 and l of its two lower units. On a copy of the project with that patch, `signoff sim signoff/busnip.toml
 model --corner tt --samples 0` read a noise figure of 6.62 dB, so the fault is still caught. Without the
@@ -159,18 +159,18 @@ makes a short trial.
 
 The project needs the machine's own sign-off command, `signoff`, with ngspice 45, KLayout, Magic and
 Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest, klayout and matplotlib
-(requirements.txt, matplotlib for the plots only). `make layout` draws the core, the VX divider and Cc and extracts them, and every sign-off run needs it first. `signoff run` is the
-project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in signoff/pending. Both configurations end SIGNOFF PASS in this
-revision, and signoff/pending lists only a block budget that misses at a crossing outside the sign-off
-corners.
+(requirements.txt, matplotlib for the plots only). `make layout` draws the core, the VX divider, Cc and
+the phase generator, assembles the macro with its LEF, and extracts them all, and every sign-off run
+needs it first. `signoff run` is the project's sign-off. Its last line is the verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 The macro is assembled by layout/macro.py from the four leaf layouts in `make layout`, with the phase
 generator below the core, Cc above it and the divider beside the VX trunk. The same script writes the LEF
 abstract build/lef/busnip.lef, which holds every port of .subckt busnip as a pin on its metal and
 obstructions over the rest of the area. The macro measures 604.9 by 903.3 um (546,412 um2). Its top
 wires and their loads to substrate, printed by the script from the drawn area and perimeter, are listed
-below. ip/busnip.spice carries these loads in place of the former estimates.
+below. ip/busnip.spice keeps its former estimates (15 fF on each PH), because the PH loads of this
+placement miss the power row (doc/failures.rst, 6.2), and the pending list holds them.
 
 | Net      | Drawn                                                                  | Load (fF)              |
 |----------|------------------------------------------------------------------------|------------------------|
@@ -189,12 +189,11 @@ of its rows are pending until the phase generator is re-centred.
 | LO width     | 253.66 to 256.34 | 259.31 to 265.33 | 251.30 to 253.10 |
 | Least LO gap | -7.24            | -16.60           | -3.68            |
 
-The drawn PH loads also reach the main configuration, which simulates the phase generator as a schematic.
-With them, `signoff sim signoff/busnip.toml power --corner tt --samples 0` reads 7.106 mW against the
-7 mW row (6.825 mW with the former 15 fF estimates), and `signoff sim signoff/busnip.toml phase --corner
-ss_cold --samples 8` misses phase_overlap_mismatch (-4.66 ps) and phase_both_high_mismatch (4.5 ps),
-which read 0.729 ps and 0 ps before. The same bench at tt and ff_hot meets both rows. The three rows are
-pending.
+With the drawn PH loads in ip/busnip.spice, `signoff sim signoff/busnip.toml power --corner tt
+--samples 0` read 7.106 mW against the 7 mW row (6.825 mW with the 15 fF estimates), and `signoff sim
+signoff/busnip.toml phase --corner ss_cold --samples 8` missed phase_overlap_mismatch (-4.66 ps) and
+phase_both_high_mismatch (4.5 ps), which read 0.729 ps and 0 ps with the estimates. The same bench at tt
+and ff_hot met both rows.
 
 ## 4. Files
 
