@@ -355,4 +355,32 @@ joined on Metal5 (VX) and the top plates on a TopMetal2 grid (RFIN). Both pass D
 busnip_bias.toml, where the extracted divider gives VX_DC of 0.135, 0.150 and 0.165 V at ss_cold, tt and
 ff_hot.
 
+The phase generator (busnip_phasegen, 13,129 um2) has its I latch drawn in one column and mirrored for
+the Q latch, with the shared gates split between the halves and the four decoder NANDs on equal output
+tracks. It passes DRC and LVS in busnip_phasegen.toml. Its extracted wiring overlaps the phases as drawn
+(doc/failures.rst, 6.1), so the figures of this datasheet take the phase generator as a schematic.
+
+The macro (busnip, 604.9 x 903.3 um, 546,412 um2) places the phase generator below the core, Cc above it
+and the divider beside the VX trunk, which runs on TopMetal2 from Cc's bottom plate to the core centre.
+The four PH runs are 905 um each, of equal length. The macro passes LVS in busnip_macro.toml, and its
+LEF abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. Its DRC reports the
+kit's recommended total MIM area for a chip, 182,750 um2 against 174,800 um2 (doc/failures.rst, 6.3).
+The pins are listed below, each labelled on its metal at the macro edge.
+
++--------------+------------------+-----------------------------------+
+| Pin          | Use              | Layer                             |
++==============+==================+===================================+
+| RFIN         | antenna side     | TopMetal2                         |
++--------------+------------------+-----------------------------------+
+| VX           | LNA side         | TopMetal2                         |
++--------------+------------------+-----------------------------------+
+| CLK2P, CLK2N | clock at 2 fs    | Metal5                            |
++--------------+------------------+-----------------------------------+
+| TRIM0..TRIM3 | bandwidth code   | Metal1, Metal2, Metal3, Metal4    |
++--------------+------------------+-----------------------------------+
+| VDD          | supply           | Metal5                            |
++--------------+------------------+-----------------------------------+
+| VSS          | ground           | TopMetal1                         |
++--------------+------------------+-----------------------------------+
+
 .. image:: layout.png
