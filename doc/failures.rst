@@ -351,7 +351,9 @@ extracted core, but it lowers the model's noise figure at VX, because VX then fo
 closely. The same holds for any change of switch width, so no switch slip can be caught by noise_figure.
 The slip stays as a circuit fault caught by switch_ron. The fault aimed at noise_figure is a bias divider
 whose bottom resistor has its width and length swapped (tests/faults/bias_swapped_resistor.patch). The
-divider is then a few ohm at VX, and the model reads 9.94 dB at ss_cold.
+divider is then a few ohm at VX, and the model reads 9.94 dB at ss_cold. Since the divider is drawn and
+simulated extracted, the same slip is refused by layout/bias.py, which draws only equal units, and the
+fault is caught there.
 
 4.3 Trim fit on an asymmetric response
 --------------------------------------

@@ -92,7 +92,7 @@ The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted l
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
 faults are caught as follows: decode_wrong_pair and decode_balanced_slip by phase_overlap, switch_width
 (a 16 um switch, 55 to 103 ohm) by switch_ron, bias_swapped_resistor (the divider's bottom resistor with
-w and l swapped) by noise_figure at 10.1 to 12.6 dB, pullup_gate_ungated (the latch pull-up gates
+w and l swapped) by layout/bias.py, which refuses unequal divider units when the divider is drawn, pullup_gate_ungated (the latch pull-up gates
 without HOLD1B) by hold_restart_both_high with 13.6 ps of both LOs high at ss_cold, and
 driver_odd_polarity (the final driver stage fed from stage 1) by layout/core.py, which refuses a driver
 chain that is not a plain inverter chain when the core is drawn.
@@ -100,8 +100,10 @@ chain that is not a plain inverter chain when the core is drawn.
 The VX divider and Cc are drawn as well, and pass DRC and LVS in signoff/busnip_bias.toml, whose one row
 holds VX_DC of the extracted divider alone. busnip.toml simulates the divider extracted. The divider's
 schematic became 16 equal units after the run above, and the patch of bias_swapped_resistor now swaps w
-and l of its two lower units. On a copy of the project with that patch, `signoff sim signoff/busnip.toml
-model --corner tt --samples 0` read a noise figure of 6.62 dB, so the fault is still caught. Without the
+and l of its two lower units. With the divider drawn and extracted in busnip.toml, layout/bias.py
+refuses that schematic when `make layout` runs, which is how the fault is now caught. On a copy of the
+project with the patch and the divider as a schematic, `signoff sim signoff/busnip.toml model --corner tt
+--samples 0` read a noise figure of 6.62 dB. Without the
 patch the same bench read 1.014 dB and VX_DC 0.1500 V, against 1.026 dB and 0.1506 V with the former
 two-resistor divider.
 
