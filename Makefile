@@ -105,9 +105,7 @@ montecarlo: setup layout
 # layout writes build/gds/busnip_core.gds, prints each path's series wire
 # resistance, extracts the core and merges its parallel fingers into
 # build/extracted/busnip_core_merged.spice, which the rows simulate. The
-# phase generator is drawn, extracted and merged the same way. Its schematic
-# keeps the estimated wire loads for the top level until the layout replaces
-# them there, so it is compared without them from build/schematic.
+# phase generator is drawn, extracted and merged the same way.
 # layout-picture generates doc/layout.png from the GDS.
 
 .PHONY: layout layout-picture
@@ -118,8 +116,6 @@ layout:
 	signoff extract signoff/busnip_core.toml -D merged=
 	$(PYTHON) layout/merge.py
 	$(PYTHON) layout/phasegen.py
-	@mkdir -p build/schematic
-	grep -v cparasitic ip/phasegen.spice > build/schematic/phasegen.spice
 	signoff extract signoff/busnip_phasegen.toml -D merged=
 	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice
 
