@@ -104,9 +104,10 @@ montecarlo: setup layout
 # -----------------------------------------------------------------------------
 # layout writes build/gds/busnip_core.gds, prints each path's series wire
 # resistance, extracts the core and merges its parallel fingers into
-# build/extracted/busnip_core_merged.spice, which the rows simulate. The
-# phase generator is drawn, extracted and merged the same way.
-# layout-picture generates doc/layout.png from the GDS.
+# build/extracted/busnip_core_merged.spice, which the rows simulate. It then
+# draws the VX divider and Cc (busnip_bias.gds, busnip_cc.gds) and extracts
+# both with Magic. The phase generator is drawn, extracted and merged like
+# the core. layout-picture generates doc/layout.png from the GDS.
 
 .PHONY: layout layout-picture
 
@@ -115,6 +116,9 @@ layout:
 	$(PYTHON) layout/pathres.py
 	signoff extract signoff/busnip_core.toml -D merged=
 	$(PYTHON) layout/merge.py
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/cc.py
+	signoff extract signoff/busnip_bias.toml -D divider= -D coupling=
 	$(PYTHON) layout/phasegen.py
 	signoff extract signoff/busnip_phasegen.toml -D merged=
 	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice

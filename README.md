@@ -78,23 +78,7 @@ w and l swapped) by noise_figure at 10.1 dB, and driver_odd_polarity (the final 
 stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain when the core
 is drawn.
 
-The drawn phase generator (73.9 by 177.7 um, 13129 um2) passes DRC and LVS in
-signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
-refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
-on each PH. The table below gives the figures of `signoff run signoff/busnip_phasegen.toml` on the
-extracted layout and of `signoff sim signoff/busnip_phasegen.toml phasegen --schematic` on the schematic
-without its estimated wire loads.
-
-| Figure (ps)       | Netlist   | tt               | ss_cold          | ff_hot           |
-|-------------------|-----------|------------------|------------------|------------------|
-| LO width          | schematic | 241.86           | 241.62           | 243.23           |
-| LO width          | extracted | 252.29 to 254.90 | 257.43 to 263.23 | 251.46 to 253.12 |
-| Least LO gap      | schematic | 8.14             | 8.38             | 6.77             |
-| Least LO gap      | extracted | -5.32            | -13.60           | -3.26            |
-
-The drawn wiring, mostly the coupling on I, IB, Q and QB and inside the latch's writers, overlaps the
-phases, so the main configuration's phase_overlap row would be missed with this layout. Its layout key
-is not yet in signoff/busnip.toml, and ip/phasegen.spice keeps its estimated wire loads until then.
+| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_bias.toml (drawn divider and Cc), busnip_phasegen.toml (drawn phase generator), the locked limits and the pending list |
 
 ## 2. Use
 
@@ -121,7 +105,7 @@ makes a short trial.
 
 The project needs the machine's own sign-off command, `signoff`, with ngspice 45, KLayout, Magic and
 Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest, klayout and matplotlib
-(requirements.txt, matplotlib for the plots only). `make layout` draws the core and extracts it, and every sign-off run needs it first. `signoff run` is the
+(requirements.txt, matplotlib for the plots only). `make layout` draws the core, the VX divider and Cc and extracts them, and every sign-off run needs it first. `signoff run` is the
 project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending. Both configurations end SIGNOFF PASS in this
 revision, and signoff/pending lists only a block budget that misses at a crossing outside the sign-off
@@ -139,10 +123,13 @@ The sources are arranged as follows.
 | ip/lodrv.spice            | tapered inverter chain driving one switch gate                    |
 | ip/switch.spice           | NMOS series switch                                                |
 | ip/capbank.spice          | binary-weighted cap_cmim bank with trim switches                  |
-| ip/bias.spice             | rppd divider that sets VX_DC                                      |
+| ip/bias.spice             | rppd divider that sets VX_DC, as drawn units                      |
+| ip/cc.spice               | coupling capacitor as its own cell, for LVS of the drawn Cc       |
 | layout/core.py            | klayout.db script that draws busnip_core from IHP's PCells        |
 | layout/pathres.py         | series resistance of each drawn path, from the GDS                |
 | layout/merge.py           | extracted core with parallel fingers written as one device        |
+| layout/bias.py            | klayout.db script that draws busnip_bias, the VX divider          |
+| layout/cc.py              | klayout.db script that draws busnip_cc, the coupling capacitor    |
 | layout/phasegen.py        | klayout.db script that draws busnip_phasegen from IHP's PCells    |
 | benches/                  | ngspice testbenches, their shared surroundings, and tone.py       |
 | benches/phasegen.spice    | phase generator alone into four schematic LO drivers and switches |
@@ -155,7 +142,7 @@ The sources are arranged as follows.
 | model/busnip_model.py     | LPTV model from the adjoint network, and the whole switched network at VX |
 | model/inputs.py           | block simulations at the corner that give the model its inputs    |
 | model/trim.py             | production trim: the code nearest 60 MHz from gains at fs and fs +/- 30 MHz |
-| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_phasegen.toml (drawn phase generator), the locked limits and the pending list |
+| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_bias.toml (drawn divider and Cc), busnip_phasegen.toml (drawn phase generator), the locked limits and the pending list |
 | tests/                    | tests of the measurement code, and the planted faults             |
 | doc/datasheet.rst         | datasheet, with plots generated by doc/plots.py                   |
 | doc/design_review.rst     | findings against the plan and the run that covers each            |
