@@ -34,51 +34,105 @@ gives the same figures with the conditions, the trim, the ports and the plots.
 
 | Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.30          | 1.95          | 2.53          | extracted core, trimmed code | met      |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.73         | 11.29         | 13.13         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.19         | 59.07         | 59.72         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.36       | 54.90         | 72.50         | extracted core, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.63          | 0.51          | 0.47          | model against extracted core | met |
-| Phase width                   | 235 to 265 ps  | 242.1         | 240.8         | 245.1         | extracted core | met      |
-| Phase width, 8 samples        | 235 to 265 ps  | least 237.5   | least 235.8   | least 241.1   | extracted core | met      |
-| Phase gap                     | at least 0 ps  | 7.89          | 9.16          | 4.91          | extracted core | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 3.39    | least 2.79    | least 1.50    | extracted core | met      |
-| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.03          | 0.74          | 1.26          | model, worst of 16 codes | met |
-| Power at tt                   | at most 7 mW   | 6.33          |               |               | extracted core | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.46        |               |               | extracted core | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.28   | least 12.20   | extracted core | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 6.9           | 1.3           | extracted core, code 8 | met      |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.9          | extracted core, code 8 | met      |
+| Insertion loss at fs          | at most 4 dB   | 2.29          | 2.00          | 2.50          | extracted core, trimmed code | met      |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.73         | 11.38         | 13.13         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.14         | 59.50         | 59.48         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.29       | 55.29         | 72.19         | extracted core, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.68          | 0.35          | 0.61          | model against extracted core | met |
+| Phase width                   | 235 to 265 ps  | 242.0         | 243.1         | 244.2         | extracted core | met      |
+| Phase width, 8 samples        | 235 to 265 ps  | least 238.8   | least 238.7   | least 241.4   | extracted core | met      |
+| Phase gap                     | at least 0 ps  | 7.97          | 6.92          | 5.78          | extracted core | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 2.73    | least 0.73    | least 1.20    | extracted core | met      |
+| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.03          | 0.76          | 1.26          | model, worst of 16 codes | met |
+| Power at tt                   | at most 7 mW   | 6.82          |               |               | extracted core | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.45        |               |               | extracted core | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.51   | least 12.19   | extracted core | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.5          | 6.0           | 2.0           | extracted core, code 8 | met      |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.8 | 15.5          | 12.8          | extracted core, code 8 | met      |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
 The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
-| VX offset, filter             | within 5 mV    | 0.11          | 0.09          | 0.28          | met      |
-| VX offset, tune               | within 5 mV    | 0.25          | 0.21          | 0.31          | met      |
+| VX offset, filter             | within 5 mV    | 0.11          | 0.10          | 0.30          | met      |
+| VX offset, tune               | within 5 mV    | 0.24          | 0.19          | 0.31          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
 | Switch Ron                    | at most 7.5 ohm | 5.18         | 7.22          | 4.78          | met      |
+| Phase width, clock duty and skew | 235 to 265 ps | 236.02 to 247.94 | 238.57 to 247.73 | 238.06 to 250.24 | met |
+| Phase gap, clock duty and skew | at least 0 ps | 7.88         | 6.55          | 5.62          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 6.55         | 3.98          | 4.47          | met      |
+| First gap after a clock restart | at least 0 ps | 6.47         | 1.19          | 5.31          | met      |
+| Both LOs high after a restart | 0 ps           | 0             | 0             | 0             | met      |
+| Shortest first pulse after a restart | reported | 219.2        | 216.8         | 229.1         | reported |
+| LO leakage at 4 fs            | reported (-47 dBm pending) | -38.8 | -38.7   | -41.3         | reported |
+| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -61.6 to -49.1 |  |          | reported |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
-| Phase width, clock duty and skew | 235 to 265 ps | 239.27 to 244.96 | 238.12 to 243.44 | 242.14 to 248.06 | met |
-| Phase gap, clock duty and skew | at least 0 ps | 5.85         | 7.26          | 2.70          | met      |
 
-The two clock rows came after that run. Their figures are from `signoff sim signoff/busnip.toml clock
---corner C --samples 0` at each corner on the extracted core, with CLK2 at 49.5 and 50.5 % duty and
-CLK2N 5 ps early and late.
+The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late. The restart rows
+stop the clock for 10 ns with both legs low and with both high, and restart it with either leg first.
+The leakage limits are listed in signoff/pending (doc/failures.rst, section 5).
+
+The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, extracted
+core, outside CI). The table gives the range over the four phases. The goal of each mean less 3 sigma at
+or above 235 ps of width and 0 ps of gap is missed at every corner and listed in signoff/pending
+(doc/failures.rst, 2.12).
+
+| Figure (64 samples)           | tt               | ss_cold          | ff_hot           |
+|-------------------------------|------------------|------------------|------------------|
+| Width mean (ps)               | 241.57 to 242.05 | 242.61 to 242.89 | 243.77 to 244.28 |
+| Width sigma (ps)              | 1.80 to 2.55     | 2.13 to 3.10     | 1.60 to 2.20     |
+| Width mean - 3 sigma, least (ps) | 234.39        | 233.59           | 237.69           |
+| Gap mean (ps)                 | 7.99 to 8.28     | 7.12 to 7.38     | 5.76 to 6.06     |
+| Gap sigma (ps)                | 1.98 to 2.33     | 2.46 to 2.90     | 1.70 to 1.95     |
+| Gap mean - 3 sigma, least (ps) | 0.99            | -1.57            | -0.08            |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
 faults are caught as follows: decode_wrong_pair and decode_balanced_slip by phase_overlap, switch_width
 (a 16 um switch, 55 to 103 ohm) by switch_ron, bias_swapped_resistor (the divider's bottom resistor with
-w and l swapped) by noise_figure at 10.1 dB, and driver_odd_polarity (the final driver stage fed from
-stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain when the core
-is drawn.
+w and l swapped) by noise_figure at 10.1 to 12.6 dB, pullup_gate_ungated (the latch pull-up gates
+without HOLD1B) by hold_restart_both_high with 13.6 ps of both LOs high at ss_cold, and
+driver_odd_polarity (the final driver stage fed from stage 1) by layout/core.py, which refuses a driver
+chain that is not a plain inverter chain when the core is drawn.
 
-| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_bias.toml (drawn divider and Cc), busnip_phasegen.toml (drawn phase generator), the locked limits and the pending list |
+The VX divider and Cc are drawn as well, and pass DRC and LVS in signoff/busnip_bias.toml, whose one row
+holds VX_DC of the extracted divider alone. busnip.toml still simulates both as schematics. The divider's
+schematic became 16 equal units after the run above, and the patch of bias_swapped_resistor now swaps w
+and l of its two lower units. On a copy of the project with that patch, `signoff sim signoff/busnip.toml
+model --corner tt --samples 0` read a noise figure of 6.62 dB, so the fault is still caught. Without the
+patch the same bench read 1.014 dB and VX_DC 0.1500 V, against 1.026 dB and 0.1506 V with the former
+two-resistor divider.
+
+| Cell        | Script          | Drawn                                            | Area (um2) |
+|-------------|-----------------|--------------------------------------------------|------------|
+| busnip_bias | layout/bias.py  | 14 + 2 rppd units of 1 x 38.2 um, two dummies    | 1,952      |
+| busnip_cc   | layout/cc.py    | ten 55 x 55 um cmim units, 45 pF                 | 32,467     |
+
+bias_level in busnip_bias.toml read 0.135, 0.150 and 0.165 V at ss_cold, tt and ff_hot, equal to four
+digits on the schematic and on the extracted divider (`signoff sim signoff/busnip_bias.toml bias`, with
+and without --schematic). On the extracted divider at tt, ngspice's .noise gives 16.93 nV/rtHz at VX at
+1 MHz, which is sqrt(4kT R) of its 17.30 kohm output resistance from .tf, and a transient from a supply
+ramp settles at the .op value of VX to 0.1 uV.
+
+The drawn phase generator (73.9 by 177.7 um, 13129 um2) passes DRC and LVS in
+signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
+refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
+on each PH. The table below gives the figures of `signoff run signoff/busnip_phasegen.toml` on the
+extracted layout and of `signoff sim signoff/busnip_phasegen.toml phasegen --schematic` on the schematic
+without its estimated wire loads.
+
+| Figure (ps)       | Netlist   | tt               | ss_cold          | ff_hot           |
+|-------------------|-----------|------------------|------------------|------------------|
+| LO width          | schematic | 241.86           | 241.62           | 243.23           |
+| LO width          | extracted | 252.29 to 254.90 | 257.43 to 263.23 | 251.46 to 253.12 |
+| Least LO gap      | schematic | 8.14             | 8.38             | 6.77             |
+| Least LO gap      | extracted | -5.32            | -13.60           | -3.26            |
+
+The drawn wiring, mostly the coupling on I, IB, Q and QB and inside the latch's writers, overlaps the
+phases, so the main configuration's phase_overlap row would be missed with this layout. Its layout key
+is not yet in signoff/busnip.toml, and ip/phasegen.spice keeps its estimated wire loads until then.
 
 ## 2. Use
 
@@ -171,7 +225,10 @@ runs at tt.
 | filter bench                     | 363            | 779            | 444                 |
 
 The clock rows run the phase deck at four clock conditions a corner, at 8.4, 11.9 and 12.4 CPU s a run at
-ss_cold, tt and ff_hot, which adds about 2.2 CPU minutes to a sign-off run.
+ss_cold, tt and ff_hot, which adds about 2.2 CPU minutes to a sign-off run. The hold bench runs four holds
+and restarts of 15.6 ns each at a 5 ps step limit, 36 CPU s at tt, about as long as the earlier bench's two
+holds and one restart took at a 2 ps limit (30 CPU s). Its planted fault (pullup_gate_ungated) reruns it at each corner, about
+1.7 CPU minutes.
 
 The filter is one command bench (benches/filter.py). At each corner it simulates the blocks for the
 model (model/inputs.py, about 25 CPU s), computes the model's gains at all 16 codes, runs the production
@@ -180,12 +237,6 @@ a shorter run of fs and fs +/- 31.25 MHz, whose 32 ns windows need 242 ns of sim
 Both transistor runs took 9 CPU minutes at ss_cold. The model bench (benches/model.py) repeats the block
 simulations and computes the noise figure at every code, about 50 CPU s a corner, so the model fault
 aimed at noise_figure costs little.
-
-The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1347 s on 8 cores and 139.0 CPU minutes, within the 180 minutes that a 2-core machine
-allows but over the 120 aimed at. The filter's second transistor run, the model bench and two more faults
-account for most of the rise from 110.7 minutes. busnip.toml took 1236 s and busnip_core.toml 54 s, and
-both ended SIGNOFF PASS.
 
 The four tone benches were then cut in CPU time. Their steps are set mostly by the clock edges, so every
 one runs with a looser truncation tolerance (trtol = 14 in filter, p1db and blocker, 28 in tune). The tune
@@ -209,6 +260,11 @@ largest change of any figure at any corner.
 | p1db    | 844          | 403         | 52 % | p1db_dbm +0.007 dB (ff_hot)                                    |
 | blocker | 1237         | 485         | 61 % | b1db_dbm +0.002 dB (ff_hot)                                    |
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
+
+The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
+every fault) took 1086 s on 8 cores and 104.2 CPU minutes, within the 150 minutes that CI is held to and
+the 120 aimed at. busnip.toml took 975 s and busnip_core.toml 48 s, and both ended SIGNOFF PASS. An
+earlier fresh-clone run of the design before these cuts and the restart fix took 184.3 CPU minutes.
 
 ## 6. Crossings
 
