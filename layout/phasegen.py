@@ -5,7 +5,7 @@
 import os
 import re
 
-from core import DEVICE_LINE, Mos, label, layout, micron, place, rect, vias
+from core import DEVICE_LINE, INDEX, Mos, label, layout, micron, nm, place, rect, vias
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "busnip_phasegen.gds")
@@ -122,15 +122,29 @@ def split_halves(devices):
     return half
 
 
+# Rows from the bottom of the column. The CKPB gate sits next to XPR, which
+# it drives at 2 fs. The latch block follows, from XPC1 up: each writer
+# stack with its keeper, then the decoder, true and complement taking turns,
+# so that every drain of I meets the same nets above and below as the drain
+# of IB in the same place, and I, IB, Q and QB span the same rows. The
+# two NANDs of a half follow one another, so that PH1 and PH3 share a track
+# column and see the same rows beside them.
+ROWS = ["XPH5", "XNH3", "XNH4", "XNEI", "XNJP", "XNIP", "XPIP", "XPJP", "XLATI.XPR",
+        "XLATI.XPC1", "XLATI.XPD1", "XLATI.XPK1", "XLATI.XPC2", "XLATI.XPD2", "XLATI.XPK2",
+        "XNAND1.XPA", "XNAND1.XPB", "XNAND1.XNA", "XNAND1.XNB",
+        "XNAND3.XPA", "XNAND3.XPB", "XNAND3.XNA", "XNAND3.XNB",
+        "XLATI.XNC1", "XLATI.XND1", "XLATI.XNK1", "XLATI.XNC2", "XLATI.XND2", "XLATI.XNK2"]
+BLOCK = "XLATI.XPC1"
+
+# The first NAND row keeps the gap of a change of kind, so that the drains of
+# PH1 and PH3 each face a supply bar at the same distance.
+SPACED = "XNAND1.XPA"
+
+
 def column_order(device):
-    """Hold and pull-up gates at the bottom, then the latch's NMOS, the decoder
-    and the latch's PMOS, so that I, IB, Q and QB span as few rows as can be."""
-    group, pmos = device["group"], device["kind"] == "pmos"
-    if group == "top":
-        return (0, not pmos, device["index"])
-    if group.startswith("XNAND"):
-        return (2, group, pmos, device["index"])
-    return (3 if pmos else 1, -device["index"] if pmos else device["index"])
+    if device["name"] not in ROWS:
+        raise ValueError(f"{device['name']} has no row in the column")
+    return ROWS.index(device["name"])
 
 
 # -----------------------------------------------------------------------------
@@ -141,8 +155,15 @@ def column_order(device):
 # the outputs and supplies to the left, all other nets to the right, towards
 # the axis. The stubs are narrow and take the far edges of the drain bar and
 # the gate strap, because the latch's widths and gaps follow the coupling
-# between a gate and the drain beside it. The nets that cross to the other
-# half get the tracks nearest to the column.
+# between a gate and the drain beside it.
+#
+# I, IB, Q and QB take the four tracks nearest to the column, in the order
+# Q, I, IB, QB, all over the same rows and at a wide pitch. Every net of the
+# four is one half's track of one role joined to the other half's track of the
+# next role, so this order gives each of them the same neighbours and each
+# adjacent pair the same coupling. The other nets pack into the columns
+# beyond, and share the four columns only below the latch, which keeps the
+# writer nodes of I and IB alike.
 
 MAX_FINGERS = 24
 GAP = 0.6
@@ -150,7 +171,39 @@ TRACK, TRACK_PITCH = 0.3, 1.5
 STUB = 0.3
 RAIL = 1.5
 JUMPER, JUMPER_PITCH = 0.3, 2.0
-AXIS_GAP = 1.0
+AXIS_GAP = 4.0
+STRIP_END, STRIP_END_MIN = 0.77, 0.29
+LATCH = ("Q", "I", "IB", "QB")
+LATCH_PITCH = 1.5
+SHIELD = 1.2
+LATCH_CLEARANCE = 3.0
+
+
+def shorten_strips(mos):
+    """Cut each strip's Metal2 back to the end that meets its bar.
+
+    A full-height Metal2 strip doubles the coupling between neighbouring
+    drain and source strips, which is most of a writer's drain load. Metal1
+    still runs the whole finger, and the Metal2 keeps the Via1 at its end."""
+    keep = min(STRIP_END, mos.finger / 2)
+    if keep < STRIP_END_MIN:
+        return
+    for layer in ("Metal2", "Via1"):
+        shapes = mos.cell.shapes(INDEX[layer])
+        doomed = [shape for shape in shapes.each()
+                  if any(abs(shape.box.center().x - nm(x)) < nm(0.15) for x in mos.strips)
+                  and shape.box.width() <= nm(0.21) and shape.box.top <= nm(mos.finger + 1e-3) + nm(mos.source[0])
+                  and shape.box.bottom >= nm(mos.drain[1]) - 1]
+        for shape in doomed:
+            shapes.erase(shape)
+    for index, x in enumerate(mos.strips):
+        if index % 2:
+            low, high = 0.0, keep
+            rect(mos.cell, "Metal2", x - 0.1, mos.drain[1], x + 0.1, high)
+        else:
+            low, high = mos.finger - keep, mos.finger
+            rect(mos.cell, "Metal2", x - 0.1, low, x + 0.1, mos.source[0])
+        vias(mos.cell, "Via1", x - 0.105, low, x + 0.105, high, side=0.01)
 
 
 def pieces(device):
@@ -159,23 +212,27 @@ def pieces(device):
     return [dict(device, w=device["w"] * ng / device["ng"], ng=ng) for ng in fingers]
 
 
-def assign(intervals, first, step):
-    """Left-edge packing of net intervals into track columns. Returns {net: x}."""
-    columns, where = [], {}
+def assign(intervals, first, step, taken=(), limit=None):
+    """Left-edge packing of net intervals into track columns, around the
+    intervals already taken in each column. A net that finds no room within
+    limit columns is left out. Returns {net: x}."""
+    columns, where = [list(spans) for spans in taken], {}
     for net, (low, high) in intervals:
-        for index, end in enumerate(columns):
-            if end + 1.0 < low:
-                columns[index] = high
+        for index, spans in enumerate(columns):
+            if all(high + 1.0 < start or end + 1.0 < low for start, end in spans):
+                spans.append((low, high))
                 break
         else:
+            if limit is not None and len(columns) >= limit:
+                continue
             index = len(columns)
-            columns.append(high)
+            columns.append([(low, high)])
         where[net] = first + step * index
     return where
 
 
 def draw_devices(cell, devices):
-    stubs, runs, y, previous = [], [], 0.0, None
+    stubs, runs, rows, y, previous = [], [], {}, 0.0, None
     for device in sorted(devices, key=column_order):
         if device["d"] in SUPPLIES:
             device = dict(device, d=device["s"], s=device["d"])
@@ -184,10 +241,12 @@ def draw_devices(cell, devices):
             raise ValueError(f"{device['name']}: body on {device['b']}, not {supply}")
         for number, piece in enumerate(pieces(device)):
             name = "busnip_phasegen_" + device["name"].lower().replace(".", "_") + f"_{number}"
-            mos = Mos(name, piece["kind"], piece["w"], piece["l"], piece["ng"], drain_bar=0.6, source_bar=1.2,
-                      tie=device["s"] == supply)
+            tie = device["s"] == supply
+            mos = Mos(name, piece["kind"], piece["w"], piece["l"], piece["ng"], drain_bar=0.6,
+                      source_bar=1.2 if tie else 0.6, tie=tie)
+            shorten_strips(mos)
             if previous is not None:
-                y += GAP if previous == piece["kind"] else 2 * GAP
+                y += GAP if previous == piece["kind"] and device["name"] != SPACED else 2 * GAP
             y -= mos.drain[0]
             place(cell, mos.cell, -mos.x2, y)
             x1 = mos.x1 - mos.x2
@@ -197,6 +256,7 @@ def draw_devices(cell, devices):
                 runs[-1][0] = min(runs[-1][0], x1)
                 runs[-1][2] = y + mos.source[1] + 0.4
                 runs[-1][3] |= device["s"] == supply
+            rows.setdefault(device["name"], y + mos.drain[0])
             stubs.append((device["d"], y + mos.drain[0], y + mos.drain[0] + STUB, x1, False))
             stubs.append((device["s"], y + mos.source[0], y + mos.source[0] + STUB, x1, False))
             stubs.append((device["g"], y + mos.gate[1] - STUB, y + mos.gate[1], x1, True))
@@ -208,12 +268,12 @@ def draw_devices(cell, devices):
         if not tied:
             raise ValueError("a run of PMOS has no device with its source on VDD to tie the well")
         rect(cell, "NWell", x1 - 0.6, y1, 0.6, y2)
-    return stubs, y
+    return stubs, rows
 
 
 def draw_half(devices, cross):
     cell = layout.create_cell("busnip_phasegen_half")
-    stubs, _ = draw_devices(cell, devices)
+    stubs, rows = draw_devices(cell, devices)
 
     # track spans
     spans = {}
@@ -221,40 +281,70 @@ def draw_half(devices, cross):
         old = spans.get(net, (low, high))
         spans[net] = (min(old[0], low), max(old[1], high))
 
-    # A net's jumper lies in the middle of the rows that its two tracks share,
-    # and each track runs on to every jumper that meets it.
-    jumpers = {}
-    for net in cross:
+    # Latch block. Its jumpers are spread over the block, because any two
+    # that ran close would couple one pair of the four nets more than another.
+    latch = [net for net in LATCH if net in spans]
+    if sorted(latch) != sorted(LATCH) or any(net not in cross for net in latch):
+        raise ValueError("I, IB, Q and QB must each have a track that crosses to the other half")
+    block = (min(rows[BLOCK], *(spans[net][0] for net in LATCH)), max(spans[net][1] for net in LATCH))
+    step = (block[1] - block[0]) / len(LATCH)
+    jumpers = {net: block[0] + (index + 0.5) * step for index, net in enumerate(LATCH)}
+    for net in LATCH:
+        spans[net] = block
+
+    # Every other jumper lies in the middle of the rows that its two tracks
+    # share, but below the latch block, so that it crosses none of the four
+    # tracks. VSS comes first, since the shields end on it. Each track runs
+    # on to every jumper that meets it.
+    others = [net for net in cross if net not in LATCH]
+    for net in others:
         image = next(other for other in cross if shift(other) == net)
-        jumpers[net] = (max(spans[net][0], spans[image][0]) + min(spans[net][1], spans[image][1])) / 2
+        shared = (max(spans[net][0], spans[image][0]) + min(spans[net][1], spans[image][1])) / 2
+        jumpers[net] = min(shared, block[0] - LATCH_CLEARANCE)
     level = None
-    for net in sorted(cross, key=jumpers.get):
-        if level is not None and jumpers[net] < level + JUMPER_PITCH:
-            jumpers[net] = level + JUMPER_PITCH
+    for net in sorted(others, key=lambda net: (net != "VSS", -jumpers[net])):
+        if level is not None and jumpers[net] > level - JUMPER_PITCH:
+            jumpers[net] = level - JUMPER_PITCH
         level = jumpers[net]
-    for net in cross:
+    for net in others:
         ends = (jumpers[net], jumpers[shift(net)])
         spans[net] = (min(spans[net][0], *ends) - JUMPER, max(spans[net][1], *ends) + JUMPER)
 
-    # track columns
+    # Track columns. A VSS shield runs on each side of the four tracks, so
+    # that Q and QB, at the ends, see the same neighbour. The inner shield
+    # lies over the gates' Via1 and carries no other net, since a Via2 there
+    # would stack on them.
     outside = OUTPUTS + SUPPLIES
     outer = sorted(((net, span) for net, span in spans.items() if net in outside),
                    key=lambda item: (item[0] in SUPPLIES, item[1][0]))
-    inner = sorted(((net, span) for net, span in spans.items() if net not in outside),
+    inner = sorted(((net, span) for net, span in spans.items() if net not in outside and net not in LATCH),
                    key=lambda item: (item[0] not in cross, item[1][0]))
     x_left = min(stub[3] for stub in stubs) - 2.5
     where = assign(outer, x_left, -TRACK_PITCH - RAIL)
-    where.update(assign(inner, 2.5, TRACK_PITCH))
+    columns = [SHIELD + index * LATCH_PITCH for index in range(len(LATCH) + 2)]
+    where.update({net: columns[index + 1] for index, net in enumerate(LATCH)})
+    shield = (jumpers["VSS"] - JUMPER / 2, block[1])
+    taken = [[(-float("inf"), float("inf"))]] + [[(block[0] - 1.0, float("inf"))]] * len(LATCH)
+    taken += [[(shield[0] - 1.0, float("inf"))]]
+    beside = assign(inner, columns[0], LATCH_PITCH, taken, len(columns))
+    where.update(beside)
+    where.update(assign([item for item in inner if item[0] not in beside], columns[-1] + LATCH_CLEARANCE, TRACK_PITCH))
     width = {net: (RAIL if net in SUPPLIES else TRACK) / 2 for net in where}
     for net, (low, high) in spans.items():
         rect(cell, "Metal3", where[net] - width[net], low, where[net] + width[net], high)
+    shields = [columns[0], columns[-1]]
+    for x in shields:
+        rect(cell, "Metal3", x - TRACK / 2, shield[0], x + TRACK / 2, shield[1])
 
-    # stubs, gates through a Via1 at the strap's right end
+    # Stubs, gates through a Via1 at the strap's right end. A stub of the
+    # latch block runs on over all four tracks, so that the four nets see
+    # stubs of one length and the same crossings.
+    far = where[LATCH[-1]] + TRACK / 2
     for net, low, high, x1, gate in stubs:
         x, w = where[net], width[net]
         if x > 0:
             start = 0.9 if gate else 0.0
-            rect(cell, "Metal2", start, low, x + w, high)
+            rect(cell, "Metal2", start, low, far if net in LATCH else x + w, high)
             if gate:
                 vias(cell, "Via1", 0.9, low, 1.5, high)
         elif gate:
@@ -262,7 +352,7 @@ def draw_half(devices, cross):
         else:
             rect(cell, "Metal2", x - w, low, x1, high)
         vias(cell, "Via2", x - w, low, x + w, high)
-    return cell, where, width, spans, jumpers
+    return cell, where, width, spans, jumpers, shields
 
 
 # -----------------------------------------------------------------------------
@@ -270,13 +360,14 @@ def draw_half(devices, cross):
 # -----------------------------------------------------------------------------
 # The I half lies left of x = 0 and the Q half is its mirror image. A net's
 # jumper on Metal4 joins its track in the I half to the track in the Q half
-# that carries it.
+# that carries it. The jumpers of the latch block all run over the eight
+# tracks of the block, so that each crosses every net of the four twice.
 
 def build():
     half = split_halves(flatten(read_subcircuits()))
     nets = {net for device in half for net in (device["d"], device["g"], device["s"])}
     cross = sorted(net for net in nets if any(shift(other) == net for other in nets))
-    cell, where, width, spans, jumpers = draw_half(half, cross)
+    cell, where, width, spans, jumpers, shields = draw_half(half, cross)
     offset = max(where.values()) + TRACK / 2 + AXIS_GAP / 2
     top = layout.create_cell(TOP)
     place(top, cell, -offset, 0)
@@ -290,8 +381,17 @@ def build():
         rect(top, "Metal4", min(xa - wa, xb - wb), y - JUMPER / 2, max(xa + wa, xb + wb), y + JUMPER / 2)
         vias(top, "Via3", xa - wa, y - JUMPER / 2, xa + wa, y + JUMPER / 2)
         vias(top, "Via3", xb - wb, y - JUMPER / 2, xb + wb, y + JUMPER / 2)
+        if net in LATCH:
+            reach = offset - where[LATCH[0]] + TRACK / 2
+            rect(top, "Metal4", -reach, y - JUMPER / 2, reach, y + JUMPER / 2)
         if net in ("CLK2P", "CLK2N") + SUPPLIES:
             label(top, "Metal4", net, (xa + xb) / 2, y)
+
+    y = jumpers["VSS"]
+    for x in shields:
+        for side in (-1, 1):
+            vias(top, "Via3", side * (offset - x) - TRACK / 2, y - JUMPER / 2, side * (offset - x) + TRACK / 2,
+                 y + JUMPER / 2)
 
     for net in OUTPUTS:
         if net in where:
