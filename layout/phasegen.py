@@ -136,9 +136,11 @@ ROWS = ["XPH5", "XNH3", "XNH4", "XNEI", "XNJP", "XNIP", "XPIP", "XPJP", "XLATI.X
         "XLATI.XNC1", "XLATI.XND1", "XLATI.XNK1", "XLATI.XNC2", "XLATI.XND2", "XLATI.XNK2"]
 BLOCK = "XLATI.XPC1"
 
-# The first NAND row keeps the gap of a change of kind, so that the drains of
-# PH1 and PH3 each face a supply bar at the same distance.
-SPACED = "XNAND1.XPA"
+# These rows keep the gap of a change of kind. The drains of PH1 and PH3 then
+# face a supply bar at the same distance, and the writer nodes A1, A2, B1 and
+# B2 couple less to the bars below them, which are not alike.
+SPACED = {"XNAND1.XPA", "XLATI.XPC1", "XLATI.XPC2", "XLATI.XNC1", "XLATI.XNC2"}
+FLIPPED = {"XPIP", "XPJP"}
 
 
 def column_order(device):
@@ -176,7 +178,13 @@ STRIP_END, STRIP_END_MIN = 0.77, 0.29
 LATCH = ("Q", "I", "IB", "QB")
 LATCH_PITCH = 1.5
 SHIELD = 1.2
-LATCH_CLEARANCE = 3.0
+
+# The writer nodes and the NAND nodes share one column beyond the block,
+# between CLK2P and NENI, which both run to the top of the block, so that
+# each node and its complement have the same neighbours.
+INSIDE = ("XLATI.A1", "XLATI.A2", "XNAND1.S", "XNAND3.S", "XLATI.B1", "XLATI.B2")
+FLANKS = ("CLK2P", "NENI")
+LATCH_CLEARANCE = 1.5
 
 
 def shorten_strips(mos):
@@ -234,7 +242,7 @@ def assign(intervals, first, step, taken=(), limit=None):
 def draw_devices(cell, devices):
     stubs, runs, rows, y, previous = [], [], {}, 0.0, None
     for device in sorted(devices, key=column_order):
-        if device["d"] in SUPPLIES:
+        if (device["d"] in SUPPLIES) != (device["name"] in FLIPPED):
             device = dict(device, d=device["s"], s=device["d"])
         supply = "VSS" if device["kind"] == "nmos" else "VDD"
         if device["b"] != supply:
@@ -246,7 +254,7 @@ def draw_devices(cell, devices):
                       source_bar=1.2 if tie else 0.6, tie=tie)
             shorten_strips(mos)
             if previous is not None:
-                y += GAP if previous == piece["kind"] and device["name"] != SPACED else 2 * GAP
+                y += GAP if previous == piece["kind"] and device["name"] not in SPACED else 2 * GAP
             y -= mos.drain[0]
             place(cell, mos.cell, -mos.x2, y)
             x1 = mos.x1 - mos.x2
@@ -328,7 +336,13 @@ def draw_half(devices, cross):
     taken += [[(shield[0] - 1.0, float("inf"))]]
     beside = assign(inner, columns[0], LATCH_PITCH, taken, len(columns))
     where.update(beside)
-    where.update(assign([item for item in inner if item[0] not in beside], columns[-1] + LATCH_CLEARANCE, TRACK_PITCH))
+    first = columns[-1] + LATCH_CLEARANCE
+    for net in FLANKS:
+        spans[net] = (spans[net][0], max(spans[net][1], block[1]))
+    where.update({net: first + TRACK_PITCH * (0 if net == FLANKS[0] else 2) for net in FLANKS})
+    where.update({net: first + TRACK_PITCH for net in INSIDE})
+    rest = [item for item in inner if item[0] not in beside and item[0] not in FLANKS + INSIDE]
+    where.update(assign(rest, first + 3 * TRACK_PITCH, TRACK_PITCH))
     width = {net: (RAIL if net in SUPPLIES else TRACK) / 2 for net in where}
     for net, (low, high) in spans.items():
         rect(cell, "Metal3", where[net] - width[net], low, where[net] + width[net], high)
