@@ -140,6 +140,9 @@ BLOCK = "XLATI.XPC1"
 # face a supply bar at the same distance, and the writer nodes A1, A2, B1 and
 # B2 couple less to the bars below them, which are not alike.
 SPACED = {"XNAND1.XPA", "XLATI.XPC1", "XLATI.XPC2", "XLATI.XNC1", "XLATI.XNC2"}
+
+# These PMOS take VDD on the bar beside the gate strap, which keeps CKPB, at
+# 2 fs, off the strap's CLK2P and HOLD1B.
 FLIPPED = {"XPIP", "XPJP"}
 
 
@@ -160,12 +163,11 @@ def column_order(device):
 # between a gate and the drain beside it.
 #
 # I, IB, Q and QB take the four tracks nearest to the column, in the order
-# Q, I, IB, QB, all over the same rows and at a wide pitch. Every net of the
-# four is one half's track of one role joined to the other half's track of the
-# next role, so this order gives each of them the same neighbours and each
-# adjacent pair the same coupling. The other nets pack into the columns
-# beyond, and share the four columns only below the latch, which keeps the
-# writer nodes of I and IB alike.
+# Q, I, IB, QB, all over the same rows. Every net of the four is one half's
+# track of one role joined to the other half's track of the next role, so
+# this order gives each of them the same neighbours and each adjacent pair
+# the same coupling. The other nets pack into the columns beyond, and share
+# the four columns only below the latch block.
 
 MAX_FINGERS = 24
 GAP = 0.6
@@ -174,7 +176,7 @@ STUB = 0.3
 RAIL = 1.5
 JUMPER, JUMPER_PITCH = 0.3, 2.0
 AXIS_GAP = 4.0
-STRIP_END, STRIP_END_MIN = 0.77, 0.29
+STRIP_END, STRIP_END_MIN = 0.77, 0.29     # room for two Via1, and for one
 LATCH = ("Q", "I", "IB", "QB")
 LATCH_PITCH = 1.5
 SHIELD = 1.2
@@ -294,6 +296,12 @@ def draw_half(devices, cross):
     latch = [net for net in LATCH if net in spans]
     if sorted(latch) != sorted(LATCH) or any(net not in cross for net in latch):
         raise ValueError("I, IB, Q and QB must each have a track that crosses to the other half")
+    missing = [net for net in INSIDE + FLANKS if net not in spans]
+    if missing:
+        raise ValueError(f"no track for {', '.join(missing)} beside the latch block")
+    inside = sorted(spans[net] for net in INSIDE)
+    if any(upper[0] - lower[1] <= 1.0 for lower, upper in zip(inside, inside[1:])):
+        raise ValueError("the writer and NAND nodes overlap in their shared column")
     block = (min(rows[BLOCK], *(spans[net][0] for net in LATCH)), max(spans[net][1] for net in LATCH))
     step = (block[1] - block[0]) / len(LATCH)
     jumpers = {net: block[0] + (index + 0.5) * step for index, net in enumerate(LATCH)}

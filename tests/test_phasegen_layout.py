@@ -62,6 +62,28 @@ def test_pieces_keep_width_and_fingers():
     assert len({piece["w"] / piece["ng"] for piece in pieces}) == 1
 
 
+def test_every_device_of_a_half_has_one_row():
+    half = phasegen.split_halves(phasegen.flatten(phasegen.read_subcircuits()))
+    assert sorted(device["name"] for device in half) == sorted(phasegen.ROWS)
+
+
+def test_latch_rows_repeat_for_the_complement():
+    rows = phasegen.ROWS
+    writers = rows.index("XLATI.XPC1"), rows.index("XLATI.XNC1")
+    for start in writers:
+        true, complement = rows[start:start + 3], rows[start + 3:start + 6]
+        assert [name[:-1] for name in true] == [name[:-1] for name in complement]
+        assert {name[-1] for name in true} == {"1"} and {name[-1] for name in complement} == {"2"}
+
+
+def test_packing_keeps_clear_of_taken_spans():
+    intervals = [("A", (0.0, 10.0)), ("B", (12.0, 20.0)), ("C", (5.0, 8.0))]
+    where = phasegen.assign(intervals, 1.0, 2.0, [[(9.0, 30.0)]], 2)
+    assert where == {"A": 3.0, "B": 3.0}
+    where = phasegen.assign(intervals, 1.0, 2.0)
+    assert where == {"A": 1.0, "B": 1.0, "C": 3.0}
+
+
 # -----------------------------------------------------------------------------
 # Refused schematics
 # -----------------------------------------------------------------------------
