@@ -116,23 +116,36 @@ and without --schematic). On the extracted divider at tt, ngspice's .noise gives
 1 MHz, which is sqrt(4kT R) of its 17.30 kohm output resistance from .tf, and a transient from a supply
 ramp settles at the .op value of VX to 0.1 uV.
 
-The drawn phase generator (73.9 by 177.7 um, 13129 um2) passes DRC and LVS in
+The drawn phase generator (80.3 by 171.8 um, 13791 um2) passes DRC and LVS in
 signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
 refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
-on each PH. The table below gives the figures of `signoff run signoff/busnip_phasegen.toml` on the
-extracted layout and of `signoff sim signoff/busnip_phasegen.toml phasegen --schematic` on the schematic
-without its estimated wire loads.
+on each PH, and read 242.36 to 242.68, 241.27 to 241.79 and 244.50 to 244.71 ps at tt, ss_cold and ff_hot
+in `signoff run signoff/busnip_phasegen.toml`.
 
-| Figure (ps)       | Netlist   | tt               | ss_cold          | ff_hot           |
-|-------------------|-----------|------------------|------------------|------------------|
-| LO width          | schematic | 241.86           | 241.62           | 243.23           |
-| LO width          | extracted | 252.29 to 254.90 | 257.43 to 263.23 | 251.46 to 253.12 |
-| Least LO gap      | schematic | 8.14             | 8.38             | 6.77             |
-| Least LO gap      | extracted | -5.32            | -13.60           | -3.26            |
+Each of I, IB, Q and QB is one half's track of one role joined to the other half's track of the next
+role. layout/phasegen.py therefore gives the four roles the same rows, stub lengths and neighbours,
+between two VSS shields, and spreads their jumpers over the latch block. The Metal2 of each transistor
+strip runs only from its bar to the nearest Via1. In the netlist extracted by `make layout` with the
+routing otherwise unchanged, this took the writer node A1 from 28.4 to 18.6 fF and I from 64.4 to
+56.4 fF. The latch NMOS are re-centred on this wiring, XND to 9.5 um and XNC to 10.4 um, because
+XNC lifts the ff_hot gap more for each ps that it adds at ss_cold.
 
-The drawn wiring, mostly the coupling on I, IB, Q and QB and inside the latch's writers, overlaps the
-phases, so the main configuration's phase_overlap row would be missed with this layout. Its layout key
-is not yet in signoff/busnip.toml, and ip/phasegen.spice keeps its estimated wire loads until then.
+busnip.toml simulates the extracted phase generator with the extracted core and the schematic bias
+divider. The table below gives the figures of `signoff sim signoff/busnip.toml BENCH --corner C
+--samples 0` on this layout, and of the phase bench with `--samples 8` for the mismatch rows. The four
+boundary gaps of the phase bench agree within 0.35 ps at every corner.
+
+| Figure (extracted phase generator) | Limit         | tt               | ss_cold          | ff_hot           |
+|------------------------------------|---------------|------------------|------------------|------------------|
+| Phase width (ps)                   | 235 to 265    | 241.87 to 242.19 | 241.21 to 241.72 | 244.96 to 245.17 |
+| Phase gap (ps)                     | at least 0    | 7.85 to 8.05     | 8.32 to 8.66     | 4.86 to 4.98     |
+| Phase width, 8 samples, least (ps) | 235 to 265    | 238.74           | 238.11           | 242.06           |
+| Phase gap, 8 samples, least (ps)   | at least 0    | 3.94             | 3.21             | 1.55             |
+| Width, clock duty and skew, least (ps) | 235 to 265 | 235.85          | 236.32           | 238.97           |
+| Gap, clock duty and skew, least (ps) | at least 0  | 7.57             | 8.00             | 4.45             |
+| First gap after a restart, least (ps) | at least 0 | 5.64             | 3.63             | 4.12             |
+| LO edges while held, LOs both high after a restart | 0 | 0            | 0                | 0                |
+| Power (mW)                         | at most 7     | 6.88             |                  |                  |
 
 ## 2. Use
 
