@@ -126,8 +126,8 @@ Each of I, IB, Q and QB is one half's track of one role joined to the other half
 role. layout/phasegen.py therefore gives the four roles the same rows, stub lengths and neighbours,
 between two VSS shields, and spreads their jumpers over the latch block. The Metal2 of each transistor
 strip runs only from its bar to the nearest Via1. In the netlist extracted by `make layout` with the
-routing otherwise unchanged, this took the writer node A1 from 28.4 to 18.6 fF and I from 64.4 to
-56.4 fF. The latch NMOS are re-centred on this wiring, XND to 9.5 um and XNC to 10.4 um, because
+routing unchanged, this takes the writer node A1 from 26.6 to 17.1 fF and I from 69.9 to
+63.2 fF. The latch NMOS are re-centred on this wiring, XND to 9.5 um and XNC to 10.4 um, because
 XNC lifts the ff_hot gap more for each ps that it adds at ss_cold.
 
 busnip.toml simulates the extracted phase generator with the extracted core and the schematic bias
