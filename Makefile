@@ -107,11 +107,9 @@ montecarlo: setup layout
 # build/extracted/busnip_core_merged.spice, which the rows simulate. It then
 # draws the VX divider and Cc (busnip_bias.gds, busnip_cc.gds) and extracts
 # both with Magic. The phase generator is drawn, extracted and merged like
-# the core. Its schematic keeps the estimated wire loads for the top level
-# until the layout replaces them there, so it is compared without them from
-# build/schematic. The macro script then places the four leaves, draws the
-# top wires, writes build/gds/busnip.gds and build/lef/busnip.lef and prints
-# the top wire loads. The top level is compared without its wire loads and
+# the core. The macro script then places the four leaves, draws the top
+# wires, writes build/gds/busnip.gds and build/lef/busnip.lef and prints the
+# top wire loads. The top level is compared without its wire loads and
 # without Rpath, which the drawn macro holds as wire, and its extraction is
 # merged like the core's. layout-picture generates doc/layout.png from the
 # macro's GDS.
@@ -127,11 +125,10 @@ layout:
 	$(PYTHON) layout/cc.py
 	signoff extract signoff/busnip_bias.toml -D divider= -D coupling=
 	$(PYTHON) layout/phasegen.py
-	@mkdir -p build/schematic
-	grep -v cparasitic ip/phasegen.spice > build/schematic/phasegen.spice
 	signoff extract signoff/busnip_phasegen.toml -D merged=
 	$(PYTHON) layout/merge.py build/extracted/busnip_phasegen.spice build/extracted/busnip_phasegen_merged.spice
 	$(PYTHON) layout/macro.py
+	@mkdir -p build/schematic
 	grep -v -e cparasitic -e Rparasitic ip/busnip.spice | sed 's/\bVXC\b/VX/' > build/schematic/busnip.spice
 	signoff extract signoff/busnip_macro.toml -D merged=
 	$(PYTHON) layout/merge.py build/extracted/busnip.spice build/extracted/busnip_merged.spice
