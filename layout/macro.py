@@ -27,7 +27,7 @@ BIAS_GAP = 8.0               # core top to the divider's port stubs
 ROW_GAP = 3.0                # phase generator top to the first PH row
 WIRE = 0.5                   # PH wires on Metal3 (vertical) and Metal4 (horizontal)
 CHANNEL = 0.6                # PH wires on Metal2 inside the core, as the driver's input pad
-EXIT = {"PH1": 40.0, "PH2": 40.0, "PH3": 44.0, "PH4": 44.0}
+EXIT = {"PH1": 3.0, "PH2": 3.0, "PH3": 7.0, "PH4": 7.0}      # beyond the phase generator's edge
 COLUMN = {"PH1": 9.0, "PH2": 9.0, "PH3": 3.0, "PH4": 3.0}    # beyond the core's edge
 SUPPLY_GAP, SUPPLY = 4.0, 10.0                                # supply columns beyond the PH columns
 TRUNK = 3.0                  # half width of the VX trunk on TopMetal2
@@ -205,7 +205,8 @@ def build():
     for net in ("PH1", "PH2", "PH3", "PH4"):
         _, xs, ys = xphase.port(net, "Metal3")
         _, xd, yd = xcore.port(net, "Metal1")
-        out = EXIT[net] if xs > 0 else -EXIT[net]
+        reach = phase.box.width() / 2 + EXIT[net]
+        out = reach if xs > 0 else -reach
         xc = side[net] * column[net]
         plan[net] = {"start": (xs, ys), "end": (xd, yd), "out": out, "column": xc,
                      "flat": abs(out - xs) + abs(xc - out) + abs(xd - xc)}
@@ -275,15 +276,17 @@ def build():
         jump = phase.extent("Metal4", xj - xphase.x, yj - xphase.y, "x")
         rail = jump[1] - 0.75 if sign > 0 else jump[0] + 0.75
         rail = xphase.x + rail
-        y = xphase.y + 140.0
-        stack(top, "Metal3", "Metal5", rail - 0.75, y - 1.0, rail + 0.75, y + 1.0)
-        rect(top, "Metal5", rail, y - 1.0, sign * right, y + 1.0)
+        # the rails leave from the ends of the 0.3 um jumpers, one pitch apart
+        y = yj
+        stack(top, "Metal4", "Metal5", rail - 0.75, y - 0.15, rail + 0.75, y + 0.15)
+        rect(top, "Metal5", rail, y - 0.15, sign * right, y + 0.15)
 
         _, xj, yj = xphase.port("VSS", "Metal4")
         jump = phase.extent("Metal4", xj - xphase.x, yj - xphase.y, "x")
         rail = xphase.x + (jump[1] - 0.75 if sign > 0 else jump[0] + 0.75)
-        y = xphase.y + 75.0
-        stack(top, "Metal3", "Metal5", rail - 0.75, y - 1.5, rail + 0.75, y + 1.5)
+        y = yj
+        stack(top, "Metal4", "Metal5", rail - 0.75, y - 0.15, rail + 0.75, y + 0.15)
+        rect(top, "Metal5", rail - 0.75, y - 1.5, rail + 0.75, y + 1.5)
         vias(top, "TopVia1", rail - 0.75, y - 1.5, rail + 0.75, y + 1.5)
         rect(top, "TopMetal1", rail - sign * 0.75, y - 1.5, sign * right, y + 1.5)
 
