@@ -22,9 +22,10 @@ bottom-plate trim switches, a high-impedance rppd divider that biases VX near 0.
 coupling capacitor at RFIN. It has no feedback loop and no self-biased block. The switches, the final
 drivers and the banks form the drawn core (doc/layout.png).
 
-Every figure below names its source. "Extracted core" means a simulation with busnip_core drawn by
-layout/core.py and extracted for capacitance, the phase generator and the bias divider as schematics, and
-0.68 ohm of computed path resistance in series with the core. "Model" means the LPTV model
+Every figure below names its source. "Extracted core" means a simulation with the core, the phase
+generator and the bias divider drawn and extracted for capacitance, 0.68 ohm of computed path resistance
+in series with the core, and the top level's estimated wire loads (section 10). Figures of earlier
+revisions say so. "Model" means the LPTV model
 (model/busnip_model.py) fed by block simulations of the extracted core at the same corner. The sweeps of
 `make sweeps` (the code table, the curves and the plots) were run on an earlier revision of the phase
 generator, before its pull-ups were gated by the clock legs for the restart (doc/failures.rst, 2.11).
@@ -355,14 +356,17 @@ joined on Metal5 (VX) and the top plates on a TopMetal2 grid (RFIN). Both pass D
 busnip_bias.toml, where the extracted divider gives VX_DC of 0.135, 0.150 and 0.165 V at ss_cold, tt and
 ff_hot.
 
-The phase generator (busnip_phasegen, 13,129 um2) has its I latch drawn in one column and mirrored for
-the Q latch, with the shared gates split between the halves and the four decoder NANDs on equal output
-tracks. It passes DRC and LVS in busnip_phasegen.toml. Its extracted wiring overlaps the phases as drawn
-(doc/failures.rst, 6.1), so the figures of this datasheet take the phase generator as a schematic.
+The phase generator (busnip_phasegen, 13,791 um2) has its I latch drawn in one column and mirrored for
+the Q latch, with the shared gates split between the halves, I, IB, Q and QB on tracks of equal rows and
+neighbours between VSS shields, and the four decoder NANDs on equal output tracks. It passes DRC and LVS
+in busnip_phasegen.toml.
 
-The macro (busnip, 604.9 x 903.3 um, 546,412 um2) places the phase generator below the core, Cc above it
+The macro (busnip, 604.9 x 897.4 um, 542,830 um2) places the phase generator below the core, Cc above it
 and the divider beside the VX trunk, which runs on TopMetal2 from Cc's bottom plate to the core centre.
-The four PH runs are 905 um each, of equal length. The macro passes LVS in busnip_macro.toml, and its
+The four PH runs are 905 um each, of equal length, about 62 fF each. On the extracted macro the phase
+widths are 241.66 to 244.94 ps and the least gap 5.14 ps over the three corners (busnip_macro.toml). The
+power row is judged with 15 fF on each PH, since the drawn runs would put it at 7.155 mW (doc/failures.rst,
+6.2). The macro passes LVS in busnip_macro.toml, and its
 LEF abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. Its DRC reports the
 kit's recommended total MIM area for a chip, 182,750 um2 against 174,800 um2 (doc/failures.rst, 6.3).
 The pins are listed below, each labelled on its metal at the macro edge.

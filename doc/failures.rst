@@ -721,18 +721,27 @@ while the schematic kept them within 0.02 ps. Halving the extracted capacitance 
 scratch copy brought the widths back near the schematic's, and halving that of HOLD1B, M, CKPB and NEN
 did almost nothing. Raising the latch NMOS from 8 to 10 um re-centred the gaps (least 6.2, 5.2 and
 4.3 ps on busnip.toml's phase bench with the drawn phase generator), but the power at tt rose to
-7.02 mW and clock_error_width fell to 234.56 ps at ss_cold, so the main configuration still simulates
-the schematic phase generator.
+7.02 mW and clock_error_width fell to 234.56 ps at ss_cold.
+
+Each of I, IB, Q and QB is one half's track of one role joined to the other half's track of the next
+role, so the script now gives the four roles the same rows, stub lengths and neighbours between two VSS
+shields, alternates true and complement devices row by row, and stops the Metal2 of each strip at its
+nearest via. The writer node A1 fell from 26.6 to 17.1 fF and I from 69.9 to 63.2 fF. With the latch
+NMOS re-centred on this wiring (XND 9.5 um, XNC 10.4 um), the four gaps agree within 0.35 ps, the power
+is 6.88 mW at tt, and every phase, clock and hold row of busnip.toml is met with the phase generator
+extracted (signoff sim of each bench at each corner).
 
 6.2 Long PH runs in the assembled macro
 ---------------------------------------
 
 The core's PH inputs sit at the two ends of its middle channel, so the phase generator placed below the
-core reaches them through four runs of 905 um, equal in length, which layout/macro.py computes at 62.8
-to 63.3 fF each against the 15 fF estimated before. With these loads in ip/busnip.spice, single benches
-of busnip.toml gave 7.106 mW at tt (against 7 mW) and, over 8 samples at ss_cold, a least gap of
--4.66 ps with 4.5 ps of adjacent LOs high. The top level keeps its estimates until the placement
-shortens the PH runs, for example with the decoder moved next to the core's driver inputs.
+core reaches them through four runs of 905 um, equal in length, which layout/macro.py computes at 62.2
+to 62.7 fF each against the 15 fF estimated before. With these loads in ip/busnip.spice and the drawn
+phase generator, the power bench of busnip.toml reads 7.155 mW at tt against 7 mW (with the first
+phase generator drawing, 7.106 mW, and over 8 samples at ss_cold a least gap of -4.66 ps). The phase
+rows on the extracted macro, which holds these runs, are met. The top level keeps its estimates until
+the placement shortens the PH runs, for example with the decoder moved next to the core's driver
+inputs.
 
 6.3 MIM area
 ------------

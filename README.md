@@ -24,10 +24,10 @@ to 60 MHz in production. The circuit is hand-written SPICE on sg13_lv MOS, cap_c
 ## 1. Results
 
 The table gives every row of the specification with the figures of a whole `signoff run
-signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulates the extracted core
-(busnip_core drawn by layout/core.py, capacitance extracted, parallel fingers merged by layout/merge.py)
-with the phase generator and the bias divider as schematics, and 0.68 ohm of computed path resistance in
-XRPATH. signoff calls such a run "on the schematic" because two of its three cells are schematics. The
+signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulates the three leaves drawn
+and extracted for capacitance (the core by layout/core.py, the phase generator by layout/phasegen.py and
+the divider by layout/bias.py, parallel fingers merged by layout/merge.py), with 0.68 ohm of computed path
+resistance in XRPATH and the top level's estimated wire loads (the macro's drawn ones are given below). The
 filter rows are taken at the code that the production trim picks from the model's gains at each corner
 (10, 6 and 14 at tt, ss_cold and ff_hot), and the noise figure comes from the model. doc/datasheet.rst
 gives the same figures with the conditions, the trim, the ports and the plots.
@@ -118,23 +118,19 @@ and without --schematic). On the extracted divider at tt, ngspice's .noise gives
 1 MHz, which is sqrt(4kT R) of its 17.30 kohm output resistance from .tf, and a transient from a supply
 ramp settles at the .op value of VX to 0.1 uV.
 
-The drawn phase generator (73.9 by 177.7 um, 13129 um2) passes DRC and LVS in
+The drawn phase generator (80.3 by 171.8 um, 13,791 um2) passes DRC and LVS in
 signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
 refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
-on each PH. The table below gives the figures of `signoff run signoff/busnip_phasegen.toml` on the
-extracted layout and of `signoff sim signoff/busnip_phasegen.toml phasegen --schematic` on the schematic
-without its estimated wire loads.
+on each PH, and read 242.36 to 242.68, 241.27 to 241.79 and 244.50 to 244.71 ps at tt, ss_cold and ff_hot
+in `signoff run signoff/busnip_phasegen.toml`.
 
-| Figure (ps)       | Netlist   | tt               | ss_cold          | ff_hot           |
-|-------------------|-----------|------------------|------------------|------------------|
-| LO width          | schematic | 241.86           | 241.62           | 243.23           |
-| LO width          | extracted | 252.29 to 254.90 | 257.43 to 263.23 | 251.46 to 253.12 |
-| Least LO gap      | schematic | 8.14             | 8.38             | 6.77             |
-| Least LO gap      | extracted | -5.32            | -13.60           | -3.26            |
-
-The drawn wiring, mostly the coupling on I, IB, Q and QB and inside the latch's writers, overlaps the
-phases, so the main configuration's phase_overlap row would be missed with this layout. Its layout key
-is not yet in signoff/busnip.toml, and ip/phasegen.spice keeps its estimated wire loads until then.
+Each of I, IB, Q and QB is one half's track of one role joined to the other half's track of the next
+role. layout/phasegen.py therefore gives the four roles the same rows, stub lengths and neighbours,
+between two VSS shields, and spreads their jumpers over the latch block. The Metal2 of each transistor
+strip runs only from its bar to the nearest Via1. The latch NMOS are re-centred on this wiring, XND to
+9.5 um and XNC to 10.4 um, because XNC lifts the ff_hot gap more for each ps that it adds at ss_cold.
+The four boundary gaps of the phase bench then agree within 0.35 ps at every corner (doc/failures.rst,
+6.1).
 
 ## 2. Use
 
@@ -169,33 +165,31 @@ PASS is signed off. SIGNOFF OPEN means that every failing item is listed in sign
 The macro is assembled by layout/macro.py from the four leaf layouts in `make layout`, with the phase
 generator below the core, Cc above it and the divider beside the VX trunk. The same script writes the LEF
 abstract build/lef/busnip.lef, which holds every port of .subckt busnip as a pin on its metal and
-obstructions over the rest of the area. The macro measures 604.9 by 903.3 um (546,412 um2). Its top
+obstructions over the rest of the area. The macro measures 604.9 by 897.4 um (542,830 um2). Its top
 wires and their loads to substrate, printed by the script from the drawn area and perimeter, are listed
-below. ip/busnip.spice keeps its former estimates (15 fF on each PH), because the PH loads of this
-placement miss the power row (doc/failures.rst, 6.2), and the pending list holds them.
+below.
 
 | Net      | Drawn                                                                  | Load (fF)              |
 |----------|------------------------------------------------------------------------|------------------------|
-| PH1..PH4 | 905 um each on Metal2 to Metal4, of equal length                        | 62.8, 62.8, 63.3, 63.3 |
+| PH1..PH4 | 905 um each on Metal2 to Metal4, of equal length                        | 62.2, 62.2, 62.7, 62.7 |
 | VX       | TopMetal2 trunk from Cc's bottom plate to the core centre, divider tap and pin | 56.1           |
 | RFIN     | TopMetal2 from the middle of Cc's top plate grid to the top edge        | 5.6                    |
 
-Cc's bottom plate adds 254 fF from VX to substrate, which the extracted macro holds and ip/busnip.spice
-does not. `signoff run signoff/busnip_macro.toml` ends SIGNOFF OPEN. LVS and the LEF check pass. DRC
-reports only MIM.gR, the kit's recommended total MIM area for a whole chip (182,750 um2 against
-174,800 um2), which is pending. The phase bench on the extracted macro gives the figures below, and both
-of its rows are pending until the phase generator is re-centred.
+ip/busnip.spice keeps its former estimates (15 fF on each PH). With the drawn PH loads in it,
+`signoff sim signoff/busnip.toml power --corner tt --samples 0` reads 7.155 mW against the 7 mW row
+(6.876 mW with the estimates), so the PH runs must be shortened first (doc/failures.rst, 6.2), and the
+pending list holds them. Cc's bottom plate adds 254 fF from VX to substrate, which the extracted macro
+holds and ip/busnip.spice does not.
 
-| Figure (ps)  | tt               | ss_cold          | ff_hot           |
-|--------------|------------------|------------------|------------------|
-| LO width     | 253.66 to 256.34 | 259.31 to 265.33 | 251.30 to 253.10 |
-| Least LO gap | -7.24            | -16.60           | -3.68            |
+`signoff run signoff/busnip_macro.toml` ends SIGNOFF OPEN. LVS and the LEF check pass. DRC reports only
+MIM.gR, the kit's recommended total MIM area for a whole chip (182,750 um2 against 174,800 um2), which is
+pending. The phase bench on the extracted macro, with its drawn PH runs, meets both of its rows, as given
+below.
 
-With the drawn PH loads in ip/busnip.spice, `signoff sim signoff/busnip.toml power --corner tt
---samples 0` read 7.106 mW against the 7 mW row (6.825 mW with the 15 fF estimates), and `signoff sim
-signoff/busnip.toml phase --corner ss_cold --samples 8` missed phase_overlap_mismatch (-4.66 ps) and
-phase_both_high_mismatch (4.5 ps), which read 0.729 ps and 0 ps with the estimates. The same bench at tt
-and ff_hot met both rows.
+| Figure (ps), extracted macro | Limit       | tt               | ss_cold          | ff_hot           |
+|------------------------------|-------------|------------------|------------------|------------------|
+| LO width                     | 235 to 265  | 243.20 to 244.42 | 241.66 to 243.91 | 244.10 to 244.94 |
+| Least LO gap                 | at least 0  | 5.68             | 6.19             | 5.14             |
 
 ## 4. Files
 
