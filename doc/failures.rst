@@ -749,3 +749,25 @@ inputs.
 The assembled macro holds 182,750 um2 of MIM (the four banks with their dummy rings, and Cc), over the
 kit's recommended total of 174,800 um2 for a whole chip (rule MIM.gR). A smaller dummy ring or Cc would
 meet it. It is pending.
+
+6.4 Layout scripts that start together
+--------------------------------------
+
+On the two-core CI machine the planted-fault stage of busnip.toml stopped with 'the command fails
+without the fault': in the clean copy, layout/core.py died on importing the kit's PCell library with
+FileNotFoundError for /tmp/via_stack_code_pre.py. The library writes each preprocessed PCell module to
+one fixed name in the temporary folder and deletes it after loading, and another fault's copy was
+drawing its core at the same moment. On eight cores the two builds had not met. layout/core.py now
+gives each script a temporary folder of its own before the import.
+
+6.5 Schematic faults in the drawn phase generator
+-------------------------------------------------
+
+Once busnip.toml simulated the phase generator extracted, the decoder faults and the ungated pull-up
+fault patched only ip/phasegen.spice, and signoff refused the old extraction as not one of the patched
+cell. These faults now redraw the layout before the rows run. layout/phasegen.py drew one half and
+mirrored it, so it could not draw a decoder wired against the half-period shift; it now draws a Q half
+that is wired otherwise as a cell of its own on the same tracks (LVS passes on each patched copy), and
+it still refuses a Q half with other devices. The ungated pull-up fault ties each former HOLD1B gate to
+its own clock leg, a gate of the same function that the script can draw, since a gate on a supply
+would have to leave the column outwards.

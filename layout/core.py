@@ -2,11 +2,14 @@
 # core.py : drawn BUSNIP core, four mirrored paths
 # -----------------------------------------------------------------------------
 
+import atexit
 import json
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -14,6 +17,13 @@ KLAYOUT_TECH = os.path.join(KIT, "libs.tech", "klayout")
 os.environ["KLAYOUT_PATH"] = KLAYOUT_TECH
 sys.path[0:0] = [os.path.join(KLAYOUT_TECH, "python"),
                  os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes each preprocessed module to one fixed name
+# in the temporary folder and deletes it after loading, so two scripts that
+# start together remove each other's file. Each script takes a folder of its
+# own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="busnip-pycells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import pya  # noqa: E402,F401  the kit's PCell library needs it loaded first
 import klayout.db as db  # noqa: E402

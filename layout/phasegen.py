@@ -84,7 +84,9 @@ def flatten(subcircuits, name=TOP, prefix="", nets=None):
 # -----------------------------------------------------------------------------
 # The Q half is the I half shifted by half a CLK2 period, which maps every net
 # of the I half onto one of the Q half. The script draws the I half, mirrors
-# it about x = 0, and refuses a schematic whose Q half does not follow.
+# it about x = 0, and refuses a schematic whose Q half has other devices. A
+# Q half that is wired otherwise than the shift says is drawn as a cell of
+# its own, with its stubs on the same tracks.
 
 SHIFT = {"CLK2P": "CLK2N", "CLK2N": "CLK2P", "CKPB": "CKNB", "NENI": "NENQ", "H3": "H4", "G1": "G2",
          "I": "Q", "Q": "IB", "IB": "QB", "QB": "I", "PH1": "PH2", "PH3": "PH4",
@@ -101,26 +103,55 @@ def shift(net):
     return SHIFT.get(net, net)
 
 
-def split_halves(devices):
-    def signature(device, rename=lambda net: net):
-        return (device["kind"], rename(device["g"]), frozenset((rename(device["d"]), rename(device["s"]))),
-                device["w"], device["l"], device["ng"])
+UNSHIFT = {image: key for key, image in SHIFT.items()}
 
-    free = {}
-    for device in devices:
-        free.setdefault(signature(device), []).append(device["name"])
-    half, paired = [], set()
+
+def unshift(net):
+    for key, image in UNSHIFT.items():
+        if key.endswith(".") and net.startswith(key):
+            return image + net[len(key):]
+    return UNSHIFT.get(net, net)
+
+
+def split_halves(devices):
+    """The I half, and the Q half written in the I half's net names.
+
+    A device inside a subcircuit instance pairs with the device of the same
+    name in the shifted instance, whatever its nets. A device of the top
+    level pairs with one of the same size whose nets are its own shifted.
+    The two lists hold the same names in the same order; where the Q half
+    is wired otherwise than the shift says, its device keeps its own nets,
+    and the Q half is drawn with them."""
+    def size(device):
+        return device["kind"], device["w"], device["l"], device["ng"]
+
+    def signature(device, rename=lambda net: net):
+        return (size(device), rename(device["g"]), frozenset((rename(device["d"]), rename(device["s"]))))
+
+    by_name = {device["name"]: device for device in devices}
+    half, image, paired = [], [], set()
     for device in devices:
         if device["name"] in paired:
             continue
-        images = [name for name in free.get(signature(device, shift), []) if name not in paired | {device["name"]}]
-        if images:
+        if "." in device["name"]:
+            other = by_name.get(shift(device["name"]))
+            found = [other] if other and other["name"] != device["name"] and size(other) == size(device) else []
+        else:
+            found = [other for other in devices if "." not in other["name"] and other["name"] != device["name"]
+                     and signature(other) == signature(device, shift)]
+        found = [other for other in found if other["name"] not in paired]
+        if found:
+            other = found[0]
             half.append(device)
-            paired |= {device["name"], images[0]}
+            nets = {end: unshift(other[end]) for end in ("d", "g", "s", "b")}
+            if (nets["s"], nets["d"]) == (device["d"], device["s"]):
+                nets["d"], nets["s"] = nets["s"], nets["d"]
+            image.append(dict(device, **nets))
+            paired |= {device["name"], other["name"]}
     unpaired = [device["name"] for device in devices if device["name"] not in paired]
     if unpaired:
         raise ValueError(f"{PHASEGEN}: no mirror image for {', '.join(unpaired)}")
-    return half
+    return half, image
 
 
 # Rows from the bottom of the column. The CKPB gate sits next to XPR, which
@@ -243,10 +274,14 @@ def assign(intervals, first, step, taken=(), limit=None):
 
 
 def draw_devices(cell, devices):
+    """Stacks the devices and returns their stubs as (device, terminal, low,
+    high, x1, gate) and the y of each device's first drain."""
     stubs, runs, rows, y, previous = [], [], {}, 0.0, None
     for device in sorted(devices, key=column_order):
+        ends = {"d": "d", "s": "s"}
         if (device["d"] in SUPPLIES) != (device["name"] in FLIPPED):
             device = dict(device, d=device["s"], s=device["d"])
+            ends = {"d": "s", "s": "d"}
         supply = "VSS" if device["kind"] == "nmos" else "VDD"
         if device["b"] != supply:
             raise ValueError(f"{device['name']}: body on {device['b']}, not {supply}")
@@ -268,9 +303,10 @@ def draw_devices(cell, devices):
                 runs[-1][2] = y + mos.source[1] + 0.4
                 runs[-1][3] |= device["s"] == supply
             rows.setdefault(device["name"], y + mos.drain[0])
-            stubs.append((device["d"], y + mos.drain[0], y + mos.drain[0] + STUB, x1, False))
-            stubs.append((device["s"], y + mos.source[0], y + mos.source[0] + STUB, x1, False))
-            stubs.append((device["g"], y + mos.gate[1] - STUB, y + mos.gate[1], x1, True))
+            name = device["name"]
+            stubs.append((name, ends["d"], y + mos.drain[0], y + mos.drain[0] + STUB, x1, False))
+            stubs.append((name, ends["s"], y + mos.source[0], y + mos.source[0] + STUB, x1, False))
+            stubs.append((name, "g", y + mos.gate[1] - STUB, y + mos.gate[1], x1, True))
             y += mos.source[1]
             previous = piece["kind"]
 
@@ -282,9 +318,19 @@ def draw_devices(cell, devices):
     return stubs, rows
 
 
-def draw_half(devices, cross):
-    cell = layout.create_cell("busnip_phasegen_half")
-    stubs, rows = draw_devices(cell, devices)
+def draw_half(halves, cross):
+    """Draws the I half, and the Q half in the I half's names where it is
+    wired otherwise. Both take the same tracks, the union of their spans."""
+    cells = [layout.create_cell("busnip_phasegen_half")]
+    placed, rows = draw_devices(cells[0], halves[0])
+    terminals = [{device["name"]: device for device in half} for half in halves]
+    sets = [[(terminal[name][end], *rest) for name, end, *rest in placed] for terminal in terminals]
+    if sets[1] != sets[0]:
+        cells.append(layout.create_cell("busnip_phasegen_half_q"))
+        for instance in cells[0].each_inst():
+            cells[1].insert(instance.cell_inst)
+        cells[1].copy_shapes(cells[0])
+    stubs = [stub for stubs in sets for stub in stubs]
 
     # track spans
     spans = {}
@@ -353,15 +399,20 @@ def draw_half(devices, cross):
     rest = [item for item in inner if item[0] not in beside and item[0] not in FLANKS + INSIDE]
     where.update(assign(rest, first + 3 * TRACK_PITCH, TRACK_PITCH))
     width = {net: (RAIL if net in SUPPLIES else TRACK) / 2 for net in where}
-    for net, (low, high) in spans.items():
-        rect(cell, "Metal3", where[net] - width[net], low, where[net] + width[net], high)
     shields = [columns[0], columns[-1]]
-    for x in shields:
-        rect(cell, "Metal3", x - TRACK / 2, shield[0], x + TRACK / 2, shield[1])
+    for cell, stubs in zip(cells, sets):
+        for net, (low, high) in spans.items():
+            rect(cell, "Metal3", where[net] - width[net], low, where[net] + width[net], high)
+        for x in shields:
+            rect(cell, "Metal3", x - TRACK / 2, shield[0], x + TRACK / 2, shield[1])
+        draw_stubs(cell, stubs, where, width)
+    return cells, where, width, spans, jumpers, shields
 
-    # Stubs, gates through a Via1 at the strap's right end. A stub of the
-    # latch block runs on over all four tracks, so that the four nets see
-    # stubs of one length and the same crossings.
+
+def draw_stubs(cell, stubs, where, width):
+    """Stubs, gates through a Via1 at the strap's right end. A stub of the
+    latch block runs on over all four tracks, so that the four nets see
+    stubs of one length and the same crossings."""
     far = where[LATCH[-1]] + TRACK / 2
     for net, low, high, x1, gate in stubs:
         x, w = where[net], width[net]
@@ -375,7 +426,6 @@ def draw_half(devices, cross):
         else:
             rect(cell, "Metal2", x - w, low, x1, high)
         vias(cell, "Via2", x - w, low, x + w, high)
-    return cell, where, width, spans, jumpers, shields
 
 
 # -----------------------------------------------------------------------------
@@ -387,14 +437,14 @@ def draw_half(devices, cross):
 # tracks of the block, so that each crosses every net of the four twice.
 
 def build():
-    half = split_halves(flatten(read_subcircuits()))
-    nets = {net for device in half for net in (device["d"], device["g"], device["s"])}
+    halves = split_halves(flatten(read_subcircuits()))
+    nets = {net for half in halves for device in half for net in (device["d"], device["g"], device["s"])}
     cross = sorted(net for net in nets if any(shift(other) == net for other in nets))
-    cell, where, width, spans, jumpers, shields = draw_half(half, cross)
+    cells, where, width, spans, jumpers, shields = draw_half(halves, cross)
     offset = max(where.values()) + TRACK / 2 + AXIS_GAP / 2
     top = layout.create_cell(TOP)
-    place(top, cell, -offset, 0)
-    place(top, cell, offset, 0, 2, True)
+    place(top, cells[0], -offset, 0)
+    place(top, cells[-1], offset, 0, 2, True)
 
     for net in cross:
         source = next(other for other in nets if shift(other) == net)

@@ -48,9 +48,18 @@ def test_every_transistor_is_drawn_with_its_schematic_size():
 
 def test_halves_are_images_of_each_other():
     devices = phasegen.flatten(phasegen.read_subcircuits())
-    half = phasegen.split_halves(devices)
+    half, image = phasegen.split_halves(devices)
     assert len(half) * 2 == len(devices)
     assert {device["name"] for device in half} >= {"XLATI.XPR", "XNAND1.XNA", "XNAND3.XNA", "XPH5"}
+    assert image == half
+
+
+def test_q_half_wired_otherwise_keeps_its_nets():
+    devices = phasegen.flatten(phasegen.read_subcircuits())
+    devices = [dict(device, g="IB") if device["name"] == "XNAND2.XPB" else device for device in devices]
+    half, image = phasegen.split_halves(devices)
+    changed = [(mine["name"], theirs["g"]) for mine, theirs in zip(half, image) if mine != theirs]
+    assert changed == [("XNAND1.XPB", "Q")]
 
 
 def test_pieces_keep_width_and_fingers():
@@ -63,7 +72,7 @@ def test_pieces_keep_width_and_fingers():
 
 
 def test_every_device_of_a_half_has_one_row():
-    half = phasegen.split_halves(phasegen.flatten(phasegen.read_subcircuits()))
+    half, _ = phasegen.split_halves(phasegen.flatten(phasegen.read_subcircuits()))
     assert sorted(device["name"] for device in half) == sorted(phasegen.ROWS)
 
 
