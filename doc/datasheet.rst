@@ -23,7 +23,8 @@ coupling capacitor at RFIN. It has no feedback loop and no self-biased block. Th
 drivers and the banks form the drawn core (doc/layout.png).
 
 Every figure below names its source. "Extracted core" means a simulation with busnip_core drawn by
-layout/core.py and extracted for capacitance, the phase generator and the bias divider as schematics, and
+layout/core.py and the bias divider drawn by layout/bias.py, both extracted for capacitance, the phase
+generator as a schematic, and
 0.68 ohm of computed path resistance in series with the core. "Model" means the LPTV model
 (model/busnip_model.py) fed by block simulations of the extracted core at the same corner. The sweeps of
 `make sweeps` (the code table, the curves and the plots) were run on an earlier revision of the phase
@@ -84,15 +85,15 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Row                                  | Limit           | tt       | ss_cold  | ff_hot   |
 +======================================+=================+==========+==========+==========+
-| Insertion loss at fs (dB)            | at most 4       | 2.29     | 2.00     | 2.50     |
+| Insertion loss at fs (dB)            | at most 4       | 2.26     | 1.98     | 2.47     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.73    | 11.38    | 13.13    |
+| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.74    | 11.38    | 13.15    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 59.14    | 59.50    | 59.48    |
+| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.95    | 59.33    | 59.28    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.29    | 55.29    | 72.19    |
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.10    | 55.14    | 71.95    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Model bandwidth error (%)            | at most 10      | 0.68     | 0.35     | 0.61     |
+| Model bandwidth error (%)            | at most 10      | 0.59     | 0.28     | 0.53     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Phase width (ps)                     | 235 to 265      | 242.0    | 243.1    | 244.2    |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -102,17 +103,17 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Phase gap, 8 samples (ps)            | at least 0      | 2.73     | 0.73     | 1.20     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Noise figure, model (dB)             | at most 4       | 1.03     | 0.76     | 1.26     |
+| Noise figure, model (dB)             | at most 4       | 1.01     | 0.75     | 1.24     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Power at tt (mW)                     | at most 7       | 6.82     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.45    |          |          |
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.47    |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity, 3 samples (dB)          | at least 10     | 12.42    | 11.51    | 12.19    |
+| Selectivity, 3 samples (dB)          | at least 10     | 12.43    | 11.51    | 12.20    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| In-band P1dB (dBm)                   | at least -5     | 7.5      | 6.0      | 2.0      |
+| In-band P1dB (dBm)                   | at least -5     | 7.5      | 5.9      | 2.0      |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.8     | 15.5     | 12.8     |
+| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.8     | 15.5     | 12.7     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Core area (um2)                      | reported        | 291,480  |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -137,8 +138,8 @@ The noise figure is an estimate from the model, since ngspice has no periodic no
 devices are silent in transient. It is the spot noise figure at VX for a 50 ohm source at 290 K, with every
 resistance of the IP at the corner temperature, taken from the whole switched network with the noise of
 the source, of each path's resistance, of the bank leakage and of the bias divider folded from every
-harmonic up to 96 fs. At fs + 1 MHz it lies between 1.01 and 1.03 dB at tt, 0.75 and 0.76 dB at ss_cold,
-and 1.24 and 1.26 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
+harmonic up to 96 fs. At fs + 1 MHz it lies between 1.00 and 1.01 dB at tt, 0.74 and 0.75 dB at ss_cold,
+and 1.22 and 1.24 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
 noise from 3 fs, 5 fs and above sets most of it, since the ideal 4-path filter gives 0.91 dB. A higher
 switch resistance and a longer dead time lower the figure at VX, because VX then follows the source more
 closely, at the cost of rejection, which is why ss_cold reads lowest. doc/noise_figure.png gives the figure

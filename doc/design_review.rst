@@ -187,7 +187,7 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 104.1 CPU minutes in the last fresh-clone run. Met.
+     - The CPU time that .ci/run prints, 120.6 CPU minutes in the last fresh-clone run, with the drawn leaves and the macro. Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -212,7 +212,7 @@ Findings of the third round that belong to later work, or whose goal is missed, 
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 104.1 CPU minutes and 1088 s on 8 cores in the last fresh-clone
+     - The CPU time that .ci/run prints, 120.6 CPU minutes in the last fresh-clone
        run. Met.
    * - DR23
      - serious

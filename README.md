@@ -26,36 +26,37 @@ to 60 MHz in production. The circuit is hand-written SPICE on sg13_lv MOS, cap_c
 The table gives every row of the specification with the figures of a whole `signoff run
 signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulates the extracted core
 (busnip_core drawn by layout/core.py, capacitance extracted, parallel fingers merged by layout/merge.py)
-with the phase generator and the bias divider as schematics, and 0.68 ohm of computed path resistance in
-XRPATH. signoff calls such a run "on the schematic" because two of its three cells are schematics. The
+and the bias divider (layout/bias.py) drawn and extracted, the phase generator as a schematic, and
+0.68 ohm of computed path resistance in XRPATH. signoff calls such a run "on the schematic" because one
+of its three cells is a schematic. The
 filter rows are taken at the code that the production trim picks from the model's gains at each corner
 (10, 6 and 14 at tt, ss_cold and ff_hot), and the noise figure comes from the model. doc/datasheet.rst
 gives the same figures with the conditions, the trim, the ports and the plots.
 
 | Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.29          | 2.00          | 2.50          | extracted core, trimmed code | met      |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.73         | 11.38         | 13.13         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.14         | 59.50         | 59.48         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.29       | 55.29         | 72.19         | extracted core, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.68          | 0.35          | 0.61          | model against extracted core | met |
+| Insertion loss at fs          | at most 4 dB   | 2.26          | 1.98          | 2.47          | extracted core, trimmed code | met      |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.74         | 11.38         | 13.15         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.95         | 59.33         | 59.28         | extracted core, trimmed code | met      |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.10       | 55.14         | 71.95         | extracted core, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.59          | 0.28          | 0.53          | model against extracted core | met |
 | Phase width                   | 235 to 265 ps  | 242.0         | 243.1         | 244.2         | extracted core | met      |
 | Phase width, 8 samples        | 235 to 265 ps  | least 238.8   | least 238.7   | least 241.4   | extracted core | met      |
 | Phase gap                     | at least 0 ps  | 7.97          | 6.92          | 5.78          | extracted core | met      |
 | Phase gap, 8 samples          | at least 0 ps  | least 2.73    | least 0.73    | least 1.20    | extracted core | met      |
-| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.03          | 0.76          | 1.26          | model, worst of 16 codes | met |
+| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.01          | 0.75          | 1.24          | model, worst of 16 codes | met |
 | Power at tt                   | at most 7 mW   | 6.82          |               |               | extracted core | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.45        |               |               | extracted core | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.51   | least 12.19   | extracted core | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.5          | 6.0           | 2.0           | extracted core, code 8 | met      |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.8 | 15.5          | 12.8          | extracted core, code 8 | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | extracted core | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.43   | least 11.51   | least 12.20   | extracted core | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.5          | 5.9           | 2.0           | extracted core, code 8 | met      |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.8 | 15.5          | 12.7          | extracted core, code 8 | met      |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
 The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
-| VX offset, filter             | within 5 mV    | 0.11          | 0.10          | 0.30          | met      |
+| VX offset, filter             | within 5 mV    | 0.10          | 0.10          | 0.30          | met      |
 | VX offset, tune               | within 5 mV    | 0.24          | 0.19          | 0.31          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
@@ -63,11 +64,11 @@ The project's own rows from the same run are given below.
 | Phase width, clock duty and skew | 235 to 265 ps | 236.02 to 247.94 | 238.57 to 247.73 | 238.06 to 250.24 | met |
 | Phase gap, clock duty and skew | at least 0 ps | 7.88         | 6.55          | 5.62          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 6.47         | 1.19          | 5.31          | met      |
+| First gap after a clock restart | at least 0 ps | 6.48         | 1.20          | 5.32          | met      |
 | Both LOs high after a restart | 0 ps           | 0             | 0             | 0             | met      |
 | Shortest first pulse after a restart | reported | 219.2        | 216.8         | 229.1         | reported |
-| LO leakage at 4 fs            | reported (-47 dBm pending) | -38.8 | -38.7   | -41.3         | reported |
-| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -61.6 to -49.1 |  |          | reported |
+| LO leakage at 4 fs            | reported (-47 dBm pending) | -38.7 | -38.6   | -41.2         | reported |
+| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -61.5 to -49.0 |  |          | reported |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
 
 The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late. The restart rows
@@ -295,8 +296,10 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1088 s on 8 cores and 104.1 CPU minutes, within the 150 minutes that CI is held to and
-the 120 aimed at. busnip.toml took 977 s and busnip_core.toml 51 s, and both ended SIGNOFF PASS. An
+every fault) took 1334 s on 8 cores, shared with other runs, and 120.6 CPU minutes, within the 150
+minutes that CI is held to. busnip.toml took 1129 s, busnip_core.toml 56 s, busnip_phasegen.toml 40 s,
+busnip_bias.toml 6 s and busnip_macro.toml 26 s. busnip.toml, busnip_core.toml, busnip_phasegen.toml and
+busnip_bias.toml ended SIGNOFF PASS, and busnip_macro.toml SIGNOFF OPEN with its misses pending. An
 earlier fresh-clone run of the design before these cuts and the restart fix took 184.3 CPU minutes.
 
 ## 6. Crossings
