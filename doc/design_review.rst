@@ -187,7 +187,7 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 120.6 CPU minutes in the last fresh-clone run, with the drawn leaves and the macro. Met.
+     - The CPU time that .ci/run prints, 113.0 CPU minutes in the last fresh-clone run, with the drawn leaves and the macro. Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz

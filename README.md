@@ -296,9 +296,9 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1334 s on 8 cores, shared with other runs, and 120.6 CPU minutes, within the 150
-minutes that CI is held to. busnip.toml took 1129 s, busnip_core.toml 56 s, busnip_phasegen.toml 40 s,
-busnip_bias.toml 6 s and busnip_macro.toml 26 s. busnip.toml, busnip_core.toml, busnip_phasegen.toml and
+every fault) took 1127 s on 8 cores and 113.0 CPU minutes, within the 150
+minutes that CI is held to. busnip.toml took 900 s, busnip_core.toml 69 s, busnip_phasegen.toml 47 s,
+busnip_bias.toml 8 s and busnip_macro.toml 27 s. busnip.toml, busnip_core.toml, busnip_phasegen.toml and
 busnip_bias.toml ended SIGNOFF PASS, and busnip_macro.toml SIGNOFF OPEN with its misses pending. An
 earlier fresh-clone run of the design before these cuts and the restart fix took 184.3 CPU minutes.
 
