@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import ROOT, layout, label, micron, pcell, place, rect, vias  # noqa: E402
+from core import ROOT, layout, label, micron, parameters, pcell, place, rect, subckt_lines, vias  # noqa: E402
 
 GDS = os.path.join(ROOT, "build", "gds", "busnip_bias.gds")
 BIAS = os.path.join(ROOT, "ip", "bias.spice")
@@ -31,30 +31,19 @@ RESISTOR_LINE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\b(.*)$", 
 
 def read_units(path=BIAS, subckt="busnip_bias"):
     units = []
-    inside = found = False
-    with open(path) as handle:
-        for line in handle:
-            line = line.split("$")[0]
-            if re.match(rf"^\s*\.subckt\s+{subckt}\b", line, re.I):
-                inside = found = True
-            elif re.match(r"^\s*\.ends", line, re.I):
-                inside = False
-            elif inside:
-                match = RESISTOR_LINE.match(line)
-                if match:
-                    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(5).lower()))
-                    if "w" not in params or "l" not in params:
-                        raise ValueError(f"{path}: {match.group(1)} has no w or no l")
-                    if float(params.get("m", "1")) != 1 or float(params.get("b", "0")) != 0:
-                        raise ValueError(f"{path}: {match.group(1)} is not one straight strip (m or b set)")
-                    if match.group(4).upper() != "VSS":
-                        raise ValueError(f"{path}: {match.group(1)} has its body on {match.group(4)}, not VSS")
-                    units.append({"name": match.group(1), "a": match.group(2).upper(), "b": match.group(3).upper(),
-                                  "w": micron(params["w"]), "l": micron(params["l"])})
-                elif line.strip() and not line.strip().startswith("*"):
-                    raise ValueError(f"{path}: cannot read {line.strip()!r}")
-    if not found:
-        raise ValueError(f"{path}: no subcircuit {subckt}")
+    for line in subckt_lines(path, subckt):
+        match = RESISTOR_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: cannot read {line!r}")
+        params = parameters(match.group(5))
+        if "w" not in params or "l" not in params:
+            raise ValueError(f"{path}: {match.group(1)} has no w or no l")
+        if float(params.get("m", "1")) != 1 or float(params.get("b", "0")) != 0:
+            raise ValueError(f"{path}: {match.group(1)} is not one straight strip (m or b set)")
+        if match.group(4).upper() != "VSS":
+            raise ValueError(f"{path}: {match.group(1)} has its body on {match.group(4)}, not VSS")
+        units.append({"name": match.group(1), "a": match.group(2).upper(), "b": match.group(3).upper(),
+                      "w": micron(params["w"]), "l": micron(params["l"])})
     return units
 
 

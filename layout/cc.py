@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from core import ROOT, layout, label, micron, pcell, place, rect, vias  # noqa: E402
+from core import ROOT, layout, label, micron, parameters, pcell, place, rect, subckt_lines, vias  # noqa: E402
 
 GDS = os.path.join(ROOT, "build", "gds", "busnip_cc.gds")
 CC = os.path.join(ROOT, "ip", "cc.spice")
@@ -31,23 +31,15 @@ CAP_LINE = re.compile(r"^\s*(X\S+)\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.I)
 
 def read_cap(path=CC, subckt="busnip_cc"):
     caps = []
-    inside = found = False
-    with open(path) as handle:
-        for line in handle:
-            if re.match(rf"^\s*\.subckt\s+{subckt}\b", line, re.I):
-                inside = found = True
-            elif re.match(r"^\s*\.ends", line, re.I):
-                inside = False
-            elif inside:
-                match = CAP_LINE.match(line)
-                if match:
-                    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(4).lower()))
-                    if (match.group(2).upper(), match.group(3).upper()) != ("RFIN", "VX"):
-                        raise ValueError(f"{path}: {match.group(1)} is not from RFIN (top plate) to VX")
-                    caps.append({"w": micron(params["w"]), "l": micron(params["l"]), "m": int(params.get("m", "1"))})
-                elif line.strip() and not line.strip().startswith("*"):
-                    raise ValueError(f"{path}: cannot read {line.strip()!r}")
-    if not found or len(caps) != 1:
+    for line in subckt_lines(path, subckt):
+        match = CAP_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: cannot read {line!r}")
+        params = parameters(match.group(4))
+        if (match.group(2).upper(), match.group(3).upper()) != ("RFIN", "VX"):
+            raise ValueError(f"{path}: {match.group(1)} is not from RFIN (top plate) to VX")
+        caps.append({"w": micron(params["w"]), "l": micron(params["l"]), "m": int(params.get("m", "1"))})
+    if len(caps) != 1:
         raise ValueError(f"{path}: {subckt} must hold one cap_cmim")
     return caps[0]
 

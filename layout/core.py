@@ -220,31 +220,41 @@ def micron(text):
     return float(match.group(1)) * (1 if match.group(2) else 1e6)
 
 
-def read_devices(path, subckt):
-    devices = []
-    inside = found = False
+def subckt_lines(path, subckt):
+    """The element lines of one subcircuit, comments and inline $ notes cut."""
+    lines, inside, found = [], False, False
     with open(path) as handle:
         for line in handle:
-            line = line.split("$")[0]
-            if re.match(rf"^\s*\.subckt\s+{subckt}\b", line, re.I):
+            line = line.split("$")[0].strip()
+            if re.match(rf"^\.subckt\s+{subckt}\b", line, re.I):
                 inside = found = True
-            elif re.match(r"^\s*\.ends", line, re.I):
+            elif re.match(r"^\.ends", line, re.I):
                 inside = False
-            elif inside:
-                match = DEVICE_LINE.match(line)
-                if match:
-                    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(7).lower()))
-                    if "w" not in params or "l" not in params:
-                        raise ValueError(f"{path}: {match.group(1)} has no w or no l")
-                    if float(params.get("m", "1")) != 1:
-                        raise ValueError(f"{path}: {match.group(1)} has m = {params['m']}, which is not drawn")
-                    devices.append({"name": match.group(1), "d": match.group(2).upper(), "g": match.group(3).upper(),
-                                    "s": match.group(4).upper(), "kind": "pmos" if "pmos" in match.group(6).lower() else "nmos",
-                                    "w": micron(params["w"]), "l": micron(params["l"]), "ng": int(params.get("ng", "1"))})
-                elif line.strip() and not line.strip().startswith("*"):
-                    raise ValueError(f"{path}: cannot read {line.strip()!r}")
+            elif inside and line and not line.startswith("*"):
+                lines.append(line)
     if not found:
         raise ValueError(f"{path}: no subcircuit {subckt}")
+    return lines
+
+
+def parameters(text):
+    return dict(re.findall(r"(\w+)\s*=\s*(\S+)", text.lower()))
+
+
+def read_devices(path, subckt):
+    devices = []
+    for line in subckt_lines(path, subckt):
+        match = DEVICE_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: cannot read {line!r}")
+        params = parameters(match.group(7))
+        if "w" not in params or "l" not in params:
+            raise ValueError(f"{path}: {match.group(1)} has no w or no l")
+        if float(params.get("m", "1")) != 1:
+            raise ValueError(f"{path}: {match.group(1)} has m = {params['m']}, which is not drawn")
+        devices.append({"name": match.group(1), "d": match.group(2).upper(), "g": match.group(3).upper(),
+                        "s": match.group(4).upper(), "kind": "pmos" if "pmos" in match.group(6).lower() else "nmos",
+                        "w": micron(params["w"]), "l": micron(params["l"]), "ng": int(params.get("ng", "1"))})
     return devices
 
 
