@@ -734,14 +734,128 @@ extracted (signoff sim of each bench at each corner).
 6.2 Long PH runs in the assembled macro
 ---------------------------------------
 
-The core's PH inputs sit at the two ends of its middle channel, so the phase generator placed below the
-core reaches them through four runs of 905 um, equal in length, which layout/macro.py computes at 62.2
-to 62.7 fF each against the 15 fF estimated before. With these loads in ip/busnip.spice and the drawn
-phase generator, the power bench of busnip.toml reads 7.155 mW at tt against 7 mW (with the first
-phase generator drawing, 7.106 mW, and over 8 samples at ss_cold a least gap of -4.66 ps). The phase
-rows on the extracted macro, which holds these runs, are met. The top level keeps its estimates until
-the placement shortens the PH runs, for example with the decoder moved next to the core's driver
-inputs.
+The core's PH inputs sit at the two ends of its middle channel. The first assembly reached them from the
+phase generator below the core through four equal runs of 896 um beside the core, which layout/macro.py
+computed at 62.2 to 62.7 fF each against the 15 fF estimated in ip/busnip.spice. With those loads and
+the drawn phase generator, the power bench of busnip.toml read 7.155 mW at tt against the 7 mW of the
+power row (6.876 mW with the estimates), so the top level kept its estimates.
+
+The runs now climb the middle of the core. The core is placed turned by 180 degrees, which moves only
+its labels because its four paths are mirror images. The two drivers below the axis then take the
+phases of the phase generator's lower tracks (PH1 and PH2), which stay on their side, and the two above
+take those of the upper tracks (PH3 and PH4), which cross over in rows above the phase generator. PH1
+and PH2 run on Metal5 20 um off the axis and turn in below the hold resistors to Metal4 between the VDD
+column and the switches. PH3 and PH4 run on Metal5 4.5 um off the axis, pass under the divider's VDD
+line on Metal2 and cross the axis on Metal3 under the VDD column. All four follow the axis on Metal4
+under the VSS line and drop to the driver inputs on Metal3. Parallel runs of two phases on one metal
+stay more than the extraction's 8 um coupling halo apart, except in the rows along the axis, where PH1
+runs 5 um from PH4 and PH2 from PH3, so each phase sees one adjacent phase alike. The runs are
+447.03 um long and 0.3 um wide, which at the 88 mohm/sq of Magic's nominal extraction rules is about
+130 ohm for each run against about 150 ohm for the first runs. The extraction holds capacitance only, so no bench sees this
+resistance. Without PH columns beside the core, the supply columns move in, and the macro measures
+586.4 by 897.4 um (526,229 um2, from 542,831 um2).
+
+The table below gives the top wire loads that layout/macro.py computes from the drawn area and
+perimeter, and the values that ip/busnip.spice now takes, rounded up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Computed (fF)
+     - ip/busnip.spice (fF)
+   * - PH1, PH2
+     - 26.6
+     - 27
+   * - PH3, PH4
+     - 27.3
+     - 28
+   * - VX
+     - 55.4
+     - 56
+   * - RFIN
+     - 5.6
+     - 6
+
+With these loads, every row of the power, phase, hold and clock benches of busnip.toml is met. The table
+below gives the figures, each from signoff sim of one bench at one corner, with the schematic top level
+and the extracted core and phase generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Power (mW, at most 7)
+     - 6.949
+     -
+     -
+   * - LO width (ps)
+     - 242.19 to 242.53
+     - 242.00 to 242.61
+     - 244.75 to 244.97
+   * - Least LO gap (ps)
+     - 7.19
+     - 6.86
+     - 4.86
+   * - LO width over 8 samples (ps)
+     -
+     - 238.78 to 251.26
+     -
+   * - Least LO gap over 8 samples (ps)
+     -
+     - 2.29
+     -
+   * - Clock error, width (ps)
+     - 236.21 to 248.41
+     - 237.07 to 247.51
+     - 238.79 to 250.73
+   * - Clock error, least gap (ps)
+     - 6.91
+     - 6.73
+     - 4.46
+   * - Least first gap after a restart (ps)
+     - 5.01
+     - 3.22
+     - 4.10
+
+The computed loads count capacitance to substrate only, while over the core the wires also couple to
+the metal below them. In the extracted macro PH1 and PH2 hold 55.53 fF in all and PH3 and PH4 54.71 and
+54.79 fF (86.0 to 87.8 fF with the first runs). About 22 fF of that belongs to the phase generator and
+the core alone (10.02 and 11.94 fF in their own extractions), which leaves about 33 fF on each top run.
+With 34 fF on each PH in a scratch copy of ip/busnip.spice, the power bench reads 6.987 mW at tt, so
+the power row also holds with loads of the extracted size, by 13 uW. Each PH now also couples to VX (1.01 fF
+for PH1 and PH2, 0.48 fF for PH3 and PH4, under 0.2 fF with the first runs) and to a bank (0.87 fF from
+PH1 and PH2 to their own, whose switches they pass 0.75 um away, and 0.22 fF from PH3 and PH4). The
+ports bench simulates the schematic top level, whose loads are capacitors to VSS, so it holds none of
+this coupling. At tt it reads -69.01 dBm of LO leakage at fs and -38.82 dBm at 4 fs, against -72.08
+and -38.73 dBm with the former estimates in a scratch copy (one run each, no mismatch).
+
+`signoff run signoff/busnip_macro.toml` ends SIGNOFF OPEN with MIM.gR (6.3) as its only failure, and
+LVS and the LEF check pass. Its phase bench on the extracted macro, which holds the new runs and their
+coupling, meets both rows, as the table below gives. The figures in parentheses are those of the first
+runs, from the last fresh-clone run of the CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure (ps)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - LO width
+     - 242.21 to 243.13 (243.20 to 244.42)
+     - 241.80 to 243.33 (241.66 to 243.91)
+     - 244.52 to 245.16 (244.10 to 244.94)
+   * - Least LO gap
+     - 6.93 (5.68)
+     - 6.80 (6.19)
+     - 4.90 (5.14)
 
 6.3 MIM area
 ------------

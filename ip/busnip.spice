@@ -21,16 +21,16 @@ XBIAS    VX VDD VSS  busnip_bias
 * the drawn core, against a layout budget of 1 ohm.
 XRPATH   VX VXC  Rparasitic  R=0.68
 
-* estimated wire loads
-* VX runs about 300 um from the coupling cap to the core centre on TopMetal2.
-* The assembled macro (layout/macro.py) prints 56 fF on VX, 6 fF on RFIN and
-* 63 fF on each of its 905 um PH runs. Those PH loads miss the power row, so
-* the estimates stand until the placement shortens the PH runs.
-XWVX     VX   VSS  cparasitic  c=60f
-XWRF     RFIN VSS  cparasitic  c=40f
-XWPH1    PH1  VSS  cparasitic  c=15f
-XWPH2    PH2  VSS  cparasitic  c=15f
-XWPH3    PH3  VSS  cparasitic  c=15f
-XWPH4    PH4  VSS  cparasitic  c=15f
+* wire loads of the assembled macro
+* layout/macro.py computes each top wire's capacitance to substrate from its
+* drawn area and perimeter: 55.4 fF on VX, 5.6 fF on RFIN, and 26.6 fF on PH1
+* and PH2 and 27.3 fF on PH3 and PH4, whose runs are 447 um long. The values
+* below are those figures rounded up.
+XWVX     VX   VSS  cparasitic  c=56f
+XWRF     RFIN VSS  cparasitic  c=6f
+XWPH1    PH1  VSS  cparasitic  c=27f
+XWPH2    PH2  VSS  cparasitic  c=27f
+XWPH3    PH3  VSS  cparasitic  c=28f
+XWPH4    PH4  VSS  cparasitic  c=28f
 
 .ends busnip

@@ -24,12 +24,19 @@ TOP = "busnip"
 PHASE_GAP = 12.0             # core bottom to phase generator top
 CC_GAP = 64.0                # core top to Cc bottom plate
 BIAS_GAP = 8.0               # core top to the divider's port stubs
-ROW_GAP = 3.0                # phase generator top to the first PH row
-WIRE = 0.5                   # PH wires on Metal3 (vertical) and Metal4 (horizontal)
-CHANNEL = 0.6                # PH wires on Metal2 inside the core, as the driver's input pad
-EXIT = {"PH1": 3.0, "PH2": 3.0, "PH3": 7.0, "PH4": 7.0}      # beyond the phase generator's edge
-COLUMN = {"PH1": 9.0, "PH2": 9.0, "PH3": 3.0, "PH4": 3.0}    # beyond the core's edge
-SUPPLY_GAP, SUPPLY = 4.0, 10.0                                # supply columns beyond the PH columns
+SUPPLY_GAP, SUPPLY = 4.0, 10.0   # supply columns beyond the core's edge
+WIRE = 0.3                   # PH wires on Metal2 to Metal5
+PAD = 0.4                    # square of a via stack, for the metals' least area
+
+# PH runs, from the core's centre
+FAR_ROWS = (3.5, 8.5)        # rows of the crossing phases above the phase generator
+FAR_X = 4.5                  # crossing phases under the core's VDD column
+NEAR_X = 7.0                 # other phases between the VDD column and the switches
+NEAR_COLUMN = 20.0           # other phases over the phase generator and the lower core
+NEAR_TURN = 106.0            # below the hold resistors
+AXIS_ROW = 2.5               # rows along the axis, under the core's VSS line
+HOP = (3.5, 2.5)             # Metal2 below and above the divider's VDD line
+
 TRUNK = 3.0                  # half width of the VX trunk on TopMetal2
 TRIM_PITCH = 2.5
 EDGE_PIN = 5.0               # length of a pin rectangle along its wire
@@ -95,21 +102,38 @@ class Leaf:
 
 
 class Placed:
-    """A leaf instance and its ports in macro coordinates."""
+    """A leaf instance and its ports in macro coordinates. The leaf can be
+    mirrored about its y axis or turned by 180 degrees."""
 
-    def __init__(self, parent, leaf, x, y, mirror_x=False):
+    def __init__(self, parent, leaf, x, y, mirror_x=False, turn=False):
         self.leaf = leaf
-        self.sign = -1.0 if mirror_x else 1.0
+        self.sign_x = -1.0 if mirror_x or turn else 1.0
+        self.sign_y = -1.0 if turn else 1.0
         self.x, self.y = x, y
-        trans = db.Trans(2, True, nm(x), nm(y)) if mirror_x else db.Trans(nm(x), nm(y))
+        trans = db.Trans(2, mirror_x and not turn, nm(x), nm(y)) if mirror_x or turn else db.Trans(nm(x), nm(y))
         parent.insert(db.CellInstArray(leaf.cell.cell_index(), trans))
 
     def at(self, x, y):
-        return self.x + self.sign * x, self.y + y
+        return self.x + self.sign_x * x, self.y + self.sign_y * y
 
     def port(self, name, metal=None):
         metal, x, y = self.leaf.port(name, metal)
         return (metal,) + self.at(x, y)
+
+    def pieces(self, metal, x, y, along):
+        """Spans of the leaf's metal on a line through a macro point, in macro coordinates."""
+        local_x, local_y = (x - self.x) * self.sign_x, (y - self.y) * self.sign_y
+        origin, sign = (self.x, self.sign_x) if along == "x" else (self.y, self.sign_y)
+        return sorted(tuple(sorted((origin + sign * low, origin + sign * high)))
+                      for low, high in self.leaf.pieces(metal, local_x, local_y, along))
+
+    def extent(self, metal, x, y, along):
+        """Span of the leaf's metal through a macro point, in macro coordinates."""
+        where = x if along == "x" else y
+        for low, high in self.pieces(metal, x, y, along):
+            if low - 0.01 <= where <= high + 0.01:
+                return low, high
+        raise RuntimeError(f"{self.leaf.cell.name}: no {metal} at ({x:.3f}, {y:.3f})")
 
 
 # -----------------------------------------------------------------------------
@@ -135,27 +159,26 @@ def joint(cell, net, lower, upper, x, y, half):
         vias(cell, VIAS[level], x - half, y - half, x + half, y + half)
 
 
-def route(cell, net, points, last="Metal4"):
-    """Rectilinear run through points: horizontal on Metal4 (the last on
-    last), vertical on Metal3, with a via at every bend. Returns its length."""
+def route(cell, net, points, metals=None):
+    """Rectilinear run through points, one metal for each segment: by default
+    horizontal on Metal4 and vertical on Metal3. A change of metal, at a bend
+    or on a straight line, gets a via stack. Returns the run's length."""
+    segments = list(zip(points, points[1:]))
+    if metals is None:
+        metals = ["Metal4" if y1 == y2 else "Metal3" for (_, y1), (_, y2) in segments]
+    if len(metals) != len(segments):
+        raise ValueError(f"{net}: {len(metals)} metals for {len(segments)} segments")
+    half = WIRE / 2
     length = 0.0
-    for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:])):
-        horizontal = y1 == y2
-        if not horizontal and x1 != x2:
+    for ((x1, y1), (x2, y2)), metal in zip(segments, metals):
+        if x1 != x2 and y1 != y2:
             raise ValueError(f"{net}: segment ({x1}, {y1}) to ({x2}, {y2}) is not straight")
-        metal = "Metal3" if not horizontal else (last if index == len(points) - 2 else "Metal4")
-        half = (CHANNEL if metal == "Metal2" else WIRE) / 2
-        if horizontal:
-            wire(cell, net, metal, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
-        else:
-            wire(cell, net, metal, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+        wire(cell, net, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
         length += abs(x2 - x1) + abs(y2 - y1)
     for index, (x, y) in enumerate(points[1:-1], start=1):
-        outgoing = "Metal3" if points[index + 1][0] == x else (last if index == len(points) - 2 else "Metal4")
-        incoming = "Metal3" if points[index - 1][0] == x else "Metal4"
-        lower, upper = sorted((incoming, outgoing), key=METALS.index)
-        half = (CHANNEL if "Metal2" in (lower, upper) else WIRE) / 2
-        joint(cell, net, lower, upper, x, y, half)
+        lower, upper = sorted((metals[index - 1], metals[index]), key=METALS.index)
+        if lower != upper:
+            joint(cell, net, lower, upper, x, y, PAD / 2)
     return length
 
 
@@ -171,7 +194,7 @@ def build():
     # placement
     core_box = core.box
     y_phase = core_box.bottom - PHASE_GAP - phase.box.top
-    xcore = Placed(top, core, 0, 0)
+    xcore = Placed(top, core, 0, 0, turn=True)
     xphase = Placed(top, phase, -phase.box.center().x, y_phase)
     xcc = Placed(top, cc, -cc.box.center().x, core_box.top + CC_GAP - cc.box.bottom)
     cc_box = db.DBox(xcc.x + cc.box.left, xcc.y + cc.box.bottom, xcc.x + cc.box.right, xcc.y + cc.box.top)
@@ -182,56 +205,97 @@ def build():
     bias_bottom = xbias.y + bias.box.bottom
 
     # edges
-    column = {net: core_box.right + offset for net, offset in COLUMN.items()}
-    supply_x = max(column.values()) + WIRE / 2 + SUPPLY_GAP
+    supply_x = core_box.right + SUPPLY_GAP
     right = supply_x + SUPPLY
     top_edge = cc_box.top + 6.0
 
     # -------------------------------------------------------------------------
     # PH1..PH4
     # -------------------------------------------------------------------------
-    # Each phase leaves its track sideways, turns towards its row, runs to its
-    # column beside the core and climbs to the driver's row, which it follows
-    # inwards on Metal2. PH1 and PH2 change sides in rows above the phase
-    # generator. PH3 and PH4 stay on their side and are held to the same
-    # length by rows below their tracks, since such a row adds twice its
-    # depth. Adjacent phases run side by side (PH1 with PH2 above the phase
-    # generator, PH1 with PH4 and PH2 with PH3 beside the core), so they are
-    # kept 4.5 um or more apart to hold their coupling down.
-    side = {"PH1": 1, "PH2": -1, "PH3": -1, "PH4": 1}
-    over = {"PH1": 0.0, "PH2": 5.0}
-    above = y_phase + phase.box.top + ROW_GAP
-    plan, rows = {}, {}
+    # The phases climb the middle of the core to rows along its axis, from
+    # which each drops to its driver's input on Metal3. The core's four paths
+    # are mirror images, so turning it by 180 degrees moves only its labels.
+    # Turned, the two drivers below the axis take the phases of the lower
+    # tracks, which stay on their side, and the two above take those of the
+    # upper tracks, which cross over in rows above the phase generator, so the
+    # four runs come out nearly equal. A lower track's phase runs on Metal5
+    # beside the phase generator's middle and turns in below the hold
+    # resistors. An upper track's phase climbs on Metal5 under the VDD column,
+    # passes below the divider's VDD line on Metal2 and crosses the axis on
+    # Metal3. Parallel runs of two phases on one metal stay more than the
+    # extraction's 8 um coupling halo apart, except near the axis. The
+    # shorter runs start lower on their track until all four are equal.
+    fixed = {metal: db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged() for metal in METALS}
+    phase_top = y_phase + phase.box.top
+    plans = {}
     for net in ("PH1", "PH2", "PH3", "PH4"):
         _, xs, ys = xphase.port(net, "Metal3")
+        track = xphase.extent("Metal3", xs, ys, "y")
         _, xd, yd = xcore.port(net, "Metal1")
-        reach = phase.box.width() / 2 + EXIT[net]
-        out = reach if xs > 0 else -reach
-        xc = side[net] * column[net]
-        plan[net] = {"start": (xs, ys), "end": (xd, yd), "out": out, "column": xc,
-                     "flat": abs(out - xs) + abs(xc - out) + abs(xd - xc)}
-        if net in over:
-            rows[net] = above + over[net]
-    length = max(plan[net]["flat"] + plan[net]["end"][1] - plan[net]["start"][1] for net in over)
-    for net, p in plan.items():
-        if net not in over:
-            rows[net] = (p["flat"] + p["start"][1] + p["end"][1] - length) / 2
-            if rows[net] > p["start"][1] - 2.0:
-                raise RuntimeError(f"{net} would need a row above its track")
-    spans = {net: sorted((p["out"], p["column"])) for net, p in plan.items()}
-    for net, other in ((a, b) for a in rows for b in rows if a < b):
-        apart = spans[net][1] < spans[other][0] or spans[other][1] < spans[net][0]
-        if not apart and abs(rows[net] - rows[other]) < 1.5:
-            raise RuntimeError(f"PH rows collide: {rows}")
+        side = 1.0 if xd > 0 else -1.0
+        far = yd > 0
+        if far == (xs * xd > 0):
+            raise RuntimeError(f"{net}: its track at x = {xs:.2f} does not suit its driver at ({xd:.2f}, {yd:.2f})")
+        plans[net] = {"x": xs, "track": (track[0] + WIRE / 2, track[1] - WIRE / 2), "end": (xd, yd),
+                      "side": side, "far": far}
+    crossing = sorted(net for net, plan in plans.items() if plan["far"])
+    if len(crossing) != 2:
+        raise RuntimeError(f"{len(crossing)} drivers above the core's axis")
+
+    def points(net, ys):
+        plan = plans[net]
+        (xd, yd), side, xs = plan["end"], plan["side"], plan["x"]
+        if plan["far"]:
+            row = phase_top + FAR_ROWS[crossing.index(net)]
+            x = side * FAR_X
+            line = [low_high for low_high in xcore.pieces("Metal3", x, 0.0, "y") if low_high[1] < 0]
+            if not line:
+                raise RuntimeError(f"{net}: no divider line at x = {x:.2f}")
+            low, high = max(line)
+            return ([(xs, ys), (xs, row), (x, row), (x, low - HOP[0]), (x, high + HOP[1]), (x, AXIS_ROW),
+                     (xd, AXIS_ROW), (xd, yd)],
+                    ["Metal5", "Metal4", "Metal5", "Metal2", "Metal3", "Metal4", "Metal3"])
+        return ([(xs, ys), (side * NEAR_COLUMN, ys), (side * NEAR_COLUMN, -NEAR_TURN), (side * NEAR_X, -NEAR_TURN),
+                 (side * NEAR_X, -AXIS_ROW), (xd, -AXIS_ROW), (xd, yd)],
+                ["Metal4", "Metal5", "Metal5", "Metal4", "Metal4", "Metal3"])
+
+    def run_length(net, ys):
+        path = points(net, ys)[0]
+        return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(path, path[1:]))
+
+    longest = max(run_length(net, plan["track"][1]) for net, plan in plans.items())
     lengths = {}
-    for net, p in plan.items():
-        (xs, ys), (xd, yd), out, xc, row = p["start"], p["end"], p["out"], p["column"], rows[net]
-        # the first bend sits on the phase generator's track
+    for net, plan in plans.items():
+        low, high = plan["track"]
+        ys = high - (longest - run_length(net, high))
+        if ys < low:
+            raise RuntimeError(f"{net}: its track is {low - ys:.2f} um too short to even the runs")
+        path, metals = points(net, ys)
+        xs = plan["x"]
         vias(top, "Via3", xs - 0.15, ys - WIRE / 2, xs + 0.15, ys + WIRE / 2)
-        points = [(xs, ys), (out, ys), (out, row), (xc, row), (xc, yd), (xd, yd)]
-        lengths[net] = route(top, net, points, last="Metal2")
+        if metals[0] != "Metal4":
+            joint(top, net, "Metal4", metals[0], xs, ys, PAD / 2)
+        lengths[net] = route(top, net, path, metals)
+        xd, yd = plan["end"]
+        vias(top, "Via2", xd - WIRE / 2, yd - WIRE / 2, xd + WIRE / 2, yd + WIRE / 2)
     if max(lengths.values()) - min(lengths.values()) > 0.01:
         raise RuntimeError(f"PH runs differ: {lengths}")
+
+    # no PH wire comes nearer than the metal spacing to a leaf or another phase
+    spacing = nm(0.21)
+    regions = {}
+    for net in plans:
+        for metal, x1, y1, x2, y2 in drawn[net]:
+            regions.setdefault((net, metal), db.Region()).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    for (net, metal), region in regions.items():
+        grown = region.merged().sized(spacing)
+        others = [fixed[metal]] + [other for (name, layer), other in regions.items() if layer == metal and name != net]
+        for other in others:
+            clash = grown & other
+            if not clash.is_empty():
+                box = clash.bbox()
+                raise RuntimeError(f"{net} on {metal} comes too near other metal at "
+                                   f"({box.left * layout.dbu:.2f}, {box.bottom * layout.dbu:.2f})")
     phase_bottom = y_phase + phase.box.bottom
 
     # -------------------------------------------------------------------------
@@ -261,13 +325,13 @@ def build():
         rect(top, "TopMetal1", x1, bottom, x2, column_top)
 
         _, xv, yv = xcore.port("VDD", "Metal5")
-        span = core.extent("Metal5", xv, yv, "y")
-        reach = core.extent("Metal5", xv, yv, "x")
+        span = xcore.extent("Metal5", xv, yv, "y")
+        reach = xcore.extent("Metal5", xv, yv, "x")
         inner = reach[1] if sign > 0 else reach[0]
         rect(top, "Metal5", inner, span[0], sign * right, span[1])
 
         rect(top, "TopMetal1", sign * core_box.right, -4.0, sign * right, 4.0)
-        bus = core.extent("TopMetal1", sign * (core_box.right - 1.0), core_box.top - 1.0, "y")
+        bus = xcore.extent("TopMetal1", sign * (core_box.right - 1.0), core_box.top - 1.0, "y")
         rect(top, "TopMetal1", sign * core_box.right, bus[1] - 20.0, sign * right, bus[1])
         rect(top, "TopMetal1", sign * core_box.right, -bus[1], sign * right, -bus[1] + 20.0)
 
@@ -353,8 +417,8 @@ def build():
     for bit in range(4):
         metal = METALS[bit]
         _, x, y = xcore.port(f"TRIM{bit}", metal)
-        span = core.extent(metal, x, y, "x")
-        reach = core.extent(metal, x, y, "y")
+        span = xcore.extent(metal, x, y, "x")
+        reach = xcore.extent(metal, x, y, "y")
         row = core_box.top + 2.5 + bit * TRIM_PITCH
         wire(top, f"TRIM{bit}", metal, span[0], reach[1] - 1.0, span[1], row + 0.5)
         wire(top, f"TRIM{bit}", metal, -right, row - 0.5, span[1], row + 0.5)

@@ -89,13 +89,35 @@ def test_route_refuses_a_slanted_segment():
         macro.route(cell, "PH9", [(0, 0), (10, 0), (12, 5)])
 
 
-def test_route_length_and_load():
+def test_route_length_and_load(monkeypatch):
+    monkeypatch.setattr(macro, "PAD", macro.WIRE)
     cell = macro.layout.create_cell("route_length")
     macro.drawn.pop("PH8", None)
     assert macro.route(cell, "PH8", [(0, 0), (100, 0), (100, 50)]) == pytest.approx(150)
     caps = macro.read_caps()
     metal3, metal4 = caps["allm3"], caps["allm4"]
-    # straight runs only, the bend's square is inside both
-    expected = (100.5 * 0.5 * metal4["defaultareacap"] + 2 * (100.5 + 0.5) * metal4["defaultperimeter"]
-                + 50.5 * 0.5 * metal3["defaultareacap"] + 2 * (50.5 + 0.5) * metal3["defaultperimeter"]) * 1e-3
+    # straight runs only, the bend's square is as wide as the wires
+    w = macro.WIRE
+    expected = ((100 + w) * w * metal4["defaultareacap"] + 2 * (100 + 2 * w) * metal4["defaultperimeter"]
+                + (50 + w) * w * metal3["defaultareacap"] + 2 * (50 + 2 * w) * metal3["defaultperimeter"]) * 1e-3
     assert macro.loads()["PH8"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_route_refuses_a_metal_list_of_the_wrong_length():
+    cell = macro.layout.create_cell("route_metals")
+    with pytest.raises(ValueError, match="2 metals for 1 segments"):
+        macro.route(cell, "PH7", [(0, 0), (10, 0)], ["Metal4", "Metal5"])
+
+
+def test_route_stacks_vias_where_the_metal_changes():
+    cell = macro.layout.create_cell("route_stack")
+    macro.drawn.pop("PH6", None)
+    length = macro.route(cell, "PH6", [(0, 0), (0, 20), (0, 30), (15, 30)], ["Metal5", "Metal2", "Metal2"])
+    assert length == pytest.approx(45)
+    metals = {metal for metal, *_ in macro.drawn["PH6"]}
+    assert metals == {"Metal2", "Metal3", "Metal4", "Metal5"}
+    for via in ("Via2", "Via3", "Via4"):
+        shapes = macro.db.Region(cell.shapes(macro.layout.layer(*macro.LAYERS[via])))
+        assert shapes.count() == 1
+        assert shapes.bbox().center() == macro.db.Point(0, macro.nm(20))
+    assert macro.db.Region(cell.shapes(macro.layout.layer(*macro.LAYERS["Via1"]))).is_empty()
