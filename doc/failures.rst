@@ -746,9 +746,67 @@ inputs.
 6.3 MIM area
 ------------
 
-The assembled macro holds 182,750 um2 of MIM (the four banks with their dummy rings, and Cc), over the
-kit's recommended total of 174,800 um2 for a whole chip (rule MIM.gR). A smaller dummy ring or Cc would
-meet it. It is pending.
+The macro's DRC in busnip_macro.toml reported MIM.gR, the kit's recommended total MIM area for a whole
+chip, with 182,750 um2 against 174,800 um2. Each of the four banks held 63 cmim squares of 24.6 um
+(38,125 um2), and Cc holds ten 55 um squares (30,250 um2). Of each bank's squares, 27 formed the dummy
+ring, which held 65,357 um2 of the macro's total and adds no capacitance to the filter.
+
+The ring gives an active unit at the edge of the array the same neighbour as one inside it, a plate
+edge 2.4 um away. Only the edge that faces the array does that, so layout/core.py now draws
+each ring dummy as a 6 um MIM strip on that side of its slot (6 x 6 um at the corners), at the same
+spacing as before, with its top plate on the VSS frame. Every ring slot keeps its whole Metal5, because
+column 7 carries the fixed units' VSS return to the bus. The active units, the three inner dummies, Cc
+and the core's outline (558.4 x 522.0 um) are unchanged. A bank now holds 25,325 um2 of MIM and the
+macro 131,548 um2, 43,252 um2 below the rule. tests/test_layout.py checks that every side of an active
+unit faces a plate edge at 2.4 um, except the open slot of the bank feed, and that the four banks and
+Cc stay below 174,800 um2.
+
+The table gives the rows on the extracted core before and after the change. The filter figures are from
+``signoff sim signoff/busnip.toml filter --corner C --samples 0`` at the code that the trim picked, with
+the phase generator, core and divider extracted. Ron and the path resistance are from
+``signoff run signoff/busnip_core.toml``, with the figures before from ``signoff sim`` of its core and
+pathres benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, extracted core
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trimmed code, before and after
+     - 10, 10
+     - 6, 6
+     - 14, 14
+   * - Insertion loss at fs (dB), before and after
+     - 2.2684, 2.2683
+     - 1.9483, 1.9484
+     - 2.5019, 2.5020
+   * - Rejection (dB), before and after
+     - 12.736, 12.736
+     - 11.315, 11.315
+     - 13.147, 13.147
+   * - Bandwidth at the trimmed code (MHz), before and after
+     - 58.989, 58.991
+     - 59.062, 59.066
+     - 59.507, 59.510
+   * - Bank capacitance at code 8 from the block run (pF), before and after
+     - 24.2478, 24.2467
+     - 26.6049, 26.6038
+     - 21.8894, 21.8883
+   * - Largest switch resistance (ohm), before and after
+     - 5.1712, 5.1712
+     - 7.1995, 7.1994
+     - 4.7775, 4.7775
+   * - Path resistance (ohm), before and after
+     - 0.6811, 0.6811
+     - 0.6811, 0.6811
+     - 0.6811, 0.6811
+
+busnip_core.toml ends SIGNOFF PASS. On the macro (``signoff run signoff/busnip_macro.toml``), DRC no
+longer reports MIM.gR, LVS passes, and the phase rows read widths of 241.67 to 244.95 ps and a least gap
+of 5.135 ps, against 241.66 to 244.94 ps and 5.138 ps before (``signoff sim`` of its phase bench).
 
 6.4 Layout scripts that start together
 --------------------------------------

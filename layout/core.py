@@ -43,7 +43,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
 }
 LABEL_PURPOSE = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -305,6 +305,13 @@ GROUPS = {
 }
 OPEN_SLOT = (0, 1)           # left open where the bank feed crosses the ring
 
+# Ring dummies are 6 um MIM strips on the side that faces the array, so
+# every outer active unit still sees a plate edge 2.4 um away, as the inner
+# ones do. Whole squares put the macro over the kit's recommended total MIM
+# area (MIM.gR). Each ring slot keeps its whole Metal5, because column 7
+# carries the fixed units' VSS return to the bus.
+RING_STRIP = 6.0
+
 
 def unit_origin(c, r):
     return ARRAY_X + c * PITCH, ARRAY_Y + r * PITCH
@@ -330,6 +337,25 @@ def is_active(c, r):
 
 def in_array(c, r):
     return 0 <= c <= 7 and 0 <= r <= 7 and (c, r) != OPEN_SLOT
+
+
+def in_ring(c, r):
+    return in_array(c, r) and (c in (0, 7) or r in (0, 7))
+
+
+def plate_box(c, r):
+    """MIM of the unit in slot (c, r): a full square, or a ring dummy's strip."""
+    x1, y1 = unit_origin(c, r)
+    x2, y2 = x1 + UNIT, y1 + UNIT
+    if c == 0:
+        x1 = x2 - RING_STRIP
+    if c == 7:
+        x2 = x1 + RING_STRIP
+    if r == 0:
+        y1 = y2 - RING_STRIP
+    if r == 7:
+        y2 = y1 + RING_STRIP
+    return x1, y1, x2, y2
 
 
 # -----------------------------------------------------------------------------
@@ -437,15 +463,25 @@ def draw_drivers(cell, gate_end, record):
 
 
 def draw_bank(cell, record):
-    unit = pcell("cmim", w=f"{UNIT:g}u", l=f"{UNIT:g}u")
+    plates, top_plates = {}, {}
+    edge = 0.6
     for c in range(8):
         for r in range(8):
-            if in_array(c, r):
+            if not in_array(c, r):
+                continue
+            x1, y1, x2, y2 = plate_box(c, r)
+            size = (round(x2 - x1, 3), round(y2 - y1, 3))
+            if size not in plates:
+                plates[size] = pcell("cmim", w=f"{size[0]:g}u", l=f"{size[1]:g}u")
+            place(cell, plates[size], x1, y1)
+            inset = db.Region(plates[size].shapes(INDEX["TopMetal1"])).bbox()
+            top_plates[(c, r)] = (x1 + inset.left / 1000.0, y1 + inset.bottom / 1000.0,
+                                  x1 + inset.right / 1000.0, y1 + inset.top / 1000.0)
+            if in_ring(c, r):
                 x, y = unit_origin(c, r)
-                place(cell, unit, x, y)
+                rect(cell, "Metal5", x - edge, y - edge, x + UNIT + edge, y + UNIT + edge)
 
     # bottom plates of one net are joined across the gaps
-    edge = 0.6
     for c in range(8):
         for r in range(8):
             if not in_array(c, r):
@@ -475,18 +511,29 @@ def draw_bank(cell, record):
     top_vias = {}
     for c in range(8):
         for r in range(8):
-            if in_array(c, r):
+            if in_array(c, r) and not in_ring(c, r):
                 cx, cy = unit_centre(c, r)
                 top_vias[f"{c},{r}"] = vias(cell, "TopVia2", cx - 3, cy - 3, cx + 3, cy + 3)
 
-    # dummy ring top plates on a TopMetal2 frame tied to VSS
+    # dummy top plates on a TopMetal2 frame tied to VSS
     low, high = unit_centre(0, 0), unit_centre(7, 7)
-    rect(cell, "TopMetal2", low[0] - 10, low[1] - 10, high[0] + 10, low[1] + 10)
-    rect(cell, "TopMetal2", high[0] - 10, low[1] - 10, high[0] + 10, high[1] + 10)
-    rect(cell, "TopMetal2", low[0] - 10, high[1] - 10, high[0] + 10, high[1] + 10)
-    rect(cell, "TopMetal2", low[0] - 10, unit_centre(0, 2)[1] - 10, low[0] + 10, high[1] + 10)
     inner = unit_centre(3, 6)
-    rect(cell, "TopMetal2", low[0] - 10, inner[1] - 10, inner[0] + 10, inner[1] + 10)
+    frame = [(low[0] - 10, low[1] - 10, high[0] + 10, low[1] + 10),
+             (high[0] - 10, low[1] - 10, high[0] + 10, high[1] + 10),
+             (low[0] - 10, high[1] - 10, high[0] + 10, high[1] + 10),
+             (low[0] - 10, unit_centre(0, 2)[1] - 10, low[0] + 10, high[1] + 10),
+             (low[0] - 10, inner[1] - 10, inner[0] + 10, inner[1] + 10)]
+    for bar in frame:
+        rect(cell, "TopMetal2", *bar)
+
+    # each ring strip takes its vias where it overlaps the frame most
+    for (c, r), plate in top_plates.items():
+        if not in_ring(c, r):
+            continue
+        overlaps = [(max(plate[0], bar[0]), max(plate[1], bar[1]), min(plate[2], bar[2]), min(plate[3], bar[3]))
+                    for bar in frame]
+        best = max(overlaps, key=lambda box: max(box[2] - box[0], 0) * max(box[3] - box[1], 0))
+        top_vias[f"{c},{r}"] = vias(cell, "TopVia2", *best)
     tab_y = unit_centre(7, 3)[1]
     rect(cell, "TopMetal2", high[0], tab_y - 10, BUS_X + BUS_W - 2, tab_y + 10)
     vias(cell, "TopVia2", BUS_X, tab_y - 10, BUS_X + BUS_W - 2, tab_y + 10)
@@ -501,10 +548,13 @@ def draw_bank(cell, record):
     rect(cell, "Metal5", ARRAY_X - edge, y_last - 0.01, x_edge, TOP_BUS + 3.7)
     vias(cell, "TopVia1", ARRAY_X, TOP_BUS, x_edge, TOP_BUS + 3.7)
 
+    plates_drawn = [plate_box(c, r) for c in range(8) for r in range(8) if in_array(c, r)]
+    mim_area = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in plates_drawn)
     record["bank"] = {"columns": columns, "spine": [x_low - 10, y_spine - 10, x_high + 10, y_spine + 10],
                       "top_vias": top_vias, "bus_vias": bus_vias, "bus": [BUS_X, 0, BUS_X + BUS_W, y_last],
                       "fixed": sorted(FIXED), "groups": {k: sorted(v) for k, v in GROUPS.items()},
                       "label": [x_low, y_spine], "pitch": PITCH, "ring_width": UNIT + 2 * edge,
+                      "ring_strip": RING_STRIP, "mim_um2": round(mim_area, 2),
                       "units": {f"{c},{r}": list(unit_centre(c, r)) for c in range(8) for r in range(8) if is_active(c, r)},
                       "fixed_box": [unit_origin(4, 1)[0] - edge, unit_origin(4, 1)[1] - edge,
                                     unit_origin(6, 6)[0] + UNIT + edge, unit_origin(6, 6)[1] + UNIT + edge],
@@ -729,4 +779,5 @@ def build():
 if __name__ == "__main__":
     cell = build()
     box = cell.dbbox()
-    print(f"wrote {GDS}: {box.width():.1f} x {box.height():.1f} um")
+    mim = db.Region(cell.begin_shapes_rec(INDEX["MIM"])).area() / 1e6
+    print(f"wrote {GDS}: {box.width():.1f} x {box.height():.1f} um, {mim:.0f} um2 of MIM")

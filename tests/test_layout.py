@@ -196,3 +196,52 @@ def test_missing_switch_file_fails(tmp_path):
     import core
     with pytest.raises(OSError):
         core.read_switch(str(tmp_path / "none.spice"))
+
+
+# -----------------------------------------------------------------------------
+# Capacitor bank
+# -----------------------------------------------------------------------------
+
+SIDES = [(1, 0), (-1, 0), (0, 1), (0, -1)]
+
+
+def active_units(core):
+    return [(c, r) for c in range(8) for r in range(8) if core.is_active(c, r)]
+
+
+def test_active_units_are_whole_squares():
+    import core
+    for c, r in active_units(core):
+        x1, y1, x2, y2 = core.plate_box(c, r)
+        assert (x2 - x1, y2 - y1) == pytest.approx((core.UNIT, core.UNIT))
+        assert not core.in_ring(c, r)
+
+
+def test_every_active_side_faces_a_plate_edge():
+    import core
+    gap = core.PITCH - core.UNIT
+    for c, r in active_units(core):
+        x1, y1, x2, y2 = core.plate_box(c, r)
+        for dc, dr in SIDES:
+            neighbour = (c + dc, r + dr)
+            if neighbour == core.OPEN_SLOT:
+                continue
+            assert core.in_array(*neighbour), neighbour
+            a1, b1, a2, b2 = core.plate_box(*neighbour)
+            if dc:
+                assert (a1 - x2 if dc > 0 else x1 - a2) == pytest.approx(gap)
+                assert b1 <= y1 + 1e-9 and b2 >= y2 - 1e-9
+            else:
+                assert (b1 - y2 if dr > 0 else y1 - b2) == pytest.approx(gap)
+                assert a1 <= x1 + 1e-9 and a2 >= x2 - 1e-9
+
+
+def test_macro_mim_under_the_kit_total():
+    import cc
+    import core
+    plates = [core.plate_box(c, r) for c in range(8) for r in range(8) if core.in_array(c, r)]
+    bank = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in plates)
+    cap = cc.read_cap()
+    total = 4 * bank + cap["w"] * cap["l"] * cap["m"]
+    # MIM.gR of the kit's DRC, for a whole chip
+    assert total < 174800.0
