@@ -22,14 +22,15 @@ bottom-plate trim switches, a high-impedance rppd divider that biases VX near 0.
 coupling capacitor at RFIN. It has no feedback loop and no self-biased block. The switches, the final
 drivers and the banks form the drawn core (doc/layout.png).
 
-Every figure below names its source. "Extracted core" means a simulation with the core, the phase
+Every figure below names its source. "Extracted leaves" means a simulation with the core, the phase
 generator and the bias divider drawn and extracted for capacitance, 0.68 ohm of computed path resistance
-in series with the core, and the top level's estimated wire loads (section 10). Figures of earlier
-revisions say so. "Model" means the LPTV model
-(model/busnip_model.py) fed by block simulations of the extracted core at the same corner. The sweeps of
-`make sweeps` (the code table, the curves and the plots) were run on an earlier revision of the phase
-generator, before its pull-ups were gated by the clock legs for the restart (doc/failures.rst, 2.11).
-The phase rows, the restart, the power and the mismatch statistics below are from the present one.
+in series with the core, and the top level's wire loads computed from the drawn macro (section 10).
+"Extracted core" means an earlier revision with only the core drawn and extracted and the phase generator
+and divider as schematics. "Model" means the LPTV model (model/busnip_model.py) fed by block simulations
+of the extracted leaves at the same corner. The sweeps of `make sweeps` (the code table, the curves and
+the plots) were run on an extracted core, before the phase generator's pull-ups were gated by the clock
+legs for the restart (doc/failures.rst, 2.11). The rows of the sign-off run, the restart, the power and
+the mismatch statistics below are from the present revision.
 
 2. Ports
 ========
@@ -78,42 +79,42 @@ loads VX with 100 fF and drives each clock leg from a pulse source with 30 ps 10
 4.1 Results over corners
 ------------------------
 
-The table gives every row of the specification at fs = 1 GHz on the extracted core, from the sign-off
+The table gives every row of the specification at fs = 1 GHz on the extracted leaves, from the sign-off
 run of `bash .ci/run` (busnip.toml). The filter rows are taken at the code that the production trim
 picked at each corner (section 5). Rows with samples use fixed-seed mismatch and give the worst sample.
 
 +--------------------------------------+-----------------+----------+----------+----------+
 | Row                                  | Limit           | tt       | ss_cold  | ff_hot   |
 +======================================+=================+==========+==========+==========+
-| Insertion loss at fs (dB)            | at most 4       | 2.29     | 2.00     | 2.50     |
+| Insertion loss at fs (dB)            | at most 4       | 2.23     | 1.91     | 2.46     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.73    | 11.38    | 13.13    |
+| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.76    | 11.35    | 13.16    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 59.14    | 59.50    | 59.48    |
+| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.76    | 58.90    | 59.24    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.29    | 55.29    | 72.19    |
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 62.93    | 54.71    | 71.94    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Model bandwidth error (%)            | at most 10      | 0.68     | 0.35     | 0.61     |
+| Model bandwidth error (%)            | at most 10      | 0.99     | 0.77     | 0.76     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width (ps)                     | 235 to 265      | 242.0    | 243.1    | 244.2    |
+| Phase width, least (ps)              | 235 to 265      | 242.2    | 242.0    | 244.8    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width, 8 samples (ps)          | 235 to 265      | 238.8    | 238.7    | 241.4    |
+| Phase width, 8 samples (ps)          | 235 to 265      | 238.7    | 236.6    | 241.7    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap (ps)                       | at least 0      | 7.97     | 6.92     | 5.78     |
+| Phase gap (ps)                       | at least 0      | 7.18     | 6.86     | 4.86     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap, 8 samples (ps)            | at least 0      | 2.73     | 0.73     | 1.20     |
+| Phase gap, 8 samples (ps)            | at least 0      | 3.27     | 0.56     | 1.40     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Noise figure, model (dB)             | at most 4       | 1.03     | 0.76     | 1.26     |
+| Noise figure, model (dB)             | at most 4       | 1.02     | 0.74     | 1.24     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Power at tt (mW)                     | at most 7       | 6.82     |          |          |
+| Power at tt (mW)                     | at most 7       | 6.95     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.45    |          |          |
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.48    |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity, 3 samples (dB)          | at least 10     | 12.42    | 11.51    | 12.19    |
+| Selectivity, 3 samples (dB)          | at least 10     | 12.41    | 11.35    | 12.24    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| In-band P1dB (dBm)                   | at least -5     | 7.5      | 6.0      | 2.0      |
+| In-band P1dB (dBm)                   | at least -5     | 7.4      | 5.7      | 1.6      |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.8     | 15.5     | 12.8     |
+| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.7     | 15.4     | 12.7     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Core area (um2)                      | reported        | 291,480  |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -138,8 +139,8 @@ The noise figure is an estimate from the model, since ngspice has no periodic no
 devices are silent in transient. It is the spot noise figure at VX for a 50 ohm source at 290 K, with every
 resistance of the IP at the corner temperature, taken from the whole switched network with the noise of
 the source, of each path's resistance, of the bank leakage and of the bias divider folded from every
-harmonic up to 96 fs. At fs + 1 MHz it lies between 1.01 and 1.03 dB at tt, 0.75 and 0.76 dB at ss_cold,
-and 1.24 and 1.26 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
+harmonic up to 96 fs. At fs + 1 MHz it lies between 1.00 and 1.02 dB at tt, 0.73 and 0.74 dB at ss_cold,
+and 1.23 and 1.24 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
 noise from 3 fs, 5 fs and above sets most of it, since the ideal 4-path filter gives 0.91 dB. A higher
 switch resistance and a longer dead time lower the figure at VX, because VX then follows the source more
 closely, at the cost of rejection, which is why ss_cold reads lowest. doc/noise_figure.png gives the figure
@@ -172,16 +173,16 @@ model/trim.py fits a parabola in f through 1/G^2 at the three frequencies of eac
 width of that parabola and picks the code nearest 60 MHz, the lower code on a tie. The fit is exact for a
 first-order resonance, so the shift of the centre by the capacitance at VX does not bias the choice. In
 sign-off the gains come from the model at each corner. The codes picked and the bandwidth that the
-extracted core then has are given below (filter bench, sign-off run).
+extracted leaves then give are listed below (filter bench, sign-off run).
 
 +----------+------+--------------------------+-----------------------+-------------------+
 | Corner   | Code | Bandwidth, extracted     | Bandwidth, model      | Code 8, extracted |
 +==========+======+==========================+=======================+===================+
-| tt       | 10   | 59.19 MHz                | 59.56 MHz             | 63.36 MHz         |
+| tt       | 10   | 58.76 MHz                | 59.34 MHz             | 62.93 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
-| ss_cold  | 6    | 59.07 MHz                | 59.37 MHz             | 54.90 MHz         |
+| ss_cold  | 6    | 58.90 MHz                | 59.36 MHz             | 54.71 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
-| ff_hot   | 14   | 59.72 MHz                | 60.01 MHz             | 72.50 MHz         |
+| ff_hot   | 14   | 59.24 MHz                | 59.69 MHz             | 71.94 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
 
 Both bandwidths come from the same quadratic fit of 1/G^2 over fs, fs +/- 10 MHz and fs +/- 30 MHz, the
@@ -228,39 +229,40 @@ shorter run of fs and fs +/- 31.25 MHz, against the model's fit over fs, fs +/- 
 6. Power and clock input
 ========================
 
-The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.82 mW on the extracted core (power bench,
-sign-off run). A run of the same bench at tt with the phase generator's supply split by block gives
-2.74 mW for the phase generator, 0.74 mW of it in the gates that open the latch pull-ups at 2 fs. The clock sources deliver a further power into CLK2P and CLK2N, which the power row does
-not count. It is given below with the capacitance of each leg that takes the same C V^2 f (ports bench,
-sign-off run, extracted core).
+The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.95 mW on the extracted leaves with the
+macro's top wire loads (power bench, sign-off run). A run of the same bench at tt on the earlier revision
+with the phase generator as a schematic, its supply split by block, gave 2.74 mW for the phase generator,
+0.74 mW of it in the gates that open the latch pull-ups at 2 fs. The clock sources deliver a further
+power into CLK2P and CLK2N, which the power row does not count. It is given below with the capacitance of
+each leg that takes the same C V^2 f (ports bench, sign-off run, extracted leaves).
 
 +-------------------------------+----------+----------+----------+
 | Figure                        | tt       | ss_cold  | ff_hot   |
 +===============================+==========+==========+==========+
-| Clock input power (mW)        | 0.192    | 0.131    | 0.257    |
+| Clock input power (mW)        | 0.148    | 0.104    | 0.188    |
 +-------------------------------+----------+----------+----------+
-| CLK2 input capacitance (fF)   | 33.3     | 28.1     | 36.9     |
+| CLK2 input capacitance (fF)   | 25.6     | 22.3     | 27.0     |
 +-------------------------------+----------+----------+----------+
-| VX_DC (V)                     | 0.151    | 0.136    | 0.166    |
+| VX_DC (V)                     | 0.150    | 0.135    | 0.165    |
 +-------------------------------+----------+----------+----------+
 
 7. LO leakage at RFIN
 =====================
 
 Each phase change puts a spike on VX, which reaches RFIN through Cc. The LO power that RFIN delivers into
-the 50 ohm source with no tone is given below (ports bench, sign-off run, extracted core). Path mismatch
+the 50 ohm source with no tone is given below (ports bench, sign-off run, extracted leaves). Path mismatch
 adds a component at fs, which the three fixed-seed samples at tt show.
 
 +--------------------------------------+-------------------+----------+----------+
 | Figure                               | tt                | ss_cold  | ff_hot   |
 +======================================+===================+==========+==========+
-| At fs (dBm)                          | -74.2             | -73.9    | -75.4    |
+| At fs (dBm)                          | -69.2             | -67.1    | -67.9    |
 +--------------------------------------+-------------------+----------+----------+
-| At fs, 3 mismatch samples (dBm)      | -61.6 to -49.1    |          |          |
+| At fs, 3 mismatch samples (dBm)      | -58.1 to -53.9    |          |          |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs (dBm)                        | -38.8             | -38.7    | -41.3    |
+| At 4 fs (dBm)                        | -38.8             | -38.1    | -41.8    |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs, 3 mismatch samples (dBm)    | -39.5 to -38.5    |          |          |
+| At 4 fs, 3 mismatch samples (dBm)    | -38.7 to -37.7    |          |          |
 +--------------------------------------+-------------------+----------+----------+
 
 The customary receiver limits of -47 dBm above 1 GHz and -57 dBm below it are not met. Each LO edge puts
@@ -284,59 +286,62 @@ The I latch is written on CLK2P rising and the Q latch on CLK2N rising, so a dut
 alternate widths by about 5 ps per 1 %. A skew of CLK2N against CLK2P moves the gaps by under 0.4 ps,
 because each latch opens on its own leg. Without mismatch, the widths and gaps meet the phase rows'
 limits with 49.5 to 50.5 % duty combined with CLK2N 5 ps early or late. The figures over the four
-combinations are given below (clock bench, sign-off run, extracted core).
+combinations are given below (clock bench, sign-off run, extracted leaves).
 
 +--------------------------------------+------------------+------------------+------------------+
 | Figure                               | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Phase width (ps)                     | 236.02 to 247.94 | 238.57 to 247.73 | 238.06 to 250.24 |
+| Phase width (ps)                     | 236.22 to 248.41 | 237.07 to 247.52 | 238.79 to 250.73 |
 +--------------------------------------+------------------+------------------+------------------+
-| Least phase gap (ps)                 | 7.88             | 6.55             | 5.62             |
+| Least phase gap (ps)                 | 6.91             | 6.72             | 4.46             |
 +--------------------------------------+------------------+------------------+------------------+
 
 With mismatch, the widths and gaps spread as given below, over 64 fixed-seed samples of the phase bench
-at 50 % duty (`make montecarlo`, extracted core). Each figure is the range over the four phases. The
-locked rows take samples 1 to 8 and are met. The goal of a mean less 3 sigma at or above 235 ps of width
-and 0 ps of gap is missed at every corner (doc/failures.rst, 2.12).
+at 50 % duty (`make montecarlo`, phase generator and core extracted, the macro's PH loads). Each figure
+is the range over the four phases. The locked rows take samples 1 to 8 and are met. The goal of a mean
+less 3 sigma at or above 235 ps of width and 0 ps of gap is missed at every corner, and three samples at
+ss_cold and two at ff_hot overlap by at most 1.07 ps (doc/failures.rst, 2.12).
 
 +--------------------------------------+------------------+------------------+------------------+
 | Figure (64 samples)                  | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Width mean (ps)                      | 241.57 to 242.05 | 242.61 to 242.89 | 243.77 to 244.28 |
+| Width mean (ps)                      | 242.47 to 242.75 | 242.54 to 242.62 | 244.93 to 245.20 |
 +--------------------------------------+------------------+------------------+------------------+
-| Width sigma (ps)                     | 1.80 to 2.55     | 2.13 to 3.10     | 1.60 to 2.20     |
+| Width sigma (ps)                     | 1.97 to 2.50     | 2.63 to 3.10     | 1.68 to 2.13     |
 +--------------------------------------+------------------+------------------+------------------+
-| Width mean - 3 sigma, least (ps)     | 234.39           | 233.59           | 237.69           |
+| Width mean - 3 sigma, least (ps)     | 235.25           | 233.29           | 238.82           |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean (ps)                        | 7.99 to 8.28     | 7.12 to 7.38     | 5.76 to 6.06     |
+| Gap mean (ps)                        | 7.23 to 7.55     | 7.10 to 7.92     | 4.83 to 5.04     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap sigma (ps)                       | 1.98 to 2.33     | 2.46 to 2.90     | 1.70 to 1.95     |
+| Gap sigma (ps)                       | 2.13 to 2.58     | 2.80 to 3.07     | 1.80 to 2.19     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean - 3 sigma, least (ps)       | 0.99             | -1.57            | -0.08            |
+| Gap mean - 3 sigma, least (ps)       | -0.51            | -2.10            | -1.74            |
++--------------------------------------+------------------+------------------+------------------+
+| Least gap of a sample (ps)           | 0.24             | -1.05            | -1.07            |
 +--------------------------------------+------------------+------------------+------------------+
 
 9. Clock held
 =============
 
 While CLK2P and CLK2N sit at the same level, at 0 V or at VDD, the divider holds its state and no LO
-edge occurs (hold bench, every corner, extracted core, hold_edges = 0). The LO that was high when the
+edge occurs (hold bench, every corner, extracted leaves, hold_edges = 0). The LO that was high when the
 clock stopped stays high, so VX stays connected to one bank. When the clock restarts, with either leg
 first, adjacent LOs are never above half supply together and the first boundaries keep a positive gap.
 The first pulse can be short, which only costs a fraction of one LO period. The figures of the four
-restarts after 10 ns holds are given below (hold bench, sign-off run, extracted core).
+restarts after 10 ns holds are given below (hold bench, sign-off run, extracted leaves).
 
 +------------------------------------------------+----------+----------+----------+
 | Figure                                         | tt       | ss_cold  | ff_hot   |
 +================================================+==========+==========+==========+
-| Least first gap, held low, CLK2P first (ps)    | 6.47     | 1.19     | 5.31     |
+| Least first gap, held low, CLK2P first (ps)    | 6.07     | 3.22     | 4.62     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2N first (ps)   | 8.10     | 2.84     | 5.84     |
+| Least first gap, held high, CLK2N first (ps)   | 5.01     | 5.02     | 4.10     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held low, CLK2N first (ps)    | 7.71     | 3.55     | 5.76     |
+| Least first gap, held low, CLK2N first (ps)    | 7.47     | 5.06     | 5.15     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2P first (ps)   | 8.12     | 6.02     | 5.88     |
+| Least first gap, held high, CLK2P first (ps)   | 7.61     | 6.91     | 5.14     |
 +------------------------------------------------+----------+----------+----------+
-| Shortest first pulse (ps)                      | 219.22   | 216.77   | 229.10   |
+| Shortest first pulse (ps)                      | 220.74   | 211.22   | 230.18   |
 +------------------------------------------------+----------+----------+----------+
 | Both LOs high after a restart (ps)             | 0        | 0        | 0        |
 +------------------------------------------------+----------+----------+----------+
@@ -346,8 +351,9 @@ restarts after 10 ns holds are given below (hold bench, sign-off run, extracted 
 
 The core measures 291,480 um2. The four paths sit in 2 x 2 mirror symmetry about VX, which is a star of
 four equal TopMetal2 arms, with the switches and final drivers at the centre and each bank filling a
-quadrant of 8 x 8 cmim units with a ring of dummies. The worst path's wiring resistance is 0.68 ohm
-against a budget of 1 ohm (layout/pathres.py). The core passes DRC and LVS in busnip_core.toml.
+quadrant of 8 x 8 cmim slots, whose outer ring holds 6 um dummy strips facing the active units. The worst
+path's wiring resistance is 0.68 ohm against a budget of 1 ohm (layout/pathres.py). The core passes DRC
+and LVS in busnip_core.toml.
 
 The VX divider (busnip_bias, 1,952 um2) is a row of 16 equal rppd strips of 1 x 38.2 um, 14 above VX and
 2 below, joined in series on Metal1, with a dummy strip tied to VSS at each end and a substrate tie
@@ -361,15 +367,16 @@ the Q latch, with the shared gates split between the halves, I, IB, Q and QB on 
 neighbours between VSS shields, and the four decoder NANDs on equal output tracks. It passes DRC and LVS
 in busnip_phasegen.toml.
 
-The macro (busnip, 604.9 x 897.4 um, 542,830 um2) places the phase generator below the core, Cc above it
+The macro (busnip, 586.4 x 897.4 um, 526,229 um2) places the phase generator below the core, Cc above it
 and the divider beside the VX trunk, which runs on TopMetal2 from Cc's bottom plate to the core centre.
-The four PH runs are 905 um each, of equal length, about 62 fF each. On the extracted macro the phase
-widths are 241.66 to 244.94 ps and the least gap 5.14 ps over the three corners (busnip_macro.toml). The
-power row is judged with 15 fF on each PH, since the drawn runs would put it at 7.155 mW (doc/failures.rst,
-6.2). The macro passes LVS in busnip_macro.toml, and its
-LEF abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. Its DRC reports the
-kit's recommended total MIM area for a chip, 182,750 um2 against 174,800 um2 (doc/failures.rst, 6.3).
-The pins are listed below, each labelled on its metal at the macro edge.
+The core is turned by 180 degrees, so that the four PH runs climb its middle to the driver inputs, each
+447 um long and of equal length, with 26.6 to 27.3 fF to substrate, which ip/busnip.spice takes rounded
+up. On the extracted macro the phase widths are 241.8 to 245.2 ps and the least gap 4.89 ps over the
+three corners (busnip_macro.toml, sign-off run). The macro passes DRC and LVS in busnip_macro.toml, and
+its LEF abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. The banks' ring
+dummies are 6 um MIM strips facing the array, which keeps the macro's MIM at 131,548 um2, below the kit's
+recommended 174,800 um2 for a chip (rule MIM.gR). The pins are listed below, each labelled on its metal
+at the macro edge.
 
 +--------------+------------------+-----------------------------------+
 | Pin          | Use              | Layer                             |

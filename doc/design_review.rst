@@ -22,9 +22,10 @@ specification was eased by any fix.
 ===========
 
 The table gives each finding, its severity, the fix taken, the test or run that covers it and its status
-in this revision. Every row that a covering run names is met on the extracted core. Block budgets that
-still miss are named in their row, and the one that misses at a crossing is listed in signoff/pending.
-Findings of the third round that belong to later work, or whose goal is missed, are marked open.
+in this revision. Every row that a covering run names is met with the three leaves drawn and extracted.
+Block budgets that still miss are named in their row, and the one that misses at a crossing is listed in
+signoff/pending. Findings of the third round that belong to later work, or whose goal is missed, are
+marked open.
 
 .. list-table::
    :header-rows: 1
@@ -165,17 +166,19 @@ Findings of the third round that belong to later work, or whose goal is missed, 
        HOLD1B, so no writer runs alone while the legs are equal and the pull-downs lead on every edge
        (doc/failures.rst, 2.11).
      - The hold bench holds the clock low and high and restarts it with either leg first, every corner.
-       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 1.19 ps
-       at ss_cold and no overlap (sign-off run). The planted fault pullup_gate_ungated is caught. The shortest first pulse is reported (hold_first_pulse). Met.
+       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 3.22 ps
+       at ss_cold and no overlap (sign-off run, extracted leaves). The planted fault
+       pullup_gate_ungated is caught. The shortest first pulse is reported (hold_first_pulse). Met.
    * - DR17
      - serious
      - The locked phase rows take the worst of 8 samples, about 2 sigma. The ss_cold width sits 2.3 sigma
        and the ff_hot gap 2.9 sigma from their limits.
      - `make montecarlo` runs 64 fixed-seed samples a corner, and benches/montecarlo.py gives each
        width's and gap's mean less and plus 3 sigma.
-     - Missed after three recorded attempts (doc/failures.rst, 2.12). The least mean less 3 sigma is
-       233.59 ps of width and -1.57 ps of gap, both at ss_cold. Listed in signoff/pending. The locked
-       8-sample rows are met. Open.
+     - Missed after three recorded attempts (doc/failures.rst, 2.12). On the drawn phase generator and
+       core the least mean less 3 sigma is 233.29 ps of width and -2.10 ps of gap, both at ss_cold, and
+       3 of 64 samples there overlap by up to 1.05 ps. At these sigmas no centring meets both goals.
+       Listed in signoff/pending. The locked 8-sample rows are met. Open.
    * - DR18
      - moderate
      - LO power leaves RFIN at -38.9 dBm at 4 fs and up to -46.4 dBm at fs with mismatch, over the
@@ -187,7 +190,8 @@ Findings of the third round that belong to later work, or whose goal is missed, 
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 113.0 CPU minutes in the last fresh-clone run, with the drawn leaves and the macro. Met.
+     - The CPU time that .ci/run prints, 132.7 CPU minutes in the last fresh-clone run, with the three
+       leaves extracted in busnip.toml and the macro signed off. Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -212,8 +216,8 @@ Findings of the third round that belong to later work, or whose goal is missed, 
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 120.6 CPU minutes in the last fresh-clone
-       run. Met.
+     - The CPU time that .ci/run prints, 132.7 CPU minutes in the last fresh-clone run, within 150
+       but above the 120 aimed at. Met.
    * - DR23
      - serious
      - With EN joining the clock hold, the hold gates still see CLK2 and draw 0.29 mW at tt while the
@@ -237,5 +241,5 @@ Findings of the third round that belong to later work, or whose goal is missed, 
        by 5 ps per 1 %, and the ss_cold width margin allowed only about 0.16 %.
      - The datasheet states the tolerance, 49.5 to 50.5 % duty with CLK2N 5 ps early or late, and the
        clock bench runs the phase deck at its four combinations.
-     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.02 ps (tt)
-       and a least gap of 5.62 ps (ff_hot).
+     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.22 ps (tt)
+       and a least gap of 4.46 ps (ff_hot).

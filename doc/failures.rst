@@ -273,8 +273,16 @@ the latch NMOS to 0.26 um at twice the width moved the ss_cold gap to 42 ps, bey
 same power.
 
 The latches and the core's LO drivers carry most of the sigma, and every larger device in the latch
-loads the fastest node of the divider. The goal stays open with the figures of the first attempt, and
-the drawn phase generator, whose wiring will move the widths and gaps, is where it is taken up next.
+loads the fastest node of the divider.
+
+`make montecarlo` was run again on the drawn phase generator and core, with the macro's PH loads in
+ip/busnip.spice (64 samples a corner). The least width mean less 3 sigma is 235.25, 233.29 and
+238.82 ps and the least gap mean less 3 sigma -0.51, -2.10 and -1.74 ps at tt, ss_cold and ff_hot. Three
+of the 64 samples at ss_cold and two at ff_hot overlap, by at most 1.07 ps, at the boundaries 3-4 and
+4-1. A width and its following gap add up to a quarter period, 250 ps at 1 GHz. At ss_cold the width
+sigma is 2.6 to 3.1 ps and the gap sigma 2.8 to 3.1 ps, so the width goal needs a gap of at most about
+5.7 ps and the gap goal one of at least about 9.2 ps. No centring meets both, and the goal needs a
+smaller sigma, which the attempts above did not reach within the power row.
 
 3. Benches and measurement
 ==========================
@@ -835,8 +843,8 @@ ports bench simulates the schematic top level, whose loads are capacitors to VSS
 this coupling. At tt it reads -69.01 dBm of LO leakage at fs and -38.82 dBm at 4 fs, against -72.08
 and -38.73 dBm with the former estimates in a scratch copy (one run each, no mismatch).
 
-`signoff run signoff/busnip_macro.toml` ends SIGNOFF OPEN with MIM.gR (6.3) as its only failure, and
-LVS and the LEF check pass. Its phase bench on the extracted macro, which holds the new runs and their
+With these runs `signoff run signoff/busnip_macro.toml` failed only MIM.gR, which 6.3 takes up, and
+LVS and the LEF check passed. Its phase bench on the extracted macro, which holds the new runs and their
 coupling, meets both rows, as the table below gives. The figures in parentheses are those of the first
 runs, from the last fresh-clone run of the CI.
 

@@ -27,85 +27,83 @@ The table gives every row of the specification with the figures of a whole `sign
 signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulates the three leaves drawn
 and extracted for capacitance (the core by layout/core.py, the phase generator by layout/phasegen.py and
 the divider by layout/bias.py, parallel fingers merged by layout/merge.py), with 0.68 ohm of computed path
-resistance in XRPATH and the top level's estimated wire loads (the macro's drawn ones are given below). The
+resistance in XRPATH and the top wire loads that layout/macro.py computes from the assembled macro. The
 filter rows are taken at the code that the production trim picks from the model's gains at each corner
 (10, 6 and 14 at tt, ss_cold and ff_hot), and the noise figure comes from the model. doc/datasheet.rst
 gives the same figures with the conditions, the trim, the ports and the plots.
 
 | Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.29          | 2.00          | 2.50          | extracted core, trimmed code | met      |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.73         | 11.38         | 13.13         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 59.14         | 59.50         | 59.48         | extracted core, trimmed code | met      |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.29       | 55.29         | 72.19         | extracted core, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.68          | 0.35          | 0.61          | model against extracted core | met |
-| Phase width                   | 235 to 265 ps  | 242.0         | 243.1         | 244.2         | extracted core | met      |
-| Phase width, 8 samples        | 235 to 265 ps  | least 238.8   | least 238.7   | least 241.4   | extracted core | met      |
-| Phase gap                     | at least 0 ps  | 7.97          | 6.92          | 5.78          | extracted core | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 2.73    | least 0.73    | least 1.20    | extracted core | met      |
-| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.03          | 0.76          | 1.26          | model, worst of 16 codes | met |
-| Power at tt                   | at most 7 mW   | 6.82          |               |               | extracted core | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.45        |               |               | extracted core | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.42   | least 11.51   | least 12.19   | extracted core | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.5          | 6.0           | 2.0           | extracted core, code 8 | met      |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.8 | 15.5          | 12.8          | extracted core, code 8 | met      |
+| Insertion loss at fs          | at most 4 dB   | 2.23          | 1.91          | 2.46          | extracted leaves, trimmed code | met |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.76         | 11.35         | 13.16         | extracted leaves, trimmed code | met |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.76         | 58.90         | 59.24         | extracted leaves, trimmed code | met |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 62.93       | 54.71         | 71.94         | extracted leaves, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.99          | 0.77          | 0.76          | model against extracted leaves | met |
+| Phase width                   | 235 to 265 ps  | 242.2 to 242.5 | 242.0 to 242.6 | 244.8 to 245.0 | extracted leaves | met |
+| Phase width, 8 samples        | 235 to 265 ps  | least 238.7   | least 236.6   | least 241.7   | extracted leaves | met      |
+| Phase gap                     | at least 0 ps  | 7.18          | 6.86          | 4.86          | extracted leaves | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 3.27    | least 0.56    | least 1.40    | extracted leaves | met      |
+| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.02          | 0.74          | 1.24          | model, worst of 16 codes | met |
+| Power at tt                   | at most 7 mW   | 6.95          |               |               | extracted leaves | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.48        |               |               | extracted leaves | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.41   | least 11.35   | least 12.24   | extracted leaves | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 5.7           | 1.6           | extracted leaves, code 8 | met |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.7          | extracted leaves, code 8 | met |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
 The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
-| VX offset, filter             | within 5 mV    | 0.11          | 0.10          | 0.30          | met      |
-| VX offset, tune               | within 5 mV    | 0.24          | 0.19          | 0.31          | met      |
+| VX offset, filter             | within 5 mV    | 0.09          | 0.09          | 0.29          | met      |
+| VX offset, tune               | within 5 mV    | 0.24          | 0.15          | 0.31          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
-| Switch Ron                    | at most 7.5 ohm | 5.18         | 7.22          | 4.78          | met      |
-| Phase width, clock duty and skew | 235 to 265 ps | 236.02 to 247.94 | 238.57 to 247.73 | 238.06 to 250.24 | met |
-| Phase gap, clock duty and skew | at least 0 ps | 7.88         | 6.55          | 5.62          | met      |
+| Switch Ron                    | at most 7.5 ohm | 5.17         | 7.20          | 4.78          | met      |
+| Phase width, clock duty and skew | 235 to 265 ps | 236.22 to 248.41 | 237.07 to 247.52 | 238.79 to 250.73 | met |
+| Phase gap, clock duty and skew | at least 0 ps | 6.91         | 6.72          | 4.46          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 6.47         | 1.19          | 5.31          | met      |
+| First gap after a clock restart | at least 0 ps | 5.01         | 3.22          | 4.10          | met      |
 | Both LOs high after a restart | 0 ps           | 0             | 0             | 0             | met      |
-| Shortest first pulse after a restart | reported | 219.2        | 216.8         | 229.1         | reported |
-| LO leakage at 4 fs            | reported (-47 dBm pending) | -38.8 | -38.7   | -41.3         | reported |
-| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -61.6 to -49.1 |  |          | reported |
+| Shortest first pulse after a restart | reported | 220.7        | 211.2         | 230.2         | reported |
+| LO leakage at fs              | reported       | -69.2         | -67.1         | -67.9         | reported |
+| LO leakage at 4 fs            | reported (-47 dBm pending) | -38.8 | -38.1   | -41.8         | reported |
+| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -58.1 to -53.9 |  |          | reported |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
 
 The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late. The restart rows
 stop the clock for 10 ns with both legs low and with both high, and restart it with either leg first.
 The leakage limits are listed in signoff/pending (doc/failures.rst, section 5).
 
-The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, extracted
-core, outside CI). The table gives the range over the four phases. The goal of each mean less 3 sigma at
-or above 235 ps of width and 0 ps of gap is missed at every corner and listed in signoff/pending
-(doc/failures.rst, 2.12).
+The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, outside
+CI, with the phase generator and core extracted and the macro's PH loads). The table gives the range over
+the four phases. The goal of each mean less 3 sigma at or above 235 ps of width and 0 ps of gap is missed
+at every corner and listed in signoff/pending (doc/failures.rst, 2.12). Three of the 64 samples at
+ss_cold and two at ff_hot overlap, by at most 1.07 ps.
 
 | Figure (64 samples)           | tt               | ss_cold          | ff_hot           |
 |-------------------------------|------------------|------------------|------------------|
-| Width mean (ps)               | 241.57 to 242.05 | 242.61 to 242.89 | 243.77 to 244.28 |
-| Width sigma (ps)              | 1.80 to 2.55     | 2.13 to 3.10     | 1.60 to 2.20     |
-| Width mean - 3 sigma, least (ps) | 234.39        | 233.59           | 237.69           |
-| Gap mean (ps)                 | 7.99 to 8.28     | 7.12 to 7.38     | 5.76 to 6.06     |
-| Gap sigma (ps)                | 1.98 to 2.33     | 2.46 to 2.90     | 1.70 to 1.95     |
-| Gap mean - 3 sigma, least (ps) | 0.99            | -1.57            | -0.08            |
+| Width mean (ps)               | 242.47 to 242.75 | 242.54 to 242.62 | 244.93 to 245.20 |
+| Width sigma (ps)              | 1.97 to 2.50     | 2.63 to 3.10     | 1.68 to 2.13     |
+| Width mean - 3 sigma, least (ps) | 235.25        | 233.29           | 238.82           |
+| Gap mean (ps)                 | 7.23 to 7.55     | 7.10 to 7.92     | 4.83 to 5.04     |
+| Gap sigma (ps)                | 2.13 to 2.58     | 2.80 to 3.07     | 1.80 to 2.19     |
+| Gap mean - 3 sigma, least (ps) | -0.51           | -2.10            | -1.74            |
+| Least gap of a sample (ps)    | 0.24             | -1.05            | -1.07            |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
-faults are caught as follows: decode_wrong_pair and decode_balanced_slip by phase_overlap, switch_width
-(a 16 um switch, 55 to 103 ohm) by switch_ron, bias_swapped_resistor (the divider's bottom resistor with
-w and l swapped) by layout/bias.py, which refuses unequal divider units when the divider is drawn, pullup_gate_ungated (the latch pull-up gates
-without HOLD1B) by hold_restart_both_high with 13.6 ps of both LOs high at ss_cold, and
-driver_odd_polarity (the final driver stage fed from stage 1) by layout/core.py, which refuses a driver
-chain that is not a plain inverter chain when the core is drawn.
+faults of busnip.toml are caught as follows in the same run. decode_wrong_pair and decode_balanced_slip
+(decoders wired against the half-period shift, drawn and extracted again) by phase_overlap at -234.6 and
+-240.4 ps. switch_width (a 16 um switch) by switch_ron at 55 to 103 ohm. pullup_gate_ungated (the latch
+pull-up gates tied to their own clock leg in place of HOLD1B) by hold_restart_both_high with 15.4 ps of
+both LOs high at ss_cold. bias_swapped_resistor (w and l swapped in the divider's two lower units) by
+layout/bias.py, which refuses unequal divider units, and driver_odd_polarity (the final driver stage fed
+from stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain, both
+when `make layout` draws them.
 
 The VX divider and Cc are drawn as well, and pass DRC and LVS in signoff/busnip_bias.toml, whose one row
-holds VX_DC of the extracted divider alone. busnip.toml simulates the divider extracted. The divider's
-schematic became 16 equal units after the run above, and the patch of bias_swapped_resistor now swaps w
-and l of its two lower units. With the divider drawn and extracted in busnip.toml, layout/bias.py
-refuses that schematic when `make layout` runs, which is how the fault is now caught. On a copy of the
-project with the patch and the divider as a schematic, `signoff sim signoff/busnip.toml model --corner tt
---samples 0` read a noise figure of 6.62 dB. Without the
-patch the same bench read 1.014 dB and VX_DC 0.1500 V, against 1.026 dB and 0.1506 V with the former
-two-resistor divider.
+holds VX_DC of the extracted divider alone.
 
 | Cell        | Script          | Drawn                                            | Area (um2) |
 |-------------|-----------------|--------------------------------------------------|------------|
@@ -116,13 +114,15 @@ bias_level in busnip_bias.toml read 0.135, 0.150 and 0.165 V at ss_cold, tt and 
 digits on the schematic and on the extracted divider (`signoff sim signoff/busnip_bias.toml bias`, with
 and without --schematic). On the extracted divider at tt, ngspice's .noise gives 16.93 nV/rtHz at VX at
 1 MHz, which is sqrt(4kT R) of its 17.30 kohm output resistance from .tf, and a transient from a supply
-ramp settles at the .op value of VX to 0.1 uV.
+ramp settles at the .op value of VX to 0.1 uV. On a copy of the project with the divider as a schematic
+and bias_swapped_resistor applied, `signoff sim signoff/busnip.toml model --corner tt --samples 0` read a
+noise figure of 6.62 dB, against 1.014 dB without the patch.
 
 The drawn phase generator (80.3 by 171.8 um, 13,791 um2) passes DRC and LVS in
 signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
 refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
 on each PH, and read 242.36 to 242.68, 241.27 to 241.79 and 244.50 to 244.71 ps at tt, ss_cold and ff_hot
-in `signoff run signoff/busnip_phasegen.toml`.
+in the same run.
 
 Each of I, IB, Q and QB is one half's track of one role joined to the other half's track of the next
 role. layout/phasegen.py therefore gives the four roles the same rows, stub lengths and neighbours,
@@ -130,7 +130,8 @@ between two VSS shields, and spreads their jumpers over the latch block. The Met
 strip runs only from its bar to the nearest Via1. The latch NMOS are re-centred on this wiring, XND to
 9.5 um and XNC to 10.4 um, because XNC lifts the ff_hot gap more for each ps that it adds at ss_cold.
 The four boundary gaps of the phase bench then agree within 0.35 ps at every corner (doc/failures.rst,
-6.1).
+6.1). A schematic whose Q half is wired otherwise than the shift says, as in the decoder faults, is
+drawn with a Q half of its own on the same tracks.
 
 ## 2. Use
 
@@ -163,34 +164,36 @@ needs it first. `signoff run` is the project's sign-off. Its last line is the ve
 PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 The macro is assembled by layout/macro.py from the four leaf layouts in `make layout`, with the phase
-generator below the core, Cc above it and the divider beside the VX trunk. The same script writes the LEF
-abstract build/lef/busnip.lef, which holds every port of .subckt busnip as a pin on its metal and
-obstructions over the rest of the area. The macro measures 604.9 by 897.4 um (542,830 um2). Its top
-wires and their loads to substrate, printed by the script from the drawn area and perimeter, are listed
-below.
+generator below the core, Cc above it and the divider beside the VX trunk. The core is placed turned by
+180 degrees, so that the PH runs climb the middle of the core to the driver inputs. The same script
+writes the LEF abstract build/lef/busnip.lef, which holds every port of .subckt busnip as a pin on its
+metal and obstructions over the rest of the area. The macro measures 586.4 by 897.4 um (526,229 um2).
+Its top wires and their loads to substrate, printed by the script from the drawn area and perimeter, are
+listed below. ip/busnip.spice takes these loads rounded up (27, 27, 28 and 28 fF on PH1 to PH4, 56 fF on
+VX and 6 fF on RFIN).
 
 | Net      | Drawn                                                                  | Load (fF)              |
 |----------|------------------------------------------------------------------------|------------------------|
-| PH1..PH4 | 905 um each on Metal2 to Metal4, of equal length                        | 62.2, 62.2, 62.7, 62.7 |
-| VX       | TopMetal2 trunk from Cc's bottom plate to the core centre, divider tap and pin | 56.1           |
+| PH1..PH4 | 447 um each, 0.3 um wide on Metal2 to Metal5, of equal length           | 26.6, 26.6, 27.3, 27.3 |
+| VX       | TopMetal2 trunk from Cc's bottom plate to the core centre, divider tap and pin | 55.4           |
 | RFIN     | TopMetal2 from the middle of Cc's top plate grid to the top edge        | 5.6                    |
 
-ip/busnip.spice keeps its former estimates (15 fF on each PH). With the drawn PH loads in it,
-`signoff sim signoff/busnip.toml power --corner tt --samples 0` reads 7.155 mW against the 7 mW row
-(6.876 mW with the estimates), so the PH runs must be shortened first (doc/failures.rst, 6.2), and the
-pending list holds them. Cc's bottom plate adds 254 fF from VX to substrate, which the extracted macro
-holds and ip/busnip.spice does not.
+Over the core the PH runs also couple to the metal below them, and the extracted macro holds about
+33 fF on each top run. With 34 fF on each PH in a scratch copy of ip/busnip.spice, the power bench read
+6.987 mW at tt, so the power row holds at that load too (doc/failures.rst, 6.2). Cc's bottom plate adds
+254 fF from VX to substrate, which the extracted macro holds and ip/busnip.spice does not. The banks'
+ring dummies are 6 um MIM strips on the side that faces the array, which keeps the macro's MIM at
+131,548 um2, below the kit's recommended 174,800 um2 for a whole chip (rule MIM.gR, doc/failures.rst,
+6.3).
 
-`signoff run signoff/busnip_macro.toml` ends SIGNOFF OPEN. LVS and the LEF check pass. DRC reports only
-MIM.gR, the kit's recommended total MIM area for a whole chip (182,750 um2 against 174,800 um2), which is
-pending. The phase bench on the extracted macro, with its drawn PH runs, meets both of its rows, as given
-below.
+`signoff run signoff/busnip_macro.toml` ends SIGNOFF PASS in the same fresh-clone run: DRC (MIM.gR
+included), LVS of the whole macro and the LEF check pass, and the phase bench on the extracted macro,
+with its drawn PH runs and their coupling, meets both of its rows, as given below.
 
 | Figure (ps), extracted macro | Limit       | tt               | ss_cold          | ff_hot           |
 |------------------------------|-------------|------------------|------------------|------------------|
-| LO width                     | 235 to 265  | 243.20 to 244.42 | 241.66 to 243.91 | 244.10 to 244.94 |
-| Least LO gap                 | at least 0  | 5.68             | 6.19             | 5.14             |
-
+| LO width                     | 235 to 265  | 242.2 to 243.1   | 241.8 to 243.3   | 244.5 to 245.2   |
+| Least LO gap                 | at least 0  | 6.92             | 6.79             | 4.89             |
 ## 4. Files
 
 The sources are arranged as follows.
@@ -288,10 +291,15 @@ largest change of any figure at any corner.
 | blocker | 1237         | 485         | 61 % | b1db_dbm +0.002 dB (ff_hot)                                    |
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
-The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, both configurations and
-every fault) took 1088 s on 8 cores and 104.1 CPU minutes, within the 150 minutes that CI is held to and
-the 120 aimed at. busnip.toml took 977 s and busnip_core.toml 51 s, and both ended SIGNOFF PASS. An
-earlier fresh-clone run of the design before these cuts and the restart fix took 184.3 CPU minutes.
+The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the five configurations
+and every fault) took 1339 s on 8 cores, three of which ran `make montecarlo` at the same time, and 132.7
+CPU minutes, within the 150 minutes that CI is held to but above the 120 aimed at. busnip.toml took 1094
+s, and the four configurations of the drawn leaves and the macro 151 s together. Every configuration
+ended SIGNOFF PASS. The same run took 104.1 CPU minutes with the phase generator as a schematic, and
+113.0 with the divider drawn as well. The extracted phase generator slows the phase, clock, hold and
+power benches, and the three phase-generator faults now draw and extract the layout again before their
+rows run. An earlier fresh-clone run of the design before the bench cuts and the restart fix took 184.3
+CPU minutes.
 
 ## 6. Crossings
 
