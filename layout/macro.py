@@ -49,7 +49,19 @@ INNER = "{block}/{net}"      # a net inside an instance, as the schematic names 
 NUMBERS = {spec[0]: name for name, spec in LAYERS.items()}
 
 
-class Leaf:
+class Spans:
+    """Metal spans through a point, for a leaf or a placed leaf."""
+
+    def extent(self, metal, x, y, along):
+        """Span of the metal through a point, along x or y."""
+        where = x if along == "x" else y
+        for low, high in self.pieces(metal, x, y, along):
+            if low - 0.01 <= where <= high + 0.01:
+                return low, high
+        raise RuntimeError(f"{self.name}: no {metal} at ({x:.3f}, {y:.3f})")
+
+
+class Leaf(Spans):
     """A leaf GDS copied into the macro's layout, with its labelled ports."""
 
     def __init__(self, name):
@@ -58,6 +70,7 @@ class Leaf:
         top = source.cell(name)
         if top is None:
             raise RuntimeError(f"{name}.gds has no cell {name}")
+        self.name = name
         self.cell = layout.create_cell(name)
         self.cell.copy_tree(top)
         self.box = self.cell.dbbox()
@@ -92,21 +105,14 @@ class Leaf:
                          (b.bottom * layout.dbu, b.top * layout.dbu))
         return sorted(spans)
 
-    def extent(self, metal, x, y, along):
-        """Span of the leaf's metal through a point, along x or y."""
-        where = x if along == "x" else y
-        for low, high in self.pieces(metal, x, y, along):
-            if low - 0.01 <= where <= high + 0.01:
-                return low, high
-        raise RuntimeError(f"{self.cell.name}: no {metal} at ({x:.3f}, {y:.3f})")
 
-
-class Placed:
+class Placed(Spans):
     """A leaf instance and its ports in macro coordinates. The leaf can be
     mirrored about its y axis or turned by 180 degrees."""
 
     def __init__(self, parent, leaf, x, y, mirror_x=False, turn=False):
         self.leaf = leaf
+        self.name = leaf.name
         self.sign_x = -1.0 if mirror_x or turn else 1.0
         self.sign_y = -1.0 if turn else 1.0
         self.x, self.y = x, y
@@ -126,14 +132,6 @@ class Placed:
         origin, sign = (self.x, self.sign_x) if along == "x" else (self.y, self.sign_y)
         return sorted(tuple(sorted((origin + sign * low, origin + sign * high)))
                       for low, high in self.leaf.pieces(metal, local_x, local_y, along))
-
-    def extent(self, metal, x, y, along):
-        """Span of the leaf's metal through a macro point, in macro coordinates."""
-        where = x if along == "x" else y
-        for low, high in self.pieces(metal, x, y, along):
-            if low - 0.01 <= where <= high + 0.01:
-                return low, high
-        raise RuntimeError(f"{self.leaf.cell.name}: no {metal} at ({x:.3f}, {y:.3f})")
 
 
 # -----------------------------------------------------------------------------
