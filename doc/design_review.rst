@@ -190,8 +190,8 @@ marked open.
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 132.7 CPU minutes in the last fresh-clone run, with the three
-       leaves extracted in busnip.toml and the macro signed off. Met.
+     - The CPU time that .ci/run prints, 132.7 and 145.5 CPU minutes in the last two fresh-clone runs
+       on a shared machine, with the three leaves extracted in busnip.toml and the macro signed off. Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -216,8 +216,8 @@ marked open.
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 132.7 CPU minutes in the last fresh-clone run, within 150
-       but above the 120 aimed at. Met.
+     - The CPU time that .ci/run prints, 132.7 and 145.5 CPU minutes in the last two fresh-clone runs,
+       within 150 but above the 120 aimed at. Met, with little margin.
    * - DR23
      - serious
      - With EN joining the clock hold, the hold gates still see CLK2 and draw 0.29 mW at tt while the

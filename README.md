@@ -292,14 +292,16 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the five configurations
-and every fault) took 1339 s on 8 cores, three of which ran `make montecarlo` at the same time, and 132.7
-CPU minutes, within the 150 minutes that CI is held to but above the 120 aimed at. busnip.toml took 1094
-s, and the four configurations of the drawn leaves and the macro 151 s together. Every configuration
-ended SIGNOFF PASS. The same run took 104.1 CPU minutes with the phase generator as a schematic, and
-113.0 with the divider drawn as well. The extracted phase generator slows the phase, clock, hold and
-power benches, and the three phase-generator faults now draw and extract the layout again before their
-rows run. An earlier fresh-clone run of the design before the bench cuts and the restart fix took 184.3
-CPU minutes.
+and every fault) was run twice on this revision, on 8 cores that other jobs shared (`make montecarlo` on
+three cores in the first run, a two-core bench run in the second). Both gave the same figures and ended
+every configuration SIGNOFF PASS. They took 1339 s and 132.7 CPU minutes, and 1788 s and 145.5 CPU
+minutes, within the 150 minutes that CI is held to but above the 120 aimed at, so the CPU time rises with
+the load of the machine. busnip.toml took 1094 s of the first run, and the four configurations of the
+drawn leaves and the macro 151 s together. The same run took 104.1 CPU minutes with the phase generator
+as a schematic, and 113.0 with the divider drawn as well. The extracted phase generator slows every bench
+that runs the clock, and the three phase-generator faults now draw and extract the layout again before
+their rows run. An earlier fresh-clone run of the design before the bench cuts and the restart fix took
+184.3 CPU minutes.
 
 ## 6. Crossings
 
