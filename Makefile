@@ -60,6 +60,8 @@ sweeps: setup layout
 	done
 	signoff sim $(CONFIG) ports --corner tt --samples 0 --out $(SWEEPS)/ports
 
+# The trim over the tuning range (doc/trim_centres.png) is drawn from the
+# filter bench's folders of the last sign-off run under build/signoff/busnip.
 plots:
 	$(PYTHON) doc/plots.py
 

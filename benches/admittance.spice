@@ -65,7 +65,7 @@ destroy all
 
 * bank 1 at every code
 * ngspice 45 returns one row for a two-point sweep, so each frequency is its
-* own single-point run.
+* own single-point run. The deck that includes this bench gives the centres.
 alterparam acbank = 1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
@@ -75,11 +75,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let yim = imag(-i(vfb1))
   echo "admittance bank $code 30e6 $&yre $&yim"
   destroy all
-  ac lin 1 1g 1g
-  let yre = real(-i(vfb1))
-  let yim = imag(-i(vfb1))
-  echo "admittance bank $code 1e9 $&yre $&yim"
-  destroy all
+  foreach centre $centres
+    ac lin 1 $centre $centre
+    let yre = real(-i(vfb1))
+    let yim = imag(-i(vfb1))
+    echo "admittance bank $code $centre $&yre $&yim"
+    destroy all
+  end
 end
 alterparam acbank = 0
 alterparam code = 8
@@ -92,11 +94,13 @@ let yre = real(-i(vfvx))
 let yim = imag(-i(vfvx))
 echo "admittance vx 8 1e6 $&yre $&yim"
 destroy all
-ac lin 1 1g 1g
-let yre = real(-i(vfvx))
-let yim = imag(-i(vfvx))
-echo "admittance vx 8 1e9 $&yre $&yim"
-destroy all
+foreach centre $centres
+  ac lin 1 $centre $centre
+  let yre = real(-i(vfvx))
+  let yim = imag(-i(vfvx))
+  echo "admittance vx 8 $centre $&yre $&yim"
+  destroy all
+end
 alterparam acvx = 0
 
 * RFIN to VX through the coupling capacitor
@@ -107,9 +111,11 @@ let yre = real(i(vfvx))
 let yim = imag(i(vfvx))
 echo "admittance coupling 8 1e6 $&yre $&yim"
 destroy all
-ac lin 1 1g 1g
-let yre = real(i(vfvx))
-let yim = imag(i(vfvx))
-echo "admittance coupling 8 1e9 $&yre $&yim"
-destroy all
+foreach centre $centres
+  ac lin 1 $centre $centre
+  let yre = real(i(vfvx))
+  let yim = imag(i(vfvx))
+  echo "admittance coupling 8 $centre $&yre $&yim"
+  destroy all
+end
 .endc

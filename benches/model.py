@@ -22,7 +22,7 @@ def main():
     figures = []
     path = os.path.join(folder, "inputs.json")
     try:
-        block_inputs.measure(path, figures)
+        block_inputs.measure({block_inputs.FS_HZ: path}, figures)
         inputs = busnip_model.load_inputs(path)
         conduction = busnip_model.conduction(inputs)
         noise = [(code, busnip_model.nf_db(inputs, code)) for code in busnip_model.CODES]

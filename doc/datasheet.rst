@@ -14,7 +14,7 @@ receiver, ahead of the LNA. Four NMOS switches, each opened for a quarter of the
 the shared node VX to four capacitor banks. The banks hold the baseband image of the signal, so the
 network shunts every frequency to ground except a band centred on the clock's half frequency. A clock at
 2 fs on CLK2P and CLK2N sets the centre fs from 0.3 to 1.0 GHz, and a 4-bit code on TRIM3..TRIM0 sets the
-bank capacitance, which trims the -3 dB bandwidth to 60 MHz in production.
+bank capacitance, which trims the -3 dB bandwidth to 60 MHz in production at three centres (section 5).
 
 The macro contains a divide-by-2 phase generator of static latches with NAND decoding of adjacent phases,
 four three-stage LO drivers, four 160 um switches, four binary-weighted cap_cmim banks with NMOS
@@ -225,6 +225,76 @@ shorter run of fs and fs +/- 31.25 MHz, against the model's fit over fs, fs +/- 
 +------+-----------------------------+--------------------+-----------+
 | 15   | 50.93                       | 51.37              | 0.85      |
 +------+-----------------------------+--------------------+-----------+
+
+5.1 Trim over the tuning range
+------------------------------
+
+At one code the bandwidth rises with fs, because the charge that the shunt capacitance at VX carries from
+bank to bank each period grows with fs. At the 1 GHz code it falls by about 9 % at 0.3 GHz (tt, code 10:
+58.87 MHz at 1 GHz and 53.74 MHz at 0.3 GHz, the model's exact -3 dB crossings), just under the lower
+limit of 54 MHz. The trim is therefore made at three centres, 0.3, 0.65 and 1.0 GHz, each from the gains
+at that centre and 30 MHz either side. model/trim.py reads the three tables in one file (centre_hz, code,
+freq_hz, gain_db) and picks each code as above. Every centre must hold all 16 codes, each measured about
+its own centre, or the trim stops with an error, since a centre trimmed from a partial table cannot be
+trusted. The radio applies the code of the nearest trimmed centre, the lower one's at exactly halfway. In
+sign-off the gains come from the model with its inputs simulated at each of the three centres. The codes
+picked are listed below (filter bench, model, `signoff sim signoff/busnip.toml filter --samples 0` at each
+corner).
+
++----------+----------+-----------+----------+
+| Corner   | 0.3 GHz  | 0.65 GHz  | 1.0 GHz  |
++==========+==========+===========+==========+
+| tt       | 7        | 9         | 10       |
++----------+----------+-----------+----------+
+| ss_cold  | 4        | 5         | 6        |
++----------+----------+-----------+----------+
+| ff_hot   | 10       | 12        | 14       |
++----------+----------+-----------+----------+
+
+The bandwidth that this rule leaves is given below from the model at each corner, by the fit over fs,
+fs +/- 10 MHz and fs +/- 30 MHz, in MHz. At the midpoints 0.475 and 0.825 GHz either neighbour's code can
+apply, so both are given, the lower centre's first. These are the widest departures from 60 MHz between
+the centres. The figures come from the same runs, and the row bandwidth_between holds the four midpoint
+figures to 54 to 66 MHz.
+
++----------+---------+---------------+----------+---------------+---------+
+| Corner   | 0.3 GHz | 0.475 GHz     | 0.65 GHz | 0.825 GHz     | 1.0 GHz |
++==========+=========+===============+==========+===============+=========+
+| tt       | 59.02   | 62.31, 57.99  | 59.41    | 60.55, 58.55  | 59.34   |
++----------+---------+---------------+----------+---------------+---------+
+| ss_cold  | 59.13   | 61.58, 59.31  | 60.21    | 61.00, 58.75  | 59.36   |
++----------+---------+---------------+----------+---------------+---------+
+| ff_hot   | 58.99   | 62.79, 58.88  | 60.73    | 62.21, 58.67  | 59.69   |
++----------+---------+---------------+----------+---------------+---------+
+
+Between the simulated centres the model keeps the conduction window's edges and dead time in time,
+stretches its middle to the new period, and weights the two neighbouring centres by their nearness in fs,
+as it does the admittances. At tt, inputs simulated at 0.475 and 0.825 GHz give bandwidths within 0.13 MHz
+of these at the same codes, and the inputs at 0.3 and 1.0 GHz alone give those at 0.65 GHz within
+0.05 MHz.
+
+The filter bench confirms the low end of the range on the extracted leaves. At 0.3 GHz and its own code
+the whole filter is simulated at fs and fs +/- 30 MHz, whose 33.3 ns windows hold one period of the offset
+and ten of fs, and the model is read by the same three-tone fit. The rows bandwidth_300 (54 to 66 MHz)
+and model_agreement_300 (at most 10 %) hold these figures, and the 1 GHz figures of the locked rows are
+repeated for comparison.
+
++----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
+| Corner   | Code | 0.3 GHz, extracted | Model     | Error (%) | 1 GHz, extracted   | Model     | Error (%) |
++==========+======+====================+===========+===========+====================+===========+===========+
+| tt       | 7    | 58.95 MHz          | 59.17 MHz | 0.36      | 58.76 MHz          | 59.34 MHz | 0.99      |
++----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
+| ss_cold  | 4    | 58.95 MHz          | 59.17 MHz | 0.38      | 58.90 MHz          | 59.36 MHz | 0.77      |
++----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
+| ff_hot   | 10   | 58.95 MHz          | 59.17 MHz | 0.38      | 59.24 MHz          | 59.69 MHz | 0.76      |
++----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
+
+The code column is the 0.3 GHz code, and the 1 GHz figures are at the 1.0 GHz codes of the first table.
+doc/trim_centres.png
+gives the model's bandwidth against the centre at the code applied there, with the extracted leaves at
+0.3 and 1.0 GHz from the same runs (doc/plots.py trim_centres).
+
+.. image:: trim_centres.png
 
 6. Power and clock input
 ========================

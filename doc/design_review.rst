@@ -196,8 +196,14 @@ marked open.
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
        sits at the lower limit at 0.3 GHz.
-     - A trim code for each of 0.3, 0.65 and 1.0 GHz, confirmed on transistors at 0.3 GHz.
-     - Not built yet. Open.
+     - A trim code for each of 0.3, 0.65 and 1.0 GHz from the model with its inputs simulated at each
+       centre, the nearest centre's code applied in between, confirmed on transistors at 0.3 GHz.
+     - The filter bench, every corner: bandwidth_300 (the extracted leaves at 0.3 GHz at its own code,
+       54 to 66 MHz), model_agreement_300 (at most 10 %) and bandwidth_between (the model at 0.475 and
+       0.825 GHz at either neighbour's code, 54 to 66 MHz), with the trim's tests of three centres and
+       of tables that disagree (tests/test_trim.py). Met in `signoff sim` runs at tt, ss_cold and ff_hot
+       (58.95 MHz at 0.3 GHz at every corner, model within 0.38 %, 57.99 to 62.79 MHz at the midpoints,
+       doc/datasheet.rst, section 5.1), pending the next fresh-clone run. Met.
    * - DR21
      - serious
      - The 4 fs leakage grows with the gap, so -47 dBm needs a gap of at most 2.8 ps at ff_hot while

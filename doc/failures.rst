@@ -387,6 +387,23 @@ g_path and is kept. The dip, at most 3 % of the peak and about 0.1 % of the area
 because a conductance cannot be negative. The bump sets the peak, so ron_ohm (1/peak) reads low and
 ron_mid_ohm (the middle half of the window) is the figure to compare with the core bench.
 
+4.6 Conductance period of no whole number of steps
+--------------------------------------------------
+
+The first run of the block benches at 0.3 GHz failed in model/inputs.py, because its period of 3333.3 ps
+is no whole number of the 1 ps resampling steps, and 0.65 GHz is not either. Each centre is now resampled
+on the step nearest 1 ps that splits its period into four equal phases of whole steps (3332 steps at
+0.3 GHz, 1540 at 0.65 GHz). 1 GHz keeps its 1000 steps of 1 ps, so its inputs are unchanged to the bit.
+
+4.7 A list of one centre
+------------------------
+
+The block benches first took their centres as a vector from the deck that includes them. With 1 GHz alone,
+as the model bench runs them, ngspice refused to index the one-element vector ("indexing a scalar"),
+skipped the alterparam of fs and left the runs at an empty stop time, which then failed with "timestep too
+small". The centres are now a list variable that the benches walk with foreach, which holds one centre as
+well as three.
+
 
 5. Antenna port
 ===============

@@ -2,11 +2,13 @@
 # -----------------------------------------------------------------------------
 # plots.py : generates the datasheet's plots from the sweep runs
 # -----------------------------------------------------------------------------
-# Generator of doc/response.png, doc/lo_phases.png, doc/noise_figure.png and
-# doc/linearity.png. It reads the runs that `make sweeps` leaves under
-# build/datasheet and is run by `make plots`.
+# Generator of doc/response.png, doc/lo_phases.png, doc/noise_figure.png,
+# doc/linearity.png and doc/trim_centres.png. It reads the runs that `make
+# sweeps` leaves under build/datasheet, and the filter bench's runs of the
+# sign-off run for the trim over the tuning range, and is run by `make plots`.
 
 import glob
+import json
 import math
 import os
 import sys
@@ -20,9 +22,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "benches"), os.path.join(ROOT, "model")]
 
 import busnip_model  # noqa: E402
+import filter as filter_bench  # noqa: E402
 import tone  # noqa: E402
 
 RUNS    = os.path.join(ROOT, "build", "datasheet")
+FILTER  = os.path.join(ROOT, "build", "signoff", "busnip", "spec", "filter")
 DOC     = os.path.join(ROOT, "doc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES   = (0, 8, 15)
@@ -135,17 +139,75 @@ def linearity():
     save(figure, "linearity.png")
 
 
-def main():
+# -----------------------------------------------------------------------------
+# Bandwidth over the tuning range at the trimmed codes
+# -----------------------------------------------------------------------------
+
+def trim_run(folder):
+    path = os.path.join(folder, "trim.json")
     try:
-        response()
-        lo_phases()
-        noise_figure()
-        linearity()
-    except (PlotError, tone.ToneError, busnip_model.ModelError, OSError) as error:
+        with open(path) as handle:
+            run = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise PlotError(f"cannot read {path}: {error}; run the filter bench")
+    simulated = [busnip_model.load_inputs(os.path.join(folder, name)) for name in run["inputs"].values()]
+    codes = {float(centre): code for centre, code in run["codes"].items()}
+    measured = {float(centre): width for centre, width in run["bw_mhz"].items()}
+    return simulated, codes, measured
+
+
+def trim_centres(folders):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        simulated, codes, measured = trim_run(folders.get(corner, os.path.join(FILTER, corner)))
+        centres = sorted(codes)
+        grid = np.linspace(centres[0], centres[-1], 29)
+
+        # each code over its own span, joined at the midpoints where the applied code changes
+        spans = [(centre, max(centres[0], (low + centre) / 2), min(centres[-1], (centre + high) / 2))
+                 for low, centre, high in zip([centres[0]] + centres[:-1], centres, centres[1:] + [centres[-1]])]
+        colour = None
+        for centre, begin, end in spans:
+            points = [begin] + [fs for fs in grid if begin < fs < end] + [end]
+            widths = [filter_bench.model_width(busnip_model.at_centre(simulated, fs), codes[centre]) / 1e6
+                      for fs in points]
+            line, = axes.plot(np.array(points) / 1e9, widths, color=colour,
+                              label=f"{corner}, model" if colour is None else None)
+            colour = line.get_color()
+        for centre, width in sorted(measured.items()):
+            axes.plot(centre / 1e9, width, "o", color=colour,
+                      label=f"{corner}, extracted leaves" if centre == min(measured) else None)
+    for limit in (54.0, 66.0):
+        axes.axhline(limit, color="grey", linewidth=0.8)
+    axes.set_ylim(52.0, 70.0)
+    label(axes, "centre fs (GHz)", "-3 dB bandwidth (MHz)", columns=3)
+    save(figure, "trim_centres.png")
+
+
+def main(argv):
+    folders, names = {}, []
+    for word in argv[1:]:
+        corner, _, folder = word.partition("=")
+        if folder and corner in CORNERS:
+            folders[corner] = folder
+        else:
+            names.append(word)
+    plots = {"response": response, "lo_phases": lo_phases, "noise_figure": noise_figure,
+             "linearity": linearity, "trim_centres": lambda: trim_centres(folders)}
+    unknown = [name for name in names if name not in plots]
+    if unknown:
+        print(f"usage: plots.py [PLOT ...] [CORNER=FILTER_RUN ...], PLOT one of {', '.join(plots)}",
+              file=sys.stderr)
+        return 2
+    try:
+        for name in names or plots:
+            plots[name]()
+    except (PlotError, tone.ToneError, busnip_model.ModelError, filter_bench.BenchError, KeyError,
+            OSError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -24,6 +24,9 @@
 #   - The network's noise sums the folding orders up to NOISE_ORDERS, which
 #     leaves out a tail of about 0.02 dB.
 #   - Noise is an estimate, because ngspice has no periodic noise analysis.
+#   - Between the centres at which the blocks were simulated, the conduction
+#     window keeps its edges and dead time and only its middle follows the
+#     period, and the admittances are interpolated in fs (at_centre).
 
 import functools
 import json
@@ -42,6 +45,8 @@ NF_OFFSET      = 1e6
 NOISE_ORDERS   = 96
 DECAY_BLOCK    = 10.0
 AXIS_TOLERANCE = 0.01
+CENTRE_MATCH   = 1e-9
+VX_DC_MATCH    = 1e-3
 
 TOP_KEYS = ("corner", "vdd_v", "temp_c", "fs_hz", "paths", "source_ohm", "load_f",
             "coupling_f", "vx_shunt_f", "vx_shunt_s", "vx_dc_v", "conductance", "banks")
@@ -836,6 +841,104 @@ def nf_db(inputs, code=8, offset=NF_OFFSET, orders=NOISE_ORDERS):
 
 
 # -----------------------------------------------------------------------------
+# Other centres
+# -----------------------------------------------------------------------------
+
+def window_middle(siemens):
+    """Middle and width at half peak of a periodic conduction window, in samples."""
+    count = siemens.size
+    peak_index = int(np.argmax(siemens))
+    half = siemens[peak_index] / 2.0
+    edges = []
+    for direction in (1, -1):
+        for distance in range(1, count):
+            inside = siemens[(peak_index + direction * (distance - 1)) % count]
+            outside = siemens[(peak_index + direction * distance) % count]
+            if outside < half:
+                edges.append(direction * (distance - 1 + (inside - half) / (inside - outside)))
+                break
+        else:
+            raise ModelError("the conductance never falls to half its peak")
+    return peak_index + (edges[0] + edges[1]) / 2.0, edges[0] - edges[1]
+
+
+def retime(siemens, period, new_period, samples, paths):
+    """One path's conductance moved to another period, its middle at samples / 2.
+
+    The edges and the dead time between paths stay as they are in time, so
+    the window's width changes by the change of period over paths.
+    """
+    count = siemens.size
+    step = period / count
+    middle, width = window_middle(siemens)
+    half = width * step / 2.0
+    new_half = half + (new_period - period) / (2.0 * paths)
+    if new_half <= 0.0:
+        raise ModelError(f"a period of {new_period:g} s leaves no conduction window")
+
+    offset = (np.arange(samples) - samples / 2.0) * new_period / samples
+    source = np.sign(offset) * np.maximum(np.abs(offset) + half - new_half, 0.0)
+    source = np.clip(source, -period / 2.0, period / 2.0)
+    return np.interp(middle * step + source, np.arange(count) * step, siemens, period=period)
+
+
+def blend(low, high, weight, field):
+    """low's value weighted by weight, high's by the rest."""
+    return weight * getattr(low, field) + (1.0 - weight) * getattr(high, field)
+
+
+def at_centre(simulated, fs_hz):
+    """Inputs at fs_hz from the inputs simulated at the centres on either side of it.
+
+    At a simulated centre its own inputs are returned. Between two, the
+    conduction of each is retimed to the new period and the two are weighted
+    by their nearness in fs, as are the admittances.
+    """
+    if not simulated:
+        raise ModelError("no simulated centre")
+    centres = sorted(simulated, key=lambda inputs: inputs.fs_hz)
+    for inputs in centres:
+        if abs(inputs.fs_hz - fs_hz) <= CENTRE_MATCH * fs_hz:
+            return inputs
+    if not centres[0].fs_hz < fs_hz < centres[-1].fs_hz:
+        raise ModelError(f"{fs_hz / 1e9:g} GHz lies outside the simulated centres, "
+                         f"{centres[0].fs_hz / 1e9:g} to {centres[-1].fs_hz / 1e9:g} GHz")
+    high_index = next(index for index, inputs in enumerate(centres) if inputs.fs_hz > fs_hz)
+    low, high = centres[high_index - 1], centres[high_index]
+
+    for field in ("corner", "vdd_v", "temp_c", "paths", "source_ohm", "load_f"):
+        if getattr(low, field) != getattr(high, field):
+            raise ModelError(f"{low.source} and {high.source} differ in {field}")
+    if abs(low.vx_dc_v - high.vx_dc_v) > VX_DC_MATCH:
+        raise ModelError(f"{low.source} and {high.source} differ in VX_DC")
+    if sorted(low.banks) != sorted(high.banks):
+        raise ModelError(f"{low.source} and {high.source} hold different codes")
+
+    period = 1.0 / fs_hz
+    step = min(low.period / low.siemens.size, high.period / high.siemens.size)
+    samples = max(round(period / step / low.paths), 1) * low.paths
+    weight = (high.fs_hz - fs_hz) / (high.fs_hz - low.fs_hz)
+    siemens = weight * retime(low.siemens, low.period, period, samples, low.paths) \
+        + (1.0 - weight) * retime(high.siemens, high.period, period, samples, high.paths)
+
+    banks = {code: Bank(code, *(weight * getattr(low.banks[code], field)
+                                + (1.0 - weight) * getattr(high.banks[code], field)
+                                for field in ("farad", "leak_siemens", "series_ohm")))
+             for code in low.banks}
+    return Inputs(
+        source=f"{low.source} and {high.source} at {fs_hz / 1e9:g} GHz",
+        corner=low.corner, vdd_v=low.vdd_v, temp_c=low.temp_c,
+        fs_hz=fs_hz, paths=low.paths, source_ohm=low.source_ohm, load_f=low.load_f,
+        coupling_f=blend(low, high, weight, "coupling_f"),
+        vx_shunt_f=blend(low, high, weight, "vx_shunt_f"),
+        vx_shunt_s=blend(low, high, weight, "vx_shunt_s"),
+        vx_dc_v=blend(low, high, weight, "vx_dc_v"),
+        time_s=np.arange(samples) * period / samples,
+        siemens=siemens,
+        banks=banks)
+
+
+# -----------------------------------------------------------------------------
 # Bandwidth and trim gains
 # -----------------------------------------------------------------------------
 
@@ -921,11 +1024,25 @@ def trim_gains(inputs, offsets=TRIM_OFFSETS):
 # -----------------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: busnip_model.py INPUTS.json", file=sys.stderr)
+    usage = "usage: busnip_model.py INPUTS.json [INPUTS.json ...] [--fs HZ]"
+    paths, fs_hz = argv[1:], None
+    if "--fs" in paths:
+        index = paths.index("--fs")
+        if index != len(paths) - 2:
+            print(usage, file=sys.stderr)
+            return 2
+        try:
+            fs_hz = float(paths[-1])
+        except ValueError:
+            print(usage, file=sys.stderr)
+            return 2
+        paths = paths[:index]
+    if not paths or fs_hz is None and len(paths) != 1:
+        print(usage, file=sys.stderr)
         return 2
     try:
-        inputs = load_inputs(argv[1])
+        simulated = [load_inputs(path) for path in paths]
+        inputs = simulated[0] if fs_hz is None else at_centre(simulated, fs_hz)
         print(f"conduction = {conduction(inputs):.4f}")
         for code in CODES:
             print(f"bw_mhz_code{code} = {bandwidth_3db(inputs, code) / 1e6:.3f}")

@@ -301,13 +301,31 @@ def corner_from(environment):
             finite(environment["SIGNOFF_TEMP"], "environment", "SIGNOFF_TEMP"))
 
 
-def inputs_from(folder, corner, vdd, temp, figures=None):
-    """The inputs dict from the logs and waveforms that the decks left in folder."""
+def centre_label(fs_hz):
+    """The centre in MHz as the decks print it into their file names."""
+    return f"{fs_hz / 1e6:g}"
+
+
+def wave_paths(folder, fs_hz):
+    label = centre_label(fs_hz)
+    return Path(folder) / f"plus{label}.dat", Path(folder) / f"minus{label}.dat"
+
+
+def grid_step(fs_hz):
+    """GRID_S, or the step nearest it that splits the period into equal phases of whole steps."""
+    period = 1.0 / fs_hz
+    samples = max(round(period / GRID_S / PATHS), 1) * PATHS
+    if abs(samples * GRID_S - period) <= 1e-6 * period:
+        return GRID_S
+    return period / samples
+
+
+def inputs_from(folder, corner, vdd, temp, figures=None, fs_hz=FS_HZ):
+    """The inputs dict at the centre fs_hz from the logs and waveforms that the decks left in folder."""
     folder = Path(folder)
     conductance_log = folder / "conductance.log"
     admittance_log = folder / "admittance.log"
-    plus_path = folder / "plus.dat"
-    minus_path = folder / "minus.dat"
+    plus_path, minus_path = wave_paths(folder, fs_hz)
 
     # bias level
     conductance_text = read_text(conductance_log)
@@ -322,30 +340,31 @@ def inputs_from(folder, corner, vdd, temp, figures=None):
     # path conductance
     plus = read_waveform(plus_path)
     minus = read_waveform(minus_path)
-    paths = path_conductances(plus, minus, plus_path, minus_path)
+    step = grid_step(fs_hz)
+    paths = path_conductances(plus, minus, plus_path, minus_path, period=1.0 / fs_hz, step=step)
     mean = np.clip(aligned_mean(paths), 0.0, None)
-    time = GRID_S * np.arange(mean.size)
+    time = step * np.arange(mean.size)
 
     # admittances
     table = read_admittances(admittance_text, admittance_log)
     banks = [bank_entry(code,
                         lookup(table, "bank", code, BANK_HZ, admittance_log),
-                        lookup(table, "bank", code, FS_HZ, admittance_log))
+                        lookup(table, "bank", code, fs_hz, admittance_log))
              for code in CODES]
     coupling_low = lookup(table, "coupling", SHUNT_CODE, SHUNT_HZ, admittance_log)
-    coupling_high = lookup(table, "coupling", SHUNT_CODE, FS_HZ, admittance_log)
-    coupling_f = coupling_high.imag / (2.0 * math.pi * FS_HZ)
+    coupling_high = lookup(table, "coupling", SHUNT_CODE, fs_hz, admittance_log)
+    coupling_f = coupling_high.imag / (2.0 * math.pi * fs_hz)
     if coupling_f <= 0.0:
         raise InputsError(f"{admittance_log}: coupling capacitance reads {coupling_f:g} F")
     vx_shunt_f, vx_shunt_s = shunt(lookup(table, "vx", SHUNT_CODE, SHUNT_HZ, admittance_log),
-                                   lookup(table, "vx", SHUNT_CODE, FS_HZ, admittance_log),
-                                   coupling_low, coupling_high)
+                                   lookup(table, "vx", SHUNT_CODE, fs_hz, admittance_log),
+                                   coupling_low, coupling_high, fs_hz)
     if vx_shunt_f < 0.0 or vx_shunt_s < 0.0:
         raise InputsError(f"{admittance_log}: VX reads {vx_shunt_f:g} F and {vx_shunt_s:g} S to ground")
 
     inputs = {
         "corner": corner, "vdd_v": vdd, "temp_c": temp,
-        "fs_hz": FS_HZ, "paths": PATHS,
+        "fs_hz": fs_hz, "paths": PATHS,
         "source_ohm": SOURCE_OHM,
         "load_f": LOAD_F,
         "coupling_f": coupling_f,
@@ -358,12 +377,12 @@ def inputs_from(folder, corner, vdd, temp, figures=None):
 
     # block figures
     if figures is not None:
-        peak, width = window(mean, GRID_S)
+        peak, width = window(mean, step)
         figures.append(("ron_ohm", 1.0 / peak))
         figures.append(("ron_mid_ohm", 1.0 / middle_mean(mean)))
         figures.append(("window_ps", width * 1e12))
         for siemens in paths:
-            path_peak, path_width = window(siemens, GRID_S)
+            path_peak, path_width = window(siemens, step)
             figures.append(("path_ron_ohm", 1.0 / path_peak))
             figures.append(("path_window_ps", path_width * 1e12))
         figures.append(("vx_dc_v", vx_dc))
@@ -379,18 +398,24 @@ def inputs_from(folder, corner, vdd, temp, figures=None):
 # -----------------------------------------------------------------------------
 
 DECKS = (
-    ("conductance", "BUSNIP model inputs: path conductance at CLK2 = 2 GHz"),
+    ("conductance", "BUSNIP model inputs: path conductance at CLK2 = 2 fs"),
     ("admittance", "BUSNIP model inputs: bank, coupling and VX admittances"),
 )
 
 
-def write_deck(folder, name, title, header, netlist):
+def write_deck(folder, name, title, header, netlist, centres=(FS_HZ,)):
+    """A deck of one block bench, which runs once at each centre, in the order given."""
     path = Path(folder) / f"{name}.cir"
     lines = [
         title,
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "ip" / "busnip.spice"}"',
+        ".control",
+        "set centres = ( " + " ".join(f"{fs_hz:.9g}" for fs_hz in centres) + " )",
+        f"let foldstart = {FOLD_START:g}",
+        f"let foldcount = {FOLD_COUNT}",
+        ".endc",
         f'.include "{ROOT / "benches" / f"{name}.spice"}"',
         ".end",
     ]
@@ -411,15 +436,27 @@ def run_deck(deck):
     check_log(read_text(log), log)
 
 
-def simulate(folder, name, title, header, netlist):
-    run_deck(write_deck(folder, name, title, header, netlist))
+def check_centres(centres):
+    if not centres:
+        raise InputsError("no centre given")
+    for fs_hz in centres:
+        if not (isinstance(fs_hz, (int, float)) and math.isfinite(fs_hz) and fs_hz > 0.0):
+            raise InputsError(f"centre {fs_hz!r} is not a positive frequency")
+    labels = [centre_label(fs_hz) for fs_hz in centres]
+    if len(set(labels)) != len(labels):
+        raise InputsError(f"centres {', '.join(labels)} MHz repeat a file name")
+    for fs_hz, label in zip(centres, labels):
+        if float(label) * 1e6 != fs_hz:
+            raise InputsError(f"centre {fs_hz:.9g} Hz has more digits than a file name of {label} MHz holds")
 
 
-def measure(out_path, figures=None):
-    """Simulate the blocks at the corner that signoff gives, write out_path, return the inputs.
+def measure(out_paths, figures=None):
+    """Simulate the blocks at the corner that signoff gives and write the inputs at each centre.
 
-    figures, when given, is a list that receives the block figures as
-    (name, value) pairs in the order they are printed.
+    out_paths maps each centre in Hz to its output file, and the decks run the
+    centres in that order. figures, when given, is a list that receives the
+    block figures of the first centre as (name, value) pairs in the order they
+    are printed. Returns the inputs by centre.
     """
     environment = os.environ
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
@@ -428,35 +465,43 @@ def measure(out_path, figures=None):
         raise InputsError(f"{', '.join(missing)} not set")
     folder = environment["SIGNOFF_DIR"]
     corner, vdd, temp = corner_from(environment)
+    centres = list(out_paths)
+    check_centres(centres)
 
     # no output of an earlier run may stand in for this one
-    Path(out_path).unlink(missing_ok=True)
-    for name in ("plus.dat", "minus.dat"):
-        (Path(folder) / name).unlink(missing_ok=True)
+    for fs_hz, out_path in out_paths.items():
+        Path(out_path).unlink(missing_ok=True)
+        for path in wave_paths(folder, fs_hz):
+            path.unlink(missing_ok=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, title in DECKS:
-        simulate(folder, name, title, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"])
+        run_deck(write_deck(folder, name, title, environment["SIGNOFF_HEADER"],
+                            environment["SIGNOFF_NETLIST"], centres))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     collected = [] if figures is None else figures
-    inputs = inputs_from(folder, corner, vdd, temp, collected)
+    results = {}
+    for fs_hz in centres:
+        results[fs_hz] = inputs_from(folder, corner, vdd, temp, collected if not results else None, fs_hz)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     collected.append(("inputs_cpu_s", cpu))
 
-    with open(out_path, "w") as handle:
-        json.dump(inputs, handle, indent=1)
-        handle.write("\n")
-    return inputs
+    for fs_hz, out_path in out_paths.items():
+        with open(out_path, "w") as handle:
+            json.dump(results[fs_hz], handle, indent=1)
+            handle.write("\n")
+    return results
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: inputs.py OUTPUT.json", file=sys.stderr)
+    if len(argv) not in (2, 4) or len(argv) == 4 and argv[2] != "--fs":
+        print("usage: inputs.py OUTPUT.json [--fs HZ]", file=sys.stderr)
         return 2
     figures = []
     try:
-        measure(argv[1], figures)
+        fs_hz = finite(argv[3], "command line", "--fs") if len(argv) == 4 else FS_HZ
+        measure({fs_hz: argv[1]}, figures)
     except (InputsError, OSError) as error:
         print(f"inputs.py: error: {error}", file=sys.stderr)
         return 1

@@ -18,27 +18,47 @@ import filter as bench  # noqa: E402
 FS = 1e9
 
 
-def resonance_rows(widths, centre=FS):
+def resonance_rows(widths, centre=FS, fs=FS):
     rows = []
     for code, width in enumerate(widths):
         for offset in (-30e6, 0.0, 30e6):
-            gain = 0.8 / abs(1 + 2j * (FS + offset - centre) / width)
-            rows.append((code, FS + offset, 20 * math.log10(gain)))
+            gain = 0.8 / abs(1 + 2j * (fs + offset - centre) / width)
+            rows.append((code, fs + offset, 20 * math.log10(gain)))
     return rows
 
 
 def test_trim_runs_on_written_gains(tmp_path):
     widths = np.linspace(87e6, 50e6, 16)
     path = str(tmp_path / "gains.csv")
-    bench.write_gains(path, resonance_rows(widths, centre=FS - 6.5e6))
-    assert bench.trim_code(path) == int(np.argmin(np.abs(widths - 60e6)))
+    bench.write_gains(path, {FS: resonance_rows(widths, centre=FS - 6.5e6)})
+    assert bench.trim_codes(path, [FS]) == {FS: int(np.argmin(np.abs(widths - 60e6)))}
+
+
+def test_trim_gives_a_code_at_each_centre(tmp_path):
+    # the width at one code falls with fs, so lower centres take lower codes
+    tables, expected = {}, {}
+    for fs, scale in ((0.3e9, 0.92), (0.65e9, 0.96), (FS, 1.0)):
+        widths = scale * np.linspace(87e6, 50e6, 16)
+        tables[fs] = resonance_rows(widths, centre=fs - 3e6, fs=fs)
+        expected[fs] = int(np.argmin(np.abs(widths - 60e6)))
+    path = str(tmp_path / "gains.csv")
+    bench.write_gains(path, tables)
+    assert bench.trim_codes(path, [FS, 0.3e9, 0.65e9]) == expected
+    assert expected[0.3e9] < expected[FS]
 
 
 def test_trim_failure_stops_the_bench(tmp_path):
     path = str(tmp_path / "gains.csv")
-    bench.write_gains(path, resonance_rows(np.linspace(87e6, 50e6, 16))[:-1])
+    bench.write_gains(path, {FS: resonance_rows(np.linspace(87e6, 50e6, 16))[:-1]})
     with pytest.raises(bench.BenchError, match="trim.py"):
-        bench.trim_code(path)
+        bench.trim_codes(path, [FS])
+
+
+def test_trim_without_a_centre_stops_the_bench(tmp_path):
+    path = str(tmp_path / "gains.csv")
+    bench.write_gains(path, {FS: resonance_rows(np.linspace(87e6, 50e6, 16))})
+    with pytest.raises(bench.BenchError, match="expected 300, 1000"):
+        bench.trim_codes(path, [FS, 0.3e9])
 
 
 def test_model_width_of_the_ideal_filter():

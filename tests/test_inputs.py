@@ -310,8 +310,8 @@ def admittance_log(vx_dc=VX_DC, drop=None):
 
 
 def simulated_folder(folder, **changes):
-    write_wave(folder / "plus.dat", run(STEP_V, 22, CENTRES))
-    write_wave(folder / "minus.dat", run(-STEP_V, 23, CENTRES))
+    write_wave(folder / "plus1000.dat", run(STEP_V, 22, CENTRES))
+    write_wave(folder / "minus1000.dat", run(-STEP_V, 23, CENTRES))
     (folder / "conductance.log").write_text(f"vx_dc_v = {changes.get('forced', VX_DC)}\n")
     (folder / "admittance.log").write_text(admittance_log(drop=changes.get("drop")))
     return folder
@@ -357,6 +357,38 @@ def test_inputs_with_a_missing_log_fail(tmp_path):
         inputs.inputs_from(folder, "tt", 1.2, 27.0)
 
 
+@pytest.mark.parametrize("fs, samples", [(1e9, 1000), (0.3e9, 3332), (0.65e9, 1540), (0.475e9, 2104)])
+def test_grid_splits_each_period_into_equal_phases(fs, samples):
+    step = inputs.grid_step(fs)
+    assert round(1 / fs / step) == samples
+    assert samples % inputs.PATHS == 0
+    assert abs(samples * step - 1 / fs) < 1e-6 / fs
+    if fs == 1e9:
+        assert step == inputs.GRID_S
+
+
+def test_deck_lists_its_centres(tmp_path):
+    deck = inputs.write_deck(tmp_path, "conductance", "title", "header.spice", "cells.spice", [1e9, 0.3e9])
+    lines = deck.read_text().splitlines()
+    assert "set centres = ( 1e+09 300000000 )" in lines
+    assert lines.index(".control") < lines.index(".endc") < len(lines) - 2
+
+
+@pytest.mark.parametrize("centres, message", [
+    ([], "no centre"), ([1e9, 1e9], "repeat a file name"), ([0.3e9, -1e9], "not a positive"),
+    ([1.23456789e9], "more digits"),
+])
+def test_bad_centres_fail(centres, message):
+    with pytest.raises(inputs.InputsError, match=message):
+        inputs.check_centres(centres)
+
+
+def test_inputs_at_another_centre_read_their_own_runs(tmp_path):
+    folder = simulated_folder(tmp_path)
+    with pytest.raises(inputs.InputsError, match="plus650.dat"):
+        inputs.inputs_from(folder, "tt", 1.2, 27.0, None, 0.65e9)
+
+
 def test_main_without_signoff_fails(tmp_path, monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
@@ -386,8 +418,8 @@ def fake_ngspice(log_line=None):
         folder = Path(cwd)
         log = folder / command[4]
         if command[2] == "conductance.cir":
-            write_wave(folder / "plus.dat", run(STEP_V, 24, CENTRES))
-            write_wave(folder / "minus.dat", run(-STEP_V, 25, CENTRES))
+            write_wave(folder / "plus1000.dat", run(STEP_V, 24, CENTRES))
+            write_wave(folder / "minus1000.dat", run(-STEP_V, 25, CENTRES))
             log.write_text(f"vx_dc_v = {VX_DC}\n" + (log_line + "\n" if log_line else ""))
         else:
             log.write_text(admittance_log())

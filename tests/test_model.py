@@ -586,6 +586,80 @@ def test_input_error_is_a_value_error():
 
 
 # -----------------------------------------------------------------------------
+# Other centres
+# -----------------------------------------------------------------------------
+
+def centred_inputs(fs, series=0.4, shunt_f=0.6e-12, edge=40e-12, dead=10e-12, step=1e-12):
+    """Smooth windows of one period of fs, their edges and dead time fixed in time."""
+    period = 1.0 / fs
+    steps = int(round(period / step / PATHS)) * PATHS
+    t = (np.arange(steps) + 0.5) / steps * period
+    start, flat = period - period / PATHS + dead + edge, period - edge
+    g = np.zeros(steps)
+    rise = (t >= start - edge) & (t < start)
+    g[rise] = 0.5 - 0.5 * np.cos(math.pi * (t[rise] - start + edge) / edge)
+    g[(t >= start) & (t < flat)] = 1.0
+    fall = t >= flat
+    g[fall] = 0.5 + 0.5 * np.cos(math.pi * (t[fall] - flat) / edge)
+    data = corner_data(g / 5.0, series=series, shunt_f=shunt_f, coupling=45e-12, step=period / steps)
+    data["fs_hz"] = fs
+    return model.parse_inputs(data, f"{fs / 1e9:g} GHz")
+
+
+def half_width(inputs):
+    return model.window_middle(inputs.siemens)[1] * inputs.period / inputs.siemens.size
+
+
+def test_a_simulated_centre_is_returned_as_it_is():
+    simulated = [centred_inputs(fs) for fs in (0.3e9, 0.65e9, 1e9)]
+    assert model.at_centre(simulated, 0.65e9) is simulated[1]
+    assert model.at_centre(simulated[::-1], 0.3e9) is simulated[0]
+
+
+def test_retimed_window_keeps_its_edges_and_dead_time():
+    low, high = centred_inputs(0.5e9), centred_inputs(1e9)
+    for fs in (0.6e9, 0.75e9, 0.9e9):
+        between = model.at_centre([low, high], fs)
+        direct = centred_inputs(fs)
+        assert between.period == pytest.approx(1.0 / fs)
+        assert between.siemens.size % PATHS == 0
+        assert half_width(between) == pytest.approx(half_width(direct), abs=2e-12)
+        assert model.conduction(between) == pytest.approx(model.conduction(direct), rel=2e-3)
+
+
+def test_admittances_follow_fs_between_centres():
+    low = centred_inputs(0.5e9, series=0.5, shunt_f=0.7e-12)
+    high = centred_inputs(1e9, series=0.3, shunt_f=0.5e-12)
+    between = model.at_centre([high, low], 0.625e9)
+    assert between.fs_hz == 0.625e9
+    assert between.banks[8].series_ohm == pytest.approx(0.45)
+    assert between.vx_shunt_f == pytest.approx(0.65e-12)
+    assert between.banks[3].farad == pytest.approx(low.banks[3].farad)
+
+
+def test_bandwidth_between_centres_lies_between_theirs():
+    low, high = centred_inputs(0.5e9, step=5e-12), centred_inputs(1e9, step=5e-12)
+    middle = model.at_centre([low, high], 0.75e9)
+    widths = [model.bandwidth_3db(inputs, 8) for inputs in (low, middle, high)]
+    assert min(widths[0], widths[2]) < widths[1] < max(widths[0], widths[2])
+
+
+def test_centre_outside_the_simulated_ones_fails():
+    simulated = [centred_inputs(fs) for fs in (0.5e9, 1e9)]
+    with pytest.raises(model.ModelError, match="outside the simulated centres"):
+        model.at_centre(simulated, 1.2e9)
+    with pytest.raises(model.ModelError, match="no simulated centre"):
+        model.at_centre([], 0.7e9)
+
+
+def test_centres_of_different_corners_fail():
+    low, high = centred_inputs(0.5e9), centred_inputs(1e9)
+    high.corner = "ss_cold"
+    with pytest.raises(model.ModelError, match="differ in corner"):
+        model.at_centre([low, high], 0.7e9)
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -597,6 +671,21 @@ def test_command_line(capsys):
     values = dict(line.split(" = ") for line in lines)
     assert float(values["bw_mhz_code0"]) > float(values["bw_mhz_code15"])
     assert 0.0 < float(values["nf_db"]) < 4.0
+
+
+def test_command_line_between_centres(tmp_path, capsys):
+    paths = []
+    for fs in (0.5e9, 1e9):
+        inputs = centred_inputs(fs, step=10e-12)
+        data = corner_data(inputs.siemens, series=0.4, shunt_f=0.6e-12, coupling=45e-12,
+                           step=inputs.period / inputs.siemens.size)
+        data["fs_hz"] = fs
+        paths.append(tmp_path / f"inputs_{fs / 1e6:g}.json")
+        paths[-1].write_text(json.dumps(data))
+    assert model.main(["busnip_model.py", *map(str, paths), "--fs", "0.75e9"]) == 0
+    assert capsys.readouterr().out.startswith("conduction = ")
+    assert model.main(["busnip_model.py", *map(str, paths)]) == 2
+    assert model.main(["busnip_model.py", str(paths[0]), "--fs", "2e9"]) == 1
 
 
 def test_command_line_fails_on_garbled_input(tmp_path, capsys):

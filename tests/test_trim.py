@@ -203,6 +203,114 @@ def test_command_reads_a_centre_moved_file(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Centres of the tuning range
+# -----------------------------------------------------------------------------
+# At one code the width falls with fs, here to 0.96 and 0.92 of its 1 GHz
+# value at 0.65 and 0.3 GHz. Nearest 60 MHz by hand at typical: 0.3 GHz code 7
+# (59.10, code 6 61.45), 0.65 GHz code 8 (59.40, code 7 61.67), 1 GHz code 9.
+
+SCALES = {0.3e9: 0.92, 0.65e9: 0.96, 1e9: 1.0}
+
+
+def centred_rows(corner, centres=SCALES, drop=None):
+    rows = []
+    for centre, scale in centres.items():
+        widths = {code: scale * width for code, width in bandwidths(corner).items()}
+        rows += [(centre,) + row for row in rows_for(widths, centre=centre - 3e6, fs=centre)
+                 if (centre, row[0]) != drop]
+    return rows
+
+
+@pytest.mark.parametrize("centre, expected", [(0.3e9, 7), (0.65e9, 8), (1e9, 9)])
+def test_each_centre_on_its_own_table(centre, expected):
+    picked = trim.pick_codes(centred_rows("typical", {centre: SCALES[centre]}))
+    assert list(picked) == [centre]
+    code, widths = picked[centre]
+    assert code == expected
+    assert widths[8] == pytest.approx(SCALES[centre] * BW_CODE8_MHZ / capacitance(8), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ["made", "reversed", "shuffled", "descending"])
+def test_centres_in_one_table(order):
+    picked = trim.pick_codes(orders(centred_rows("typical"))[order])
+    assert {centre: code for centre, (code, _) in picked.items()} == {0.3e9: 7, 0.65e9: 8, 1e9: 9}
+    assert list(picked) == sorted(SCALES)
+
+
+def test_centres_at_the_corners():
+    # slow 0.3 GHz: code 4 (60.10, code 5 57.60), fast 0.3 GHz: code 10 (60.95, code 11 58.93)
+    for corner, low, high in (("slow", 4, 6), ("fast", 10, 13)):
+        picked = trim.pick_codes(centred_rows(corner))
+        assert picked[0.3e9][0] == low
+        assert picked[1e9][0] == high
+
+
+def test_a_centre_lacking_a_code_fails():
+    with pytest.raises(trim.TrimError, match="centre 650 MHz lacks code 7, which 300 and 1000 MHz hold"):
+        trim.pick_codes(centred_rows("typical", drop=(0.65e9, 7)))
+
+
+def test_every_centre_lacking_a_code_fails():
+    rows = [row for row in centred_rows("typical") if row[1] != 15]
+    with pytest.raises(trim.TrimError, match="centre 300 MHz: code 15 is missing"):
+        trim.pick_codes(rows)
+
+
+def test_a_centre_with_a_short_code_fails():
+    rows = centred_rows("typical")
+    rows.remove(next(row for row in rows if row[0] == 0.65e9 and row[1] == 4))
+    with pytest.raises(trim.TrimError, match="centre 650 MHz: code 4 has 2 frequencies"):
+        trim.pick_codes(rows)
+
+
+def test_a_table_measured_about_another_centre_fails():
+    rows = [row for row in centred_rows("typical") if row[0] != 0.65e9]
+    rows += [(0.65e9,) + row for row in rows_for(bandwidths("typical"), fs=0.7e9)]
+    with pytest.raises(trim.TrimError, match="centre 650 MHz: code 0 is measured about 700 MHz"):
+        trim.pick_codes(rows)
+
+
+@pytest.mark.parametrize("bad", [(None, 3, 1e9, -2.1), (float("nan"), 3, 1e9, -2.1), (-1e9, 3, 1e9, -2.1),
+                                 (True, 3, 1e9, -2.1), (1e9, 3, 1e9)])
+def test_garbled_centre_rows_fail(bad):
+    with pytest.raises(trim.TrimError):
+        trim.pick_codes(centred_rows("typical") + [bad])
+
+
+def test_no_rows_fail():
+    with pytest.raises(trim.TrimError, match="no centre"):
+        trim.pick_codes([])
+
+
+def test_radio_applies_the_nearest_centre():
+    codes = {0.3e9: 7, 0.65e9: 8, 1e9: 9}
+    assert trim.applied_code(codes, 0.3e9) == 7
+    assert trim.applied_code(codes, 0.47e9) == 7
+    assert trim.applied_code(codes, 0.48e9) == 8
+    assert trim.applied_code(codes, 0.82e9) == 8
+    assert trim.applied_code(codes, 0.83e9) == 9
+    # halfway, the lower centre's code
+    assert trim.applied_code(codes, 0.475e9) == 7
+    assert trim.applied_code(codes, 0.825e9) == 8
+    with pytest.raises(trim.TrimError):
+        trim.applied_code({}, 0.5e9)
+    with pytest.raises(trim.TrimError):
+        trim.applied_code(codes, float("nan"))
+
+
+def test_command_prints_a_code_at_each_centre():
+    result = run(os.path.join(CASES, "trim_centres.csv"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "code = 7 at 300 MHz\ncode = 8 at 650 MHz\ncode = 9 at 1000 MHz\n"
+    assert len([line for line in result.stderr.splitlines() if "width" in line]) == 48
+
+
+def test_read_rows_refuses_a_centred_file():
+    with pytest.raises(trim.TrimError, match="gives centres"):
+        trim.read_rows(os.path.join(CASES, "trim_centres.csv"))
+
+
+# -----------------------------------------------------------------------------
 # Garbled input
 # -----------------------------------------------------------------------------
 
@@ -220,6 +328,11 @@ def test_command_reads_a_centre_moved_file(tmp_path):
     ("trim_spacing.csv", "not three frequencies spaced equally"),
     ("trim_no_minimum.csv", "code 0: 1/G^2 has no minimum"),
     ("trim_floor.csv", "code 0: 1/G^2 has a floor"),
+    ("trim_centre_lacks_code.csv", "centre 650 MHz lacks code 7, which 300 and 1000 MHz hold"),
+    ("trim_centre_elsewhere.csv", "centre 650 MHz: code 3 is measured about 660 MHz"),
+    ("trim_centre_nan.csv", "line 2: centre_hz 'nan' is not finite"),
+    ("trim_centre_negative.csv", "line 2: centre_hz -1000000000.0 is not positive"),
+    ("trim_centre_fields.csv", "line 3: 3 fields, expected 4"),
 ])
 def test_garbled_file_fails(name, message):
     result = run(os.path.join(CASES, name))
