@@ -238,8 +238,7 @@ freq_hz, gain_db) and picks each code as above. Every centre must hold all 16 co
 its own centre, or the trim stops with an error, since a centre trimmed from a partial table cannot be
 trusted. The radio applies the code of the nearest trimmed centre, the lower one's at exactly halfway. In
 sign-off the gains come from the model with its inputs simulated at each of the three centres. The codes
-picked are listed below (filter bench, model, `signoff sim signoff/busnip.toml filter --samples 0` at each
-corner).
+picked are listed below (filter bench, model, sign-off run).
 
 +----------+----------+-----------+----------+
 | Corner   | 0.3 GHz  | 0.65 GHz  | 1.0 GHz  |

@@ -190,8 +190,9 @@ marked open.
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 132.7 and 145.5 CPU minutes in the last two fresh-clone runs
-       on a shared machine, with the three leaves extracted in busnip.toml and the macro signed off. Met.
+     - The CPU time that .ci/run prints, 132.7, 145.5 and 128.5 CPU minutes in the last three
+       fresh-clone runs on a shared machine, with the three leaves extracted in busnip.toml, the macro
+       signed off and, in the last, the trim at three centres. Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -201,9 +202,9 @@ marked open.
      - The filter bench, every corner: bandwidth_300 (the extracted leaves at 0.3 GHz at its own code,
        54 to 66 MHz), model_agreement_300 (at most 10 %) and bandwidth_between (the model at 0.475 and
        0.825 GHz at either neighbour's code, 54 to 66 MHz), with the trim's tests of three centres and
-       of tables that disagree (tests/test_trim.py). Met in `signoff sim` runs at tt, ss_cold and ff_hot
-       (58.95 MHz at 0.3 GHz at every corner, model within 0.38 %, 57.99 to 62.79 MHz at the midpoints,
-       doc/datasheet.rst, section 5.1), pending the next fresh-clone run. Met.
+       of tables that disagree (tests/test_trim.py). Met in a fresh-clone run (58.95 MHz at 0.3 GHz at
+       every corner, model within 0.38 %, 57.99 to 62.79 MHz at the midpoints, doc/datasheet.rst,
+       section 5.1). Met.
    * - DR21
      - serious
      - The 4 fs leakage grows with the gap, so -47 dBm needs a gap of at most 2.8 ps at ff_hot while
@@ -222,8 +223,8 @@ marked open.
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 132.7 and 145.5 CPU minutes in the last two fresh-clone runs,
-       within 150 but above the 120 aimed at. Met, with little margin.
+     - The CPU time that .ci/run prints, 132.7, 145.5 and 128.5 CPU minutes in the last three
+       fresh-clone runs, within 150 but above the 120 aimed at. Met, with little margin.
    * - DR23
      - serious
      - With EN joining the clock hold, the hold gates still see CLK2 and draw 0.29 mW at tt while the

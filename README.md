@@ -74,12 +74,12 @@ The project's own rows from the same run are given below.
 | Model agreement at 0.3 GHz    | at most 10 %   | 0.36          | 0.38          | 0.38          | met      |
 | Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 57.99 to 62.31 | 58.75 to 61.58 | 58.67 to 62.79 | met |
 
-The last three rows are not from the fresh-clone run but from `signoff sim signoff/busnip.toml filter
---corner C --samples 0` at each corner, until the next fresh-clone run replaces them. The production
-trim picks a code at each of 0.3, 0.65 and 1.0 GHz (7, 9 and 10 at tt, 4, 5 and 6 at ss_cold, 10, 12 and
-14 at ff_hot), the radio applies the nearest centre's code, and the rows hold the extracted leaves at
-0.3 GHz and the model at the midpoints between centres (doc/datasheet.rst, section 5.1). The same runs
-gave every figure of the locked filter rows unchanged to the last printed digit.
+The production trim picks a code at each of 0.3, 0.65 and 1.0 GHz (7, 9 and 10 at tt, 4, 5 and 6 at
+ss_cold, 10, 12 and 14 at ff_hot), and the radio applies the nearest centre's code. The last three rows
+hold the extracted leaves at 0.3 GHz and the model at the midpoints between centres (doc/datasheet.rst,
+section 5.1). They come from a later fresh-clone run with the trim at three centres, which gave every
+other figure of the table unchanged to the last printed digit. The filter's VX offset there also
+covers the 0.3 GHz run, at most 0.33 mV.
 
 The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late. The restart rows
 stop the clock for 10 ns with both legs low and with both high, and restart it with either leg first.
@@ -295,9 +295,9 @@ of model and trim at 1 GHz and the same two 1 GHz transistor runs. After is the 
 | ff_hot  | 42.9          | 79.4         | 5.5                  | 126.9       | 765.8      | 809.3         | 977.6        | 168.3 |
 
 Over the three corners the trim over the tuning range adds 478 CPU s (8.0 minutes), most of it in the
-0.3 GHz transistor run, which would bring the 132.7 CPU minutes of the last fresh-clone run to about 141. The model bench (benches/model.py) repeats the block
-simulations and computes the noise figure at every code, about 50 CPU s a corner, so the model fault
-aimed at noise_figure costs little.
+0.3 GHz transistor run. The model bench (benches/model.py) repeats the block simulations and computes the
+noise figure at every code, about 50 CPU s a corner, so the model fault aimed at noise_figure costs
+little.
 
 The four tone benches were then cut in CPU time. Their steps are set mostly by the clock edges, so every
 one runs with a looser truncation tolerance (trtol = 14 in filter, p1db and blocker, 28 in tune). The tune
@@ -323,16 +323,16 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the five configurations
-and every fault) was run twice on this revision, on 8 cores that other jobs shared (`make montecarlo` on
-three cores in the first run, a two-core bench run in the second). Both gave the same figures and ended
-every configuration SIGNOFF PASS. They took 1339 s and 132.7 CPU minutes, and 1788 s and 145.5 CPU
-minutes, within the 150 minutes that CI is held to but above the 120 aimed at, so the CPU time rises with
-the load of the machine. busnip.toml took 1094 s of the first run, and the four configurations of the
-drawn leaves and the macro 151 s together. The same run took 104.1 CPU minutes with the phase generator
-as a schematic, and 113.0 with the divider drawn as well. The extracted phase generator slows every bench
-that runs the clock, and the three phase-generator faults now draw and extract the layout again before
-their rows run. An earlier fresh-clone run of the design before the bench cuts and the restart fix took
-184.3 CPU minutes.
+and every fault) was run three times on 8 cores that other jobs shared, twice on the drawn macro and once
+more with the trim at three centres. Every configuration ended SIGNOFF PASS each time. The runs took
+1339 s and 132.7 CPU minutes, 1788 s and 145.5 CPU minutes, and, with the trim, 1872 s and 128.5 CPU
+minutes, within the 150 minutes that CI is held to but above the 120 aimed at. The CPU time rises and
+falls with the load of the machine by more than the trim adds. busnip.toml took 1094 s of the first run,
+and the four configurations of the drawn leaves and the macro 151 s together. The same run took 104.1 CPU
+minutes with the phase generator as a schematic, and 113.0 with the divider drawn as well. The extracted
+phase generator slows every bench that runs the clock, and the three phase-generator faults now draw and
+extract the layout again before their rows run. An earlier fresh-clone run of the design before the bench
+cuts and the restart fix took 184.3 CPU minutes.
 
 ## 6. Crossings
 
