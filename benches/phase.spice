@@ -51,7 +51,8 @@ xbusnip rfin vx clk2p clk2n trim0 trim1 trim2 trim3 vdd 0 busnip
 set num_threads=1
 save v(vdd) v(xbusnip.xcore.lo1) v(xbusnip.xcore.lo2) v(xbusnip.xcore.lo3) v(xbusnip.xcore.lo4)
 +    v(xbusnip.xphase.i) v(xbusnip.xphase.ib) v(xbusnip.xphase.q) v(xbusnip.xphase.qb)
-tran 1p 6n 0 2p
+* The last measure ends at 5 ns.
+tran 1p 5.5n 0 2p
 
 let vhalf  = v(vdd)[0]/2
 let tstart = 3e-9

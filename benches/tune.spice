@@ -9,9 +9,10 @@ BUSNIP tune testbench: selectivity at fs = 0.3, 0.65 and 1 GHz
 .include plates.spice
 
 * step control
-* The clock edges set most steps. Four times the default truncation
-* tolerance moved no figure by more than 0.02 dB at tt, ss_cold and ff_hot.
-.options trtol=28
+* The clock edges set most steps. Twice the earlier tolerance of 28 moved
+* sel_db at 0.65 GHz by up to 0.045 dB at ss_cold and every other figure by
+* less than 0.02 dB or 0.02 mV. 100 moved the VX offset by 0.068 mV.
+.options trtol=56
 
 .control
 set num_threads=1

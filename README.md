@@ -303,6 +303,27 @@ that runs the clock, and the three phase-generator faults now draw and extract t
 their rows run. An earlier fresh-clone run of the design before the bench cuts and the restart fix took
 184.3 CPU minutes.
 
+With the phase generator, the core and the divider all extracted, the tune bench was cut again by
+raising its truncation tolerance from 28 to 56. The phase deck, which the clock bench also runs, now
+stops at 5.5 ns instead of 6 ns, because its last measure ends at 5 ns. Each bench was run before and
+after with `signoff sim signoff/busnip.toml BENCH --corner C --samples N` at tt, ss_cold and ff_hot on
+the three extracted leaves, with 3 mismatch samples for tune and 8 for phase and clock. The table gives
+the CPU seconds summed over the three corners and the largest change of any figure at any corner or
+sample.
+
+| Bench        | CPU s before | CPU s after | Cut  | Largest figure change                                                        |
+|--------------|--------------|-------------|------|------------------------------------------------------------------------------|
+| tune         | 2530         | 1772        | 30 % | sel_db -0.045 dB (0.65 GHz, ss_cold sample 2), VX offset +0.019 mV (ss_cold) |
+| phase, clock | 484          | 472         | 3 %  | none to the last printed digit                                               |
+
+sel_db at 0.65 GHz moved by 0.034 to 0.045 dB at ss_cold, nominal and every sample, and every other tune
+figure by less than 0.016 dB. A tolerance of 100 cut tune by 40 % but moved the VX offset of a mismatch
+sample at ff_hot by 0.068 mV, and a largest step of a fiftieth of a period of fs moved sel_db at 1 GHz
+by 0.045 dB in a single run at tt, so neither was kept. reltol = 3e-4 in tune cut that run by about a
+third and moved il_db by 0.018 dB, but reltol stays at 1e-4 because it keeps the MOS models clear of
+"timestep too small". p1db at a tolerance of 28 and a largest step of 10 ps ran 13 % faster at tt but
+moved its VX offset by 0.038 mV, and was not kept.
+
 ## 6. Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, on
