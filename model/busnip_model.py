@@ -844,11 +844,16 @@ def nf_db(inputs, code=8, offset=NF_OFFSET, orders=NOISE_ORDERS):
 # Other centres
 # -----------------------------------------------------------------------------
 
-def window_middle(siemens):
-    """Middle and width at half peak of a periodic conduction window, in samples."""
+def half_edges(siemens):
+    """Peak index, peak, and the two crossings of half peak in samples from it."""
     count = siemens.size
     peak_index = int(np.argmax(siemens))
-    half = siemens[peak_index] / 2.0
+    peak = siemens[peak_index]
+    if peak <= 0.0:
+        raise ModelError("no conduction window")
+    half = peak / 2.0
+
+    # walk each way from the peak to the first sample under half
     edges = []
     for direction in (1, -1):
         for distance in range(1, count):
@@ -859,7 +864,13 @@ def window_middle(siemens):
                 break
         else:
             raise ModelError("the conductance never falls to half its peak")
-    return peak_index + (edges[0] + edges[1]) / 2.0, edges[0] - edges[1]
+    return peak_index, peak, edges[1], edges[0]
+
+
+def window_middle(siemens):
+    """Middle and width at half peak of a periodic conduction window, in samples."""
+    peak_index, _, left, right = half_edges(siemens)
+    return peak_index + (left + right) / 2.0, right - left
 
 
 def retime(siemens, period, new_period, samples, paths):

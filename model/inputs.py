@@ -14,6 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import busnip_model  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 FS_HZ       = 1e9
@@ -227,25 +231,10 @@ def aligned_mean(conductances):
 
 def half_edges(siemens):
     """Peak index, peak, and the two crossings of half peak in samples from it."""
-    count = siemens.size
-    peak_index = int(np.argmax(siemens))
-    peak = siemens[peak_index]
-    if peak <= 0.0:
-        raise InputsError("no conduction window")
-    half = peak / 2.0
-
-    # walk each way from the peak to the first sample under half
-    edges = []
-    for direction in (1, -1):
-        for distance in range(1, count):
-            inside = siemens[(peak_index + direction * (distance - 1)) % count]
-            outside = siemens[(peak_index + direction * distance) % count]
-            if outside < half:
-                edges.append(direction * (distance - 1 + (inside - half) / (inside - outside)))
-                break
-        else:
-            raise InputsError("the conductance never falls to half its peak")
-    return peak_index, peak, edges[1], edges[0]
+    try:
+        return busnip_model.half_edges(siemens)
+    except busnip_model.ModelError as error:
+        raise InputsError(str(error))
 
 
 def window(siemens, step):
