@@ -108,9 +108,9 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Power at tt (mW)                     | at most 7       | 6.95     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.48    |          |          |
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.46    |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity, 3 samples (dB)          | at least 10     | 12.41    | 11.35    | 12.24    |
+| Selectivity, 3 samples (dB)          | at least 10     | 12.40    | 11.36    | 12.25    |
 +--------------------------------------+-----------------+----------+----------+----------+
 | In-band P1dB (dBm)                   | at least -5     | 7.4      | 5.7      | 1.6      |
 +--------------------------------------+-----------------+----------+----------+----------+

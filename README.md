@@ -45,8 +45,8 @@ gives the same figures with the conditions, the trim, the ports and the plots.
 | Phase gap, 8 samples          | at least 0 ps  | least 3.27    | least 0.56    | least 1.40    | extracted leaves | met      |
 | Noise figure at fs + 1 MHz    | at most 4 dB   | 1.02          | 0.74          | 1.24          | model, worst of 16 codes | met |
 | Power at tt                   | at most 7 mW   | 6.95          |               |               | extracted leaves | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.48        |               |               | extracted leaves | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.41   | least 11.35   | least 12.24   | extracted leaves | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.46        |               |               | extracted leaves | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.40   | least 11.36   | least 12.25   | extracted leaves | met      |
 | In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 5.7           | 1.6           | extracted leaves, code 8 | met |
 | Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.7          | extracted leaves, code 8 | met |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
@@ -56,7 +56,7 @@ The project's own rows from the same run are given below.
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
 | VX offset, filter             | within 5 mV    | 0.09          | 0.09          | 0.29          | met      |
-| VX offset, tune               | within 5 mV    | 0.24          | 0.15          | 0.31          | met      |
+| VX offset, tune               | within 5 mV    | 0.25          | 0.17          | 0.32          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
 | Switch Ron                    | at most 7.5 ohm | 5.17         | 7.20          | 4.78          | met      |
@@ -77,9 +77,8 @@ The project's own rows from the same run are given below.
 The production trim picks a code at each of 0.3, 0.65 and 1.0 GHz (7, 9 and 10 at tt, 4, 5 and 6 at
 ss_cold, 10, 12 and 14 at ff_hot), and the radio applies the nearest centre's code. The last three rows
 hold the extracted leaves at 0.3 GHz and the model at the midpoints between centres (doc/datasheet.rst,
-section 5.1). They come from a later fresh-clone run with the trim at three centres, which gave every
-other figure of the table unchanged to the last printed digit. The filter's VX offset there also
-covers the 0.3 GHz run, at most 0.33 mV.
+section 5.1). They come from the same run. The filter's VX offset there also covers the 0.3 GHz run, at
+most 0.33 mV.
 
 The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late. The restart rows
 stop the clock for 10 ns with both legs low and with both high, and restart it with either leg first.
@@ -323,14 +322,14 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the five configurations
-and every fault) was run three times on 8 cores that other jobs shared, twice on the drawn macro and once
-more with the trim at three centres. Every configuration ended SIGNOFF PASS each time. The runs took
-1339 s and 132.7 CPU minutes, 1788 s and 145.5 CPU minutes, and, with the trim, 1872 s and 128.5 CPU
-minutes, within the 150 minutes that CI is held to but above the 120 aimed at. The CPU time rises and
-falls with the load of the machine by more than the trim adds. busnip.toml took 1094 s of the first run,
-and the four configurations of the drawn leaves and the macro 151 s together. The same run took 104.1 CPU
-minutes with the phase generator as a schematic, and 113.0 with the divider drawn as well. The extracted
-phase generator slows every bench that runs the clock, and the three phase-generator faults now draw and
+and every fault) took 1279 s on 8 cores and 116.2 CPU minutes on this revision, with nothing else on the
+machine, within the 150 minutes that CI is held to and the 120 aimed at. Every configuration ended SIGNOFF
+PASS. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7 and 145.5 CPU minutes on
+the drawn macro and 128.5 with the trim at three centres added, so the CPU time rises with the load of
+the machine by more than the trim adds. busnip.toml took 1094 s of the first of those runs, and the four
+configurations of the drawn leaves and the macro 151 s together. The same run took 104.1 CPU minutes with
+the phase generator as a schematic, and 113.0 with the divider drawn as well. The extracted phase
+generator slows every bench that runs the clock, and the three phase-generator faults now draw and
 extract the layout again before their rows run. An earlier fresh-clone run of the design before the bench
 cuts and the restart fix took 184.3 CPU minutes.
 
