@@ -38,17 +38,21 @@ def rectangle(resistance, duty=0.25, steps=STEPS):
     return g
 
 
-def smooth(resistance, steps=STEPS):
-    """A window of about 240 ps with 40 ps raised-cosine edges, ending at t = 0."""
-    t = (np.arange(steps) + 0.5) / steps * T_S
-    start, flat, edge = T_S - 240e-12, T_S - 40e-12, 40e-12
-    g = np.zeros(steps)
+def raised_window(t, start, flat, edge):
+    """1 from start to flat, with raised-cosine edges of width edge outside them."""
+    g = np.zeros(t.size)
     rise = (t >= start - edge) & (t < start)
     g[rise] = 0.5 - 0.5 * np.cos(math.pi * (t[rise] - start + edge) / edge)
     g[(t >= start) & (t < flat)] = 1.0
     fall = t >= flat
     g[fall] = 0.5 + 0.5 * np.cos(math.pi * (t[fall] - flat) / edge)
-    return g / resistance
+    return g
+
+
+def smooth(resistance, steps=STEPS):
+    """A window of about 240 ps with 40 ps raised-cosine edges, ending at t = 0."""
+    t = (np.arange(steps) + 0.5) / steps * T_S
+    return raised_window(t, T_S - 240e-12, T_S - 40e-12, 40e-12) / resistance
 
 
 def corner_data(siemens, farad=23e-12, leak=0.0, series=0.0, shunt_f=0.0, shunt_s=0.0,
@@ -594,13 +598,7 @@ def centred_inputs(fs, series=0.4, shunt_f=0.6e-12, edge=40e-12, dead=10e-12, st
     period = 1.0 / fs
     steps = int(round(period / step / PATHS)) * PATHS
     t = (np.arange(steps) + 0.5) / steps * period
-    start, flat = period - period / PATHS + dead + edge, period - edge
-    g = np.zeros(steps)
-    rise = (t >= start - edge) & (t < start)
-    g[rise] = 0.5 - 0.5 * np.cos(math.pi * (t[rise] - start + edge) / edge)
-    g[(t >= start) & (t < flat)] = 1.0
-    fall = t >= flat
-    g[fall] = 0.5 + 0.5 * np.cos(math.pi * (t[fall] - flat) / edge)
+    g = raised_window(t, period - period / PATHS + dead + edge, period - edge, edge)
     data = corner_data(g / 5.0, series=series, shunt_f=shunt_f, coupling=45e-12, step=period / steps)
     data["fs_hz"] = fs
     return model.parse_inputs(data, f"{fs / 1e9:g} GHz")
