@@ -29,7 +29,7 @@ sim: setup layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.leaves.toml,$(wildcard signoff/*.toml))
 
 # Each configuration is run whole. SIGNOFF FAIL or ERROR exits non-zero.
 signoff:
