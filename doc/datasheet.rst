@@ -86,33 +86,33 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Row                                  | Limit           | tt       | ss_cold  | ff_hot   |
 +======================================+=================+==========+==========+==========+
-| Insertion loss at fs (dB)            | at most 4       | 2.23     | 1.91     | 2.46     |
+| Insertion loss at fs (dB)            | at most 4       | 2.24     | 1.92     | 2.42     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.76    | 11.35    | 13.16    |
+| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.77    | 11.36    | 13.16    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.76    | 58.90    | 59.24    |
+| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.89    | 58.96    | 58.94    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, code 8 (MHz)        | reported        | 62.93    | 54.71    | 71.94    |
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.04    | 54.78    | 71.56    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Model bandwidth error (%)            | at most 10      | 0.99     | 0.77     | 0.76     |
+| Model bandwidth error (%)            | at most 10      | 0.84     | 0.75     | 0.89     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width, least (ps)              | 235 to 265      | 242.2    | 242.0    | 244.8    |
+| Phase width, least (ps)              | 235 to 265      | 242.3    | 242.1    | 243.5    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width, 8 samples (ps)          | 235 to 265      | 238.7    | 236.6    | 241.7    |
+| Phase width, 8 samples (ps)          | 235 to 265      | 239.1    | 237.9    | 240.5    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap (ps)                       | at least 0      | 7.18     | 6.86     | 4.86     |
+| Phase gap (ps)                       | at least 0      | 7.08     | 6.91     | 6.11     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap, 8 samples (ps)            | at least 0      | 3.27     | 0.56     | 1.40     |
+| Phase gap, 8 samples (ps)            | at least 0      | 3.51     | 2.14     | 2.90     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Noise figure, model (dB)             | at most 4       | 1.02     | 0.74     | 1.24     |
+| Noise figure, model (dB)             | at most 4       | 1.02     | 0.74     | 1.23     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Power at tt (mW)                     | at most 7       | 6.95     |          |          |
+| Power at tt (mW)                     | at most 7       | 6.97     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.46    |          |          |
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.49    |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity, 3 samples (dB)          | at least 10     | 12.40    | 11.36    | 12.25    |
+| Selectivity, 3 samples (dB)          | at least 10     | 12.46    | 11.48    | 12.25    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| In-band P1dB (dBm)                   | at least -5     | 7.4      | 5.7      | 1.6      |
+| In-band P1dB (dBm)                   | at least -5     | 7.4      | 5.6      | 1.9      |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.7     | 15.4     | 12.7     |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -298,7 +298,7 @@ gives the model's bandwidth against the centre at the code applied there, with t
 6. Power and clock input
 ========================
 
-The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.95 mW on the extracted leaves with the
+The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.97 mW on the extracted leaves with the
 macro's top wire loads (power bench, sign-off run). A run of the same bench at tt on the earlier revision
 with the phase generator as a schematic, its supply split by block, gave 2.74 mW for the phase generator,
 0.74 mW of it in the gates that open the latch pull-ups at 2 fs. The clock sources deliver a further
@@ -308,7 +308,7 @@ each leg that takes the same C V^2 f (ports bench, sign-off run, extracted leave
 +-------------------------------+----------+----------+----------+
 | Figure                        | tt       | ss_cold  | ff_hot   |
 +===============================+==========+==========+==========+
-| Clock input power (mW)        | 0.148    | 0.104    | 0.188    |
+| Clock input power (mW)        | 0.149    | 0.107    | 0.190    |
 +-------------------------------+----------+----------+----------+
 | CLK2 input capacitance (fF)   | 25.6     | 22.3     | 27.0     |
 +-------------------------------+----------+----------+----------+
@@ -325,13 +325,13 @@ adds a component at fs, which the three fixed-seed samples at tt show.
 +--------------------------------------+-------------------+----------+----------+
 | Figure                               | tt                | ss_cold  | ff_hot   |
 +======================================+===================+==========+==========+
-| At fs (dBm)                          | -69.2             | -67.1    | -67.9    |
+| At fs (dBm)                          | -68.8             | -68.0    | -69.7    |
 +--------------------------------------+-------------------+----------+----------+
-| At fs, 3 mismatch samples (dBm)      | -58.1 to -53.9    |          |          |
+| At fs, 3 mismatch samples (dBm)      | -53.9 to -50.4    |          |          |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs (dBm)                        | -38.8             | -38.1    | -41.8    |
+| At 4 fs (dBm)                        | -39.2             | -38.5    | -40.7    |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs, 3 mismatch samples (dBm)    | -38.7 to -37.7    |          |          |
+| At 4 fs, 3 mismatch samples (dBm)    | -39.1 to -38.8    |          |          |
 +--------------------------------------+-------------------+----------+----------+
 
 The customary receiver limits of -47 dBm above 1 GHz and -57 dBm below it are not met. Each LO edge puts
@@ -347,7 +347,9 @@ section 5).
 
 The four LO phases at the switch gates at tt on the extracted core are shown in doc/lo_phases.png (ports
 bench, `make sweeps`). Each is high for a quarter period less the gap, and adjacent phases are never
-above half supply together. The gap is set by the weak pull-up of each driver's final stage.
+above half supply together. The gap is set by the weak pull-up of each driver's final stage. The first
+stage's PMOS is drawn at 0.16 um, which keeps the gap nearly equal over temperature and supply (5.2 to
+7.1 ps without mismatch over twelve combinations of process, supply, temperature and passives).
 
 .. image:: lo_phases.png
 
@@ -360,34 +362,45 @@ combinations are given below (clock bench, sign-off run, extracted leaves).
 +--------------------------------------+------------------+------------------+------------------+
 | Figure                               | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Phase width (ps)                     | 236.22 to 248.41 | 237.07 to 247.52 | 238.79 to 250.73 |
+| Phase width (ps)                     | 236.19 to 248.68 | 236.41 to 248.03 | 237.46 to 249.59 |
 +--------------------------------------+------------------+------------------+------------------+
-| Least phase gap (ps)                 | 6.91             | 6.72             | 4.46             |
+| Least phase gap (ps)                 | 6.81             | 6.67             | 5.71             |
 +--------------------------------------+------------------+------------------+------------------+
 
 With mismatch, the widths and gaps spread as given below, over 64 fixed-seed samples of the phase bench
 at 50 % duty (`make montecarlo`, phase generator and core extracted, the macro's PH loads). Each figure
 is the range over the four phases. The locked rows take samples 1 to 8 and are met. The goal of a mean
-less 3 sigma at or above 235 ps of width and 0 ps of gap is missed at every corner, and three samples at
-ss_cold and two at ff_hot overlap by at most 1.07 ps (doc/failures.rst, 2.12).
+less 3 sigma at or above 235 ps of width and 0 ps of gap is missed at every corner, and two samples at
+ss_cold overlap by at most 0.07 ps (doc/failures.rst, 2.12 and 2.13).
 
 +--------------------------------------+------------------+------------------+------------------+
 | Figure (64 samples)                  | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Width mean (ps)                      | 242.47 to 242.75 | 242.54 to 242.62 | 244.93 to 245.20 |
+| Width mean (ps)                      | 241.98 to 243.02 | 241.52 to 243.00 | 243.28 to 244.04 |
 +--------------------------------------+------------------+------------------+------------------+
-| Width sigma (ps)                     | 1.97 to 2.50     | 2.63 to 3.10     | 1.68 to 2.13     |
+| Width sigma (ps)                     | 2.01 to 2.31     | 2.47 to 2.73     | 1.76 to 2.00     |
 +--------------------------------------+------------------+------------------+------------------+
-| Width mean - 3 sigma, least (ps)     | 235.25           | 233.29           | 238.82           |
+| Width mean - 3 sigma, least (ps)     | 235.96           | 234.09           | 238.01           |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean (ps)                        | 7.23 to 7.55     | 7.10 to 7.92     | 4.83 to 5.04     |
+| Gap mean (ps)                        | 6.61 to 8.17     | 6.55 to 8.82     | 5.68 to 6.80     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap sigma (ps)                       | 2.13 to 2.58     | 2.80 to 3.07     | 1.80 to 2.19     |
+| Gap sigma (ps)                       | 2.27 to 2.44     | 2.48 to 2.85     | 1.98 to 2.06     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean - 3 sigma, least (ps)       | -0.51            | -2.10            | -1.74            |
+| Gap mean - 3 sigma, least (ps)       | -0.37            | -1.51            | -0.30            |
 +--------------------------------------+------------------+------------------+------------------+
-| Least gap of a sample (ps)           | 0.24             | -1.05            | -1.07            |
+| Least gap of a sample (ps)           | 0.57             | -0.07            | 0.56             |
 +--------------------------------------+------------------+------------------+------------------+
+
+The gap is smallest when hot at the lowest supply. The phase rows are therefore also held there with 16
+fixed-seed samples, with the figures below (busnip_hot_low.toml, sign-off run, extracted leaves).
+
++--------------------------------------+------------------+------------------+
+| Figure (16 samples)                  | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V |
++======================================+==================+==================+
+| Least phase width (ps)               | 236.56           | 235.17           |
++--------------------------------------+------------------+------------------+
+| Least phase gap (ps)                 | 1.50             | 1.37             |
++--------------------------------------+------------------+------------------+
 
 9. Clock held
 =============
@@ -402,15 +415,15 @@ restarts after 10 ns holds are given below (hold bench, sign-off run, extracted 
 +------------------------------------------------+----------+----------+----------+
 | Figure                                         | tt       | ss_cold  | ff_hot   |
 +================================================+==========+==========+==========+
-| Least first gap, held low, CLK2P first (ps)    | 6.07     | 3.22     | 4.62     |
+| Least first gap, held low, CLK2P first (ps)    | 6.00     | 4.58     | 5.94     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2N first (ps)   | 5.01     | 5.02     | 4.10     |
+| Least first gap, held high, CLK2N first (ps)   | 5.29     | 6.17     | 5.64     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held low, CLK2N first (ps)    | 7.47     | 5.06     | 5.15     |
+| Least first gap, held low, CLK2N first (ps)    | 7.42     | 6.91     | 6.38     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2P first (ps)   | 7.61     | 6.91     | 5.14     |
+| Least first gap, held high, CLK2P first (ps)   | 7.50     | 7.10     | 6.37     |
 +------------------------------------------------+----------+----------+----------+
-| Shortest first pulse (ps)                      | 220.74   | 211.22   | 230.18   |
+| Shortest first pulse (ps)                      | 220.93   | 202.45   | 228.96   |
 +------------------------------------------------+----------+----------+----------+
 | Both LOs high after a restart (ps)             | 0        | 0        | 0        |
 +------------------------------------------------+----------+----------+----------+

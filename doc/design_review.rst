@@ -15,7 +15,8 @@ failing case, and the plan carries its fix. A second reading of the plan added t
 (DR11 to DR15) reviewed the revised plan against the first circuit, including the change of DR1 that makes
 the gap in the LO driver. A third round (DR16 to DR26) reviewed the signed-off design beyond the
 specification: the clock restart, margins at three sigma, the clock's own errors, LO leakage at the
-antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. No limit of the
+antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 and DR28 were
+found later in runs of the signed-off design and in a reading of its datasheet. No limit of the
 specification was eased by any fix.
 
 2. Findings
@@ -166,7 +167,7 @@ marked open.
        HOLD1B, so no writer runs alone while the legs are equal and the pull-downs lead on every edge
        (doc/failures.rst, 2.11).
      - The hold bench holds the clock low and high and restarts it with either leg first, every corner.
-       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 3.22 ps
+       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 4.58 ps
        at ss_cold and no overlap (sign-off run, extracted leaves). The planted fault
        pullup_gate_ungated is caught. The shortest first pulse is reported (hold_first_pulse). Met.
    * - DR17
@@ -176,8 +177,8 @@ marked open.
      - `make montecarlo` runs 64 fixed-seed samples a corner, and benches/montecarlo.py gives each
        width's and gap's mean less and plus 3 sigma.
      - Missed after three recorded attempts (doc/failures.rst, 2.12). On the drawn phase generator and
-       core the least mean less 3 sigma is 233.29 ps of width and -2.10 ps of gap, both at ss_cold, and
-       3 of 64 samples there overlap by up to 1.05 ps. At these sigmas no centring meets both goals.
+       core the least mean less 3 sigma is 234.09 ps of width and -1.51 ps of gap, both at ss_cold, and
+       2 of 64 samples there overlap by up to 0.07 ps (2.13). At these sigmas no centring meets both goals.
        Listed in signoff/pending. The locked 8-sample rows are met. Open.
    * - DR18
      - moderate
@@ -249,5 +250,10 @@ marked open.
        by 5 ps per 1 %, and the ss_cold width margin allowed only about 0.16 %.
      - The datasheet states the tolerance, 49.5 to 50.5 % duty with CLK2N 5 ps early or late, and the
        clock bench runs the phase deck at its four combinations.
-     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.22 ps (tt)
-       and a least gap of 4.46 ps (ff_hot).
+     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.19 ps (tt)
+       and a least gap of 5.71 ps (ff_hot).
+   * - DR27
+     - moderate
+     - At 85 C and 1.08 V adjacent LOs overlapped in 7 and 2 of 16 samples (ff, ss).
+     - Stage 1 PMOS at 0.16 um delays the LO rise when hot (doc/failures.rst, 2.13).
+     - busnip_hot_low.toml, 16 samples at ff and ss. Met.

@@ -282,7 +282,126 @@ of the 64 samples at ss_cold and two at ff_hot overlap, by at most 1.07 ps, at t
 4-1. A width and its following gap add up to a quarter period, 250 ps at 1 GHz. At ss_cold the width
 sigma is 2.6 to 3.1 ps and the gap sigma 2.8 to 3.1 ps, so the width goal needs a gap of at most about
 5.7 ps and the gap goal one of at least about 9.2 ps. No centring meets both, and the goal needs a
-smaller sigma, which the attempts above did not reach within the power row.
+smaller sigma, which the attempts above did not reach within the power row. The figures of the
+present design are given in 2.13.
+
+2.13 Gap at 85 C and 1.08 V
+---------------------------
+
+With 16 fixed-seed samples of the phase bench at ff, 85 C, 1.08 V (ff_hot_low) and at ss, 85 C, 1.08 V
+(ss_hot_low), on the extracted leaves with the macro's PH loads, 7 and 2 of the 16 samples overlapped,
+by up to 1.25 and 1.05 ps. Without mismatch the least gap was 3.44 and 5.31 ps there, against 6.86 ps at
+ss_cold and 7.18 ps at tt, while the gap sigma is 2.7 to 3.3 ps at 1.08 V at either temperature. The
+sign-off corners and the crossings run had not shown it, because the first has mismatch only at tt,
+ss_cold and ff_hot and the second no mismatch.
+
+The gap is the rise path of one LO less the fall path of the one before, both started by the same latch
+toggling. Timed stage by stage at boundary 1-2 (phase deck, extracted leaves), the stages after the
+latch moved by a few ps over the corners, and the latch's own skew (its output rising through the PMOS
+writer against the complement falling through the NMOS writer) moved most, as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Latch skew (ps)
+     - NAND and driver (ps)
+     - Gap 1-2 (ps)
+     - Least gap (ps)
+   * - ss, -40 C, 1.32 V
+     - 6.68
+     - 2.33
+     - 9.01
+     - 8.45
+   * - tt, 27 C, 1.2 V
+     - 4.37
+     - 3.35
+     - 7.71
+     - 7.18
+   * - ss, -40 C, 1.08 V
+     - 2.02
+     - 5.83
+     - 7.85
+     - 6.86
+   * - ss, 85 C, 1.08 V
+     - 0.29
+     - 5.99
+     - 6.28
+     - 5.31
+   * - ff, 85 C, 1.32 V
+     - -1.54
+     - 6.72
+     - 5.18
+     - 4.86
+   * - ff, 85 C, 1.08 V
+     - -4.28
+     - 8.20
+     - 3.92
+     - 3.44
+
+Every width change of one device moved ss, 85 C and ss, -40 C alike (within 10 % of each other for
+every device but the keeper NMOS), so no re-centring by width could lift the hot corners without lifting
+ss_cold, whose width has no margin. A longer channel in a rise-path PMOS did separate them. At 0.16 um
+the current of stage 1's PMOS falls more with heat and less with supply than that of the 0.13 um
+devices, so LO rises later when hot at low supply and earlier when cold at high supply. A 0.16 um PMOS
+in the NAND's pull-up, which is in the fall path, did the opposite.
+
+The fix is the stage 1 PMOS at 33 um and 0.16 um (24 um and 0.13 um before), with the latch data NMOS
+at 11.3 um (9.5), the keeper PMOS at 3.95 um (3.6), the final NMOS at 75 um (84) and the shared
+pull-up source XPR at 60 um (70). The last three re-centre tt and ss_cold and pay for the larger gate
+on PH, so the power at tt is 6.967 mW against 6.949 mW before. Widths and scaled device sizes were
+first tried on the extracted netlists of the phase deck at twelve corners, then drawn and extracted.
+The figures below are from signoff sim of the phase deck on the drawn and extracted leaves (least gap
+without mismatch, over the four boundaries).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Before (ps)
+     - After (ps)
+   * - tt, ss_cold, ff_hot
+     - 7.18, 6.86, 4.86
+     - 7.08, 6.91, 6.11
+   * - ff, 85 C, 1.08 V and ss, 85 C, 1.08 V
+     - 3.44, 5.31
+     - 5.77, 6.52
+   * - ss, -40 C, 1.32 V and ss, 85 C, 1.32 V
+     - 8.45, 7.89
+     - 6.55, 6.49
+   * - ff, -40 C, 1.32 V and ff, -40 C, 1.08 V
+     - 4.97, 4.45
+     - 5.22, 5.63
+   * - tt, 85 C, 1.08 V
+     - 4.80
+     - 6.10
+   * - ss with bcs and ff with wcs passives
+     - 7.28, 4.89
+     - 6.98, 6.15
+
+The spread over these twelve corners fell from 5.0 to 1.9 ps. With 16 samples at each of tt, ss_cold,
+ff_hot, the two hot low-supply corners, ss, -40 C, 1.32 V and ff, -40 C at both supplies, no sample
+overlaps. The least gap is 1.37 ps and the least width 235.17 ps, both at ss, 85 C, 1.08 V.
+
+Two earlier sizings were run and left out. The first (stage 1 PMOS 29 um at 0.16 um, latch data NMOS
+10 um, final stage 80 and 63 um) left the gap at tt 9.98 ps on the drawn layout, and re-centred with a
+33 um PMOS and 11.3 um latch NMOS it took 7.02 mW. The
+second (stage 1 PMOS 33 um, latch data NMOS 11.3 um, keeper PMOS 4.1 um, final stage 75 and 59 um, XPR
+70 um) met the 16-sample rows at every corner above at 6.92 mW, but its `make montecarlo` run gave a
+least gap mean less 3 sigma of -0.93 and -3.02 ps at tt and ss_cold, worse than the listed -0.51 and
+-2.10 ps, with the width sigma up by about 5 % at every corner from the weaker final PMOS. Restoring
+the final PMOS to 68 um and narrowing XPR to pay for it gave the present design.
+
+Its `make montecarlo` run gives a least width mean less 3 sigma of 235.96, 234.09 and 238.01 ps and a
+least gap mean less 3 sigma of -0.37, -1.51 and -0.30 ps at tt, ss_cold and ff_hot, against 235.25,
+233.29, 238.82, -0.51, -2.10 and -1.74 ps listed before. The three-sigma goal is still missed (2.12).
+Each change of the netlist gives the mismatch seeds other devices, so a second run of the earlier and
+the present design at tt and ss_cold, with 64 more samples each (signoff sim --seed 1), was pooled with
+the first. Over those 128 samples the present design gives 233.13 ps of width and -0.71 ps of gap at
+ss_cold, against 233.82 and -2.17 ps for the earlier design, and 235.14 and 0.47 ps at tt, against
+235.55 and 0.00 ps.
 
 3. Benches and measurement
 ==========================

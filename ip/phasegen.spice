@@ -15,24 +15,24 @@
 .subckt busnip_phasegen_latch CK CKB CKR D DB X XB NEN VDD VSS
 
 * gated pull-up source
-XPR    M    CKR  VDD  VDD  sg13_lv_pmos  w=70u     l=0.13u ng=47   $ shared by both writers, only one conducts at a time
+XPR    M    CKR  VDD  VDD  sg13_lv_pmos  w=60u     l=0.13u ng=40   $ shared by both writers, only one conducts at a time
 
 * write X from DB
 XPC1   A1   CKB  M    VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22   $ divides 2.6 GHz at ss_cold
 XPD1   X    DB   A1   VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
-XND1   X    DB   B1   VSS  sg13_lv_nmos  w=9.5u    l=0.13u ng=7    $ sets the gap with XNC1, 1 um on both moves ss_cold by about 10 ps
+XND1   X    DB   B1   VSS  sg13_lv_nmos  w=11.3u   l=0.13u ng=7    $ sets the gap with XNC1, 1 um on both moves ss_cold by about 10 ps
 XNC1   B1   CK   NEN  VSS  sg13_lv_nmos  w=10.4u   l=0.13u ng=7    $ wider than XND1, since it lifts the ff_hot gap more for each ps at ss_cold
 
 * write XB from D
 XPC2   A2   CKB  M    VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
 XPD2   XB   D    A2   VDD  sg13_lv_pmos  w=33u     l=0.13u ng=22
-XND2   XB   D    B2   VSS  sg13_lv_nmos  w=9.5u    l=0.13u ng=7
+XND2   XB   D    B2   VSS  sg13_lv_nmos  w=11.3u   l=0.13u ng=7
 XNC2   B2   CK   NEN  VSS  sg13_lv_nmos  w=10.4u   l=0.13u ng=7
 
 * cross-coupled keeper
-XPK1   X    XB   VDD  VDD  sg13_lv_pmos  w=3.6u    l=0.13u ng=4    $ a tenth of the writer, holds the state through a 10 ns hold
+XPK1   X    XB   VDD  VDD  sg13_lv_pmos  w=3.95u   l=0.13u ng=4    $ an eighth of the writer, holds the state through a 10 ns hold
 XNK1   X    XB   VSS  VSS  sg13_lv_nmos  w=1.8u    l=0.13u ng=4
-XPK2   XB   X    VDD  VDD  sg13_lv_pmos  w=3.6u    l=0.13u ng=4
+XPK2   XB   X    VDD  VDD  sg13_lv_pmos  w=3.95u   l=0.13u ng=4
 XNK2   XB   X    VSS  VSS  sg13_lv_nmos  w=1.8u    l=0.13u ng=4
 
 .ends busnip_phasegen_latch

@@ -34,20 +34,20 @@ gives the same figures with the conditions, the trim, the ports and the plots.
 
 | Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.23          | 1.91          | 2.46          | extracted leaves, trimmed code | met |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.76         | 11.35         | 13.16         | extracted leaves, trimmed code | met |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.76         | 58.90         | 59.24         | extracted leaves, trimmed code | met |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 62.93       | 54.71         | 71.94         | extracted leaves, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.99          | 0.77          | 0.76          | model against extracted leaves | met |
-| Phase width                   | 235 to 265 ps  | 242.2 to 242.5 | 242.0 to 242.6 | 244.8 to 245.0 | extracted leaves | met |
-| Phase width, 8 samples        | 235 to 265 ps  | least 238.7   | least 236.6   | least 241.7   | extracted leaves | met      |
-| Phase gap                     | at least 0 ps  | 7.18          | 6.86          | 4.86          | extracted leaves | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 3.27    | least 0.56    | least 1.40    | extracted leaves | met      |
-| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.02          | 0.74          | 1.24          | model, worst of 16 codes | met |
-| Power at tt                   | at most 7 mW   | 6.95          |               |               | extracted leaves | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.46        |               |               | extracted leaves | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.40   | least 11.36   | least 12.25   | extracted leaves | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 5.7           | 1.6           | extracted leaves, code 8 | met |
+| Insertion loss at fs          | at most 4 dB   | 2.24          | 1.92          | 2.42          | extracted leaves, trimmed code | met |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.77         | 11.36         | 13.16         | extracted leaves, trimmed code | met |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.89         | 58.96         | 58.94         | extracted leaves, trimmed code | met |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.04       | 54.78         | 71.56         | extracted leaves, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.84          | 0.75          | 0.89          | model against extracted leaves | met |
+| Phase width                   | 235 to 265 ps  | 242.3 to 242.7 | 242.1 to 242.6 | 243.5 to 243.7 | extracted leaves | met |
+| Phase width, 8 samples        | 235 to 265 ps  | least 239.1   | least 237.9   | least 240.5   | extracted leaves | met      |
+| Phase gap                     | at least 0 ps  | 7.08          | 6.91          | 6.11          | extracted leaves | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 3.51    | least 2.14    | least 2.90    | extracted leaves | met      |
+| Noise figure at fs + 1 MHz    | at most 4 dB   | 1.02          | 0.74          | 1.23          | model, worst of 16 codes | met |
+| Power at tt                   | at most 7 mW   | 6.97          |               |               | extracted leaves | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.49        |               |               | extracted leaves | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.46   | least 11.48   | least 12.25   | extracted leaves | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 5.6           | 1.9           | extracted leaves, code 8 | met |
 | Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.7          | extracted leaves, code 8 | met |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
@@ -55,24 +55,24 @@ The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
-| VX offset, filter             | within 5 mV    | 0.09          | 0.09          | 0.29          | met      |
-| VX offset, tune               | within 5 mV    | 0.25          | 0.17          | 0.32          | met      |
+| VX offset, filter             | within 5 mV    | 0.11          | 0.09          | 0.30          | met      |
+| VX offset, tune               | within 5 mV    | 0.23          | 0.16          | 0.31          | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
-| Switch Ron                    | at most 7.5 ohm | 5.17         | 7.20          | 4.78          | met      |
-| Phase width, clock duty and skew | 235 to 265 ps | 236.22 to 248.41 | 237.07 to 247.52 | 238.79 to 250.73 | met |
-| Phase gap, clock duty and skew | at least 0 ps | 6.91         | 6.72          | 4.46          | met      |
+| Switch Ron                    | at most 7.5 ohm | 5.17         | 7.19          | 4.78          | met      |
+| Phase width, clock duty and skew | 235 to 265 ps | 236.19 to 248.68 | 236.41 to 248.03 | 237.46 to 249.59 | met |
+| Phase gap, clock duty and skew | at least 0 ps | 6.81         | 6.67          | 5.71          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 5.01         | 3.22          | 4.10          | met      |
+| First gap after a clock restart | at least 0 ps | 5.29         | 4.58          | 5.64          | met      |
 | Both LOs high after a restart | 0 ps           | 0             | 0             | 0             | met      |
-| Shortest first pulse after a restart | reported | 220.7        | 211.2         | 230.2         | reported |
-| LO leakage at fs              | reported       | -69.2         | -67.1         | -67.9         | reported |
-| LO leakage at 4 fs            | reported (-47 dBm pending) | -38.8 | -38.1   | -41.8         | reported |
-| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -58.1 to -53.9 |  |          | reported |
+| Shortest first pulse after a restart | reported | 220.9        | 202.5         | 229.0         | reported |
+| LO leakage at fs              | reported       | -68.8         | -68.0         | -69.7         | reported |
+| LO leakage at 4 fs            | reported (-47 dBm pending) | -39.2 | -38.5   | -40.7         | reported |
+| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -53.9 to -50.4 |  |          | reported |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
-| Bandwidth at 0.3 GHz, its own code | 54 to 66 MHz | 58.95 (code 7) | 58.95 (code 4) | 58.95 (code 10) | met |
-| Model agreement at 0.3 GHz    | at most 10 %   | 0.36          | 0.38          | 0.38          | met      |
-| Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 57.99 to 62.31 | 58.75 to 61.58 | 58.67 to 62.79 | met |
+| Bandwidth at 0.3 GHz, its own code | 54 to 66 MHz | 58.97 (code 7) | 59.08 (code 4) | 58.88 (code 10) | met |
+| Model agreement at 0.3 GHz    | at most 10 %   | 0.36          | 0.32          | 0.41          | met      |
+| Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 58.01 to 62.34 | 58.92 to 61.77 | 58.50 to 62.69 | met |
 
 The production trim picks a code at each of 0.3, 0.65 and 1.0 GHz (7, 9 and 10 at tt, 4, 5 and 6 at
 ss_cold, 10, 12 and 14 at ff_hot), and the radio applies the nearest centre's code. The last three rows
@@ -84,28 +84,38 @@ The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late
 stop the clock for 10 ns with both legs low and with both high, and restart it with either leg first.
 The leakage limits are listed in signoff/pending (doc/failures.rst, section 5).
 
+The phase rows at 85 C and 1.08 V, the conditions with the smallest gap, are held with 16 fixed-seed
+samples at ff and at ss in signoff/busnip_hot_low.toml, on the same extracted leaves. The stage 1 PMOS of
+each LO driver is drawn at 0.16 um, which keeps the gap from closing when hot at low supply (doc/failures.rst,
+2.13).
+
+| Row (busnip_hot_low.toml)     | Limit          | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V | Status |
+|-------------------------------|----------------|------------------|------------------|--------|
+| Phase width, 16 samples       | 235 to 265 ps  | least 236.56     | least 235.17     | met    |
+| Phase gap, 16 samples         | at least 0 ps  | least 1.50       | least 1.37       | met    |
+
 The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, outside
 CI, with the phase generator and core extracted and the macro's PH loads). The table gives the range over
 the four phases. The goal of each mean less 3 sigma at or above 235 ps of width and 0 ps of gap is missed
-at every corner and listed in signoff/pending (doc/failures.rst, 2.12). Three of the 64 samples at
-ss_cold and two at ff_hot overlap, by at most 1.07 ps.
+at every corner and listed in signoff/pending (doc/failures.rst, 2.12 and 2.13). Two of the 64 samples at
+ss_cold overlap, by at most 0.07 ps.
 
 | Figure (64 samples)           | tt               | ss_cold          | ff_hot           |
 |-------------------------------|------------------|------------------|------------------|
-| Width mean (ps)               | 242.47 to 242.75 | 242.54 to 242.62 | 244.93 to 245.20 |
-| Width sigma (ps)              | 1.97 to 2.50     | 2.63 to 3.10     | 1.68 to 2.13     |
-| Width mean - 3 sigma, least (ps) | 235.25        | 233.29           | 238.82           |
-| Gap mean (ps)                 | 7.23 to 7.55     | 7.10 to 7.92     | 4.83 to 5.04     |
-| Gap sigma (ps)                | 2.13 to 2.58     | 2.80 to 3.07     | 1.80 to 2.19     |
-| Gap mean - 3 sigma, least (ps) | -0.51           | -2.10            | -1.74            |
-| Least gap of a sample (ps)    | 0.24             | -1.05            | -1.07            |
+| Width mean (ps)               | 241.98 to 243.02 | 241.52 to 243.00 | 243.28 to 244.04 |
+| Width sigma (ps)              | 2.01 to 2.31     | 2.47 to 2.73     | 1.76 to 2.00     |
+| Width mean - 3 sigma, least (ps) | 235.96        | 234.09           | 238.01           |
+| Gap mean (ps)                 | 6.61 to 8.17     | 6.55 to 8.82     | 5.68 to 6.80     |
+| Gap sigma (ps)                | 2.27 to 2.44     | 2.48 to 2.85     | 1.98 to 2.06     |
+| Gap mean - 3 sigma, least (ps) | -0.37           | -1.51            | -0.30            |
+| Least gap of a sample (ps)    | 0.57             | -0.07            | 0.56             |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
 faults of busnip.toml are caught as follows in the same run. decode_wrong_pair and decode_balanced_slip
-(decoders wired against the half-period shift, drawn and extracted again) by phase_overlap at -234.6 and
--240.4 ps. switch_width (a 16 um switch) by switch_ron at 55 to 103 ohm. pullup_gate_ungated (the latch
-pull-up gates tied to their own clock leg in place of HOLD1B) by hold_restart_both_high with 15.4 ps of
+(decoders wired against the half-period shift, drawn and extracted again) by phase_overlap at -233.5 and
+-239.2 ps. switch_width (a 16 um switch) by switch_ron at 55 to 103 ohm. pullup_gate_ungated (the latch
+pull-up gates tied to their own clock leg in place of HOLD1B) by hold_restart_both_high with 17.5 ps of
 both LOs high at ss_cold. bias_swapped_resistor (w and l swapped in the divider's two lower units) by
 layout/bias.py, which refuses unequal divider units, and driver_odd_polarity (the final driver stage fed
 from stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain, both
@@ -130,14 +140,15 @@ noise figure of 6.62 dB, against 1.014 dB without the patch.
 The drawn phase generator (80.3 by 171.8 um, 13,791 um2) passes DRC and LVS in
 signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
 refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
-on each PH, and read 242.36 to 242.68, 241.27 to 241.79 and 244.50 to 244.71 ps at tt, ss_cold and ff_hot
+on each PH, and read 243.43 to 243.73, 242.74 to 243.25 and 243.81 to 244.02 ps at tt, ss_cold and ff_hot
 in the same run.
 
 Each of I, IB, Q and QB is one half's track of one role joined to the other half's track of the next
 role. layout/phasegen.py therefore gives the four roles the same rows, stub lengths and neighbours,
 between two VSS shields, and spreads their jumpers over the latch block. The Metal2 of each transistor
-strip runs only from its bar to the nearest Via1. The latch NMOS are re-centred on this wiring, XND to
-9.5 um and XNC to 10.4 um, because XNC lifts the ff_hot gap more for each ps that it adds at ss_cold.
+strip runs only from its bar to the nearest Via1. The latch NMOS were re-centred on this wiring, with
+XNC at 10.4 um, because XNC lifts the ff_hot gap more for each ps that it adds at ss_cold. XND is
+11.3 um since the gap was flattened over temperature (doc/failures.rst, 2.13).
 The four boundary gaps of the phase bench then agree within 0.35 ps at every corner (doc/failures.rst,
 6.1). A schematic whose Q half is wired otherwise than the shift says, as in the decoder faults, is
 drawn with a Q half of its own on the same tracks.
@@ -201,8 +212,8 @@ with its drawn PH runs and their coupling, meets both of its rows, as given belo
 
 | Figure (ps), extracted macro | Limit       | tt               | ss_cold          | ff_hot           |
 |------------------------------|-------------|------------------|------------------|------------------|
-| LO width                     | 235 to 265  | 242.2 to 243.1   | 241.8 to 243.3   | 244.5 to 245.2   |
-| Least LO gap                 | at least 0  | 6.92             | 6.79             | 4.89             |
+| LO width                     | 235 to 265  | 242.3 to 243.2   | 241.5 to 243.1   | 243.3 to 243.9   |
+| Least LO gap                 | at least 0  | 6.84             | 7.05             | 6.16             |
 ## 4. Files
 
 The sources are arranged as follows.
@@ -237,7 +248,7 @@ The sources are arranged as follows.
 | model/busnip_model.py     | LPTV model from the adjoint network, and the whole switched network at VX |
 | model/inputs.py           | block simulations at the corner and at each centre that give the model its inputs |
 | model/trim.py             | production trim: the code nearest 60 MHz at each centre from gains at fs and fs +/- 30 MHz |
-| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_bias.toml (drawn divider and Cc), busnip_phasegen.toml (drawn phase generator), busnip_macro.toml (assembled macro), the locked limits and the pending list |
+| signoff/                  | busnip.toml (filter), busnip_core.toml (drawn core), busnip_bias.toml (drawn divider and Cc), busnip_phasegen.toml (drawn phase generator), busnip_macro.toml (assembled macro), busnip_hot_low.toml (phase rows at 85 C and 1.08 V with mismatch), busnip.leaves.toml (the drawn leaves that busnip.toml and busnip_hot_low.toml share), the locked limits and the pending list |
 | tests/                    | tests of the measurement code, and the planted faults             |
 | doc/datasheet.rst         | datasheet, with plots generated by doc/plots.py                   |
 | doc/design_review.rst     | findings against the plan and the run that covers each            |
@@ -357,23 +368,22 @@ moved its VX offset by 0.038 mV, and was not kept.
 ## 6. Crossings
 
 `make crossings` ran each block's shortest bench once at the crossings of the specification's ranges, on
-the extracted core with the phase generator and the bias divider as schematics. The table gives the worst
-figure of each bench.
+the three extracted leaves. The table gives the worst figure of each bench.
 
 | Row                      | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V | ss, bcs, -40 C, 1.08 V | ff, wcs, 85 C, 1.32 V |
 |--------------------------|-------------------|------------------|------------------|------------------------|-----------------------|
-| phase width (ps)         | 240.9             | 246.0            | 242.3            | 240.5                  | 245.1                 |
-| phase gap (ps)           | 9.13              | 4.02             | 7.68             | 9.50                   | 4.88                  |
+| phase width (ps)         | 242.8             | 243.7            | 242.5            | 242.1                  | 243.4                 |
+| phase gap (ps)           | 6.55              | 5.77             | 6.52             | 6.98                   | 6.15                  |
 | both LOs high (ps)       | 0                 | 0                | 0                | 0                      | 0                     |
 | C(0)/C(8)                | 0.705             | 0.708            | 0.705            | 0.708                  | 0.705                 |
 | C(15)/C(8)               | 1.254             | 1.251            | 1.254            | 1.251                  | 1.254                 |
-| VX_DC (V)                | 0.1657            | 0.1357           | 0.1355           | 0.1357                 | 0.1661                |
-| bias current (uA)        | 7.66              | 7.50             | 6.14             | 7.66                   | 7.50                  |
-| switch Ron (ohm)         | 4.29              | 6.33             | 7.85             | 7.24                   | 4.78                  |
+| VX_DC (V)                | 0.1650            | 0.1351           | 0.1350           | 0.1350                 | 0.1654                |
+| bias current (uA)        | 7.66              | 7.50             | 6.15             | 7.65                   | 7.51                  |
+| switch Ron (ohm)         | 4.29              | 6.32             | 7.82             | 7.20                   | 4.78                  |
 
 Every block works at every crossing. The switch misses its 7.5 ohm block budget at ss, 85 C and 1.08 V
-with 7.85 ohm, which is listed in signoff/pending. The locked corners meet it, and the whole filter
-bench at that crossing meets every filter row: trim code 6, insertion loss 2.01 dB, rejection 11.04 dB,
-bandwidth 59.29 MHz and model error 0.48 % (`signoff sim benches/crossings.toml filter --corner
-ss_hot_low`). On the schematic core the nominal gap had fallen to 3.35 ps at ff, 85 C and 1.08 V, under the
-driver's 4 ps budget; on the extracted core it is 4.02 ps.
+with 7.82 ohm, which is listed in signoff/pending. The locked corners meet it, and the whole filter
+bench at that crossing meets every filter row: trim code 6, insertion loss 1.95 dB, rejection 11.07 dB,
+bandwidth 58.99 MHz and model error 0.77 % (`signoff sim benches/crossings.toml filter
+--corner ss_hot_low`). The phase rows at ff and ss, 85 C, 1.08 V are also held with 16 mismatch samples
+in busnip_hot_low.toml (section 1).
