@@ -46,15 +46,11 @@ let im = 2 * mean(rf * sin(w * t))
 let leak = 10 * log10((re * re + im * im) / 100 / 1e-3)
 echo "lo_leak_4fs_dbm = $&leak"
 
-* clock input power and capacitance
-* The capacitance is the one that takes the same CV^2 f from both legs.
+* power absorbed at the clock pins
 let pin = (v(clk2p) * (v(ckp) - v(clk2p)) + v(clk2n) * (v(ckn) - v(clk2n))) / 50
 let power = mean(pin[0, count - 2])
 let powermw = power * 1e3
-let supply = 2 * $halfsupply
-let cin = power / (2 * supply * supply * 2e9) * 1e15
 echo "clk_power_mw = $&powermw"
-echo "clk_cin_ff = $&cin"
 
 * VX level
 let vxdc = mean(v(vx)[0, count - 2])

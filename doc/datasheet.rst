@@ -25,6 +25,8 @@ drivers and the banks form the drawn core (doc/layout.png).
 Every figure below names its source. "Extracted leaves" means a simulation with the core, the phase
 generator and the bias divider drawn and extracted for capacitance, 0.68 ohm of computed path resistance
 in series with the core, and the top level's wire loads computed from the drawn macro (section 10).
+The top level leaves out the 254 fF from Cc's bottom plate to substrate at VX that the drawn macro holds,
+so the drawn macro's insertion loss at fs is higher than these figures.
 "Extracted core" means an earlier revision with only the core drawn and extracted and the phase generator
 and divider as schematics. "Model" means the LPTV model (model/busnip_model.py) fed by block simulations
 of the extracted leaves at the same corner. The sweeps of `make sweeps` (the code table, the curves and
@@ -72,6 +74,13 @@ loads VX with 100 fF and drives each clock leg from a pulse source with 30 ps 10
 +----------------------+----------------------+---------------------------------------------------+
 | CLK2N skew           | -5 to +5 ps          | clock rows at both ends, every corner (section 8) |
 +----------------------+----------------------+---------------------------------------------------+
+| CLK2 edges           | a 30 ps 10-90 %      | every bench                                       |
+|                      | source behind 50 ohm |                                                   |
+|                      | on each leg          |                                                   |
++----------------------+----------------------+---------------------------------------------------+
+
+Slower clock edges are not covered, and a 100 ps source behind 50 ohm makes adjacent LOs overlap at
+ss_cold.
 
 4. Performance
 ==============
@@ -162,6 +171,9 @@ and blocker with curve = 1). The crossings of 1 dB are given below.
 +----------------------------------------+----------+----------+----------+
 | Blocker 1 dB desensitisation (dBm)     | 14.88    | 15.62    | 13.11    |
 +----------------------------------------+----------+----------+----------+
+
+These are compression points, not operating levels: near the in-band P1dB the switches exceed the kit's
+1.5 V maximum drain-source voltage.
 
 .. image:: linearity.png
 
@@ -302,15 +314,15 @@ The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.97 mW on the extr
 macro's top wire loads (power bench, sign-off run). A run of the same bench at tt on the earlier revision
 with the phase generator as a schematic, its supply split by block, gave 2.74 mW for the phase generator,
 0.74 mW of it in the gates that open the latch pull-ups at 2 fs. The clock sources deliver a further
-power into CLK2P and CLK2N, which the power row does not count. It is given below with the capacitance of
-each leg that takes the same C V^2 f (ports bench, sign-off run, extracted leaves).
+power into CLK2P and CLK2N, which the power row does not count. It is given below (ports bench, sign-off
+run, extracted leaves). A clock driver also charges the gate capacitance of the pins each cycle, which
+this figure leaves out.
 
 +-------------------------------+----------+----------+----------+
 | Figure                        | tt       | ss_cold  | ff_hot   |
 +===============================+==========+==========+==========+
-| Clock input power (mW)        | 0.149    | 0.107    | 0.190    |
-+-------------------------------+----------+----------+----------+
-| CLK2 input capacitance (fF)   | 25.6     | 22.3     | 27.0     |
+| Power absorbed at the clock   | 0.149    | 0.107    | 0.190    |
+| pins (mW)                     |          |          |          |
 +-------------------------------+----------+----------+----------+
 | VX_DC (V)                     | 0.150    | 0.135    | 0.165    |
 +-------------------------------+----------+----------+----------+

@@ -257,3 +257,9 @@ marked open.
      - At 85 C and 1.08 V adjacent LOs overlapped in 7 and 2 of 16 samples (ff, ss).
      - Stage 1 PMOS at 0.16 um delays the LO rise when hot (doc/failures.rst, 2.13).
      - busnip_hot_low.toml, 16 samples at ff and ss. Met.
+   * - DR28
+     - moderate
+     - The datasheet gave a clock-pin capacitance ten times low and no clock edge rate, VX substrate load
+       or drain-source limit.
+     - Capacitance withdrawn, and the other three stated.
+     - doc/datasheet.rst, sections 1, 3, 4.4 and 6. Met.

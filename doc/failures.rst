@@ -191,7 +191,7 @@ NMOS, which together set the running gaps to 7.97, 6.93 and 5.78 ps at tt, ss_co
 of 2.2 ps where it was 4.3 ps. Every restart now keeps both LOs apart at every corner, and the least
 first gap is 1.16 ps (ss_cold, restart from both legs low with CLK2P first), with no first pulse under
 216 ps. The gates that toggle at 2 fs raised the power at tt from 6.33 to 6.82 mW, and the clock legs
-now carry 33 fF each at tt where they carried 16 fF. The figures are from signoff sim of the hold (at a
+now drive the wider HOLD1B pull-ups and the pull-up gates as well. The figures are from signoff sim of the hold (at a
 2 ps step limit), phase and power benches with the schematic phase generator and the extracted core.
 
 2.12 Phase rows short of three sigma

@@ -51,6 +51,9 @@ gives the same figures with the conditions, the trim, the ports and the plots.
 | Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.7          | extracted leaves, code 8 | met |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
+The top level leaves out the 254 fF from Cc's bottom plate to substrate at VX that the drawn macro holds,
+so the drawn macro's insertion loss at fs is higher than the table's.
+
 The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
