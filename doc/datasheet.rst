@@ -456,15 +456,15 @@ joined on Metal5 (VX) and the top plates on a TopMetal2 grid (RFIN). Both pass D
 busnip_bias.toml, where the extracted divider gives VX_DC of 0.135, 0.150 and 0.165 V at ss_cold, tt and
 ff_hot.
 
-The phase generator (busnip_phasegen, 13,791 um2) has its I latch drawn in one column and mirrored for
+The phase generator (busnip_phasegen, 13,848 um2) has its I latch drawn in one column and mirrored for
 the Q latch, with the shared gates split between the halves, I, IB, Q and QB on tracks of equal rows and
 neighbours between VSS shields, and the four decoder NANDs on equal output tracks. It passes DRC and LVS
 in busnip_phasegen.toml.
 
-The macro (busnip, 586.4 x 897.4 um, 526,229 um2) places the phase generator below the core, Cc above it
+The macro (busnip, 586.4 x 898.1 um, 526,646 um2) places the phase generator below the core, Cc above it
 and the divider beside the VX trunk, which runs on TopMetal2 from Cc's bottom plate to the core centre.
 The core is turned by 180 degrees, so that the four PH runs climb its middle to the driver inputs, each
-447 um long and of equal length, with 26.6 to 27.3 fF to substrate, which ip/busnip.spice takes rounded
+445.5 um long and of equal length, with 26.5 to 27.2 fF to substrate, which ip/busnip.spice takes rounded
 up. On the extracted macro the phase widths are 241.8 to 245.2 ps and the least gap 4.89 ps over the
 three corners (busnip_macro.toml, sign-off run). The macro passes DRC and LVS in busnip_macro.toml, and
 its LEF abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. The banks' ring

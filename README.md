@@ -140,7 +140,7 @@ ramp settles at the .op value of VX to 0.1 uV. On a copy of the project with the
 and bias_swapped_resistor applied, `signoff sim signoff/busnip.toml model --corner tt --samples 0` read a
 noise figure of 6.62 dB, against 1.014 dB without the patch.
 
-The drawn phase generator (80.3 by 171.8 um, 13,791 um2) passes DRC and LVS in
+The drawn phase generator (80.3 by 172.5 um, 13,848 um2) passes DRC and LVS in
 signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
 refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
 on each PH, and read 243.43 to 243.73, 242.74 to 243.25 and 243.81 to 244.02 ps at tt, ss_cold and ff_hot
@@ -190,14 +190,14 @@ The macro is assembled by layout/macro.py from the four leaf layouts in `make la
 generator below the core, Cc above it and the divider beside the VX trunk. The core is placed turned by
 180 degrees, so that the PH runs climb the middle of the core to the driver inputs. The same script
 writes the LEF abstract build/lef/busnip.lef, which holds every port of .subckt busnip as a pin on its
-metal and obstructions over the rest of the area. The macro measures 586.4 by 897.4 um (526,229 um2).
+metal and obstructions over the rest of the area. The macro measures 586.4 by 898.1 um (526,646 um2).
 Its top wires and their loads to substrate, printed by the script from the drawn area and perimeter, are
 listed below. ip/busnip.spice takes these loads rounded up (27, 27, 28 and 28 fF on PH1 to PH4, 56 fF on
 VX and 6 fF on RFIN).
 
 | Net      | Drawn                                                                  | Load (fF)              |
 |----------|------------------------------------------------------------------------|------------------------|
-| PH1..PH4 | 447 um each, 0.3 um wide on Metal2 to Metal5, of equal length           | 26.6, 26.6, 27.3, 27.3 |
+| PH1..PH4 | 445.5 um each, 0.3 um wide on Metal2 to Metal5, of equal length         | 26.5, 26.5, 27.2, 27.2 |
 | VX       | TopMetal2 trunk from Cc's bottom plate to the core centre, divider tap and pin | 55.4           |
 | RFIN     | TopMetal2 from the middle of Cc's top plate grid to the top edge        | 5.6                    |
 
