@@ -191,9 +191,10 @@ marked open.
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 116.2 CPU minutes in the last fresh-clone run, with the three
-       leaves extracted in busnip.toml, the macro signed off and the trim at three centres (132.7 to
-       145.5 in earlier runs on a shared machine). Met.
+     - The CPU time that .ci/run prints, 130.8 CPU minutes in the last fresh-clone run, with the three
+       leaves extracted in busnip.toml, the macro signed off, the trim at three centres and the 16-sample
+       phase rows at 85 C and 1.08 V (116.2 before those rows, 132.7 to 145.5 in earlier runs on a shared
+       machine). Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -224,9 +225,9 @@ marked open.
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 116.2 CPU minutes in the last fresh-clone run, within 150 and
-       the 120 aimed at, after the tune bench's tolerance was raised and the phase deck shortened
-       (README.md, section 5). Runs on a shared machine took up to 145.5. Met.
+     - The CPU time that .ci/run prints, 130.8 CPU minutes in the last fresh-clone run, within 150 but
+       over the 120 aimed at. The rows at 85 C and 1.08 V cost 4.1 of it. The tune bench's tolerance was
+       raised and the phase deck shortened earlier (README.md, section 5). Met.
    * - DR23
      - serious
      - With EN joining the clock hold, the hold gates still see CLK2 and draw 0.29 mW at tt while the

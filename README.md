@@ -335,10 +335,14 @@ largest change of any figure at any corner.
 | blocker | 1237         | 485         | 61 % | b1db_dbm +0.002 dB (ff_hot)                                    |
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
-The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the five configurations
-and every fault) took 1279 s on 8 cores and 116.2 CPU minutes on this revision, with nothing else on the
-machine, within the 150 minutes that CI is held to and the 120 aimed at. Every configuration ended SIGNOFF
-PASS. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7 and 145.5 CPU minutes on
+The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the six configurations
+and every fault) took 1459 s on 8 cores and 130.8 CPU minutes on this revision, with nothing else on the
+machine, within the 150 minutes that CI is held to but over the 120 aimed at. Every configuration ended
+SIGNOFF PASS. busnip_hot_low.toml, which runs the phase deck 32 times, took 4.1 CPU minutes when run alone
+(`signoff run signoff/busnip_hot_low.toml -j 8`, 39 s). The revision before it, with the earlier LO
+driver and five configurations, took 1279 s and 116.2 CPU minutes in the same kind of run. The rest of
+the rise was not attributed to a bench, because the earlier revision was not run again on the same
+machine. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7 and 145.5 CPU minutes on
 the drawn macro and 128.5 with the trim at three centres added, so the CPU time rises with the load of
 the machine by more than the trim adds. busnip.toml took 1094 s of the first of those runs, and the four
 configurations of the drawn leaves and the macro 151 s together. The same run took 104.1 CPU minutes with
