@@ -191,8 +191,9 @@ NMOS, which together set the running gaps to 7.97, 6.93 and 5.78 ps at tt, ss_co
 of 2.2 ps where it was 4.3 ps. Every restart now keeps both LOs apart at every corner, and the least
 first gap is 1.16 ps (ss_cold, restart from both legs low with CLK2P first), with no first pulse under
 216 ps. The gates that toggle at 2 fs raised the power at tt from 6.33 to 6.82 mW, and the clock legs
-now drive the wider HOLD1B pull-ups and the pull-up gates as well. The figures are from signoff sim of the hold (at a
-2 ps step limit), phase and power benches with the schematic phase generator and the extracted core.
+now drive the wider HOLD1B pull-ups and the pull-up gates as well. The figures are from signoff sim of
+the hold (at a 2 ps step limit), phase and power benches with the schematic phase generator and the
+extracted core.
 
 2.12 Phase rows short of three sigma
 ------------------------------------
@@ -291,7 +292,7 @@ present design are given in 2.13.
 With 16 fixed-seed samples of the phase bench at ff, 85 C, 1.08 V (ff_hot_low) and at ss, 85 C, 1.08 V
 (ss_hot_low), on the extracted leaves with the macro's PH loads, 7 and 2 of the 16 samples overlapped,
 by up to 1.25 and 1.05 ps. Without mismatch the least gap was 3.44 and 5.31 ps there, against 6.86 ps at
-ss_cold and 7.18 ps at tt, while the gap sigma is 2.7 to 3.3 ps at 1.08 V at either temperature. The
+ss_cold and 7.18 ps at tt, while the gap sigma is 2.5 to 3.3 ps at 1.08 V at either temperature. The
 sign-off corners and the crossings run had not shown it, because the first has mismatch only at tt,
 ss_cold and ff_hot and the second no mismatch.
 
