@@ -23,14 +23,17 @@ XRPATH   VX VXC  Rparasitic  R=0.68
 
 * wire loads of the assembled macro
 * layout/macro.py computes each top wire's capacitance to substrate from its
-* drawn area and perimeter: 55.4 fF on VX, 5.6 fF on RFIN, and 26.6 fF on PH1
-* and PH2 and 27.3 fF on PH3 and PH4, whose runs are 447 um long. The values
-* below are those figures rounded up.
+* drawn area and perimeter: 55.4 fF on VX and 5.6 fF on RFIN, taken here
+* rounded up. Over the core the 447 um PH runs also couple to the metal below
+* them, which that figure leaves out, so each PH takes its load in the
+* extracted macro (build/extracted/busnip.spice) less the phase generator's
+* and the core's own extracted load on that net: 33.4 fF on PH1 and PH2 and
+* 32.6 fF on PH3 and PH4, rounded up.
 XWVX     VX   VSS  cparasitic  c=56f
 XWRF     RFIN VSS  cparasitic  c=6f
-XWPH1    PH1  VSS  cparasitic  c=27f
-XWPH2    PH2  VSS  cparasitic  c=27f
-XWPH3    PH3  VSS  cparasitic  c=28f
-XWPH4    PH4  VSS  cparasitic  c=28f
+XWPH1    PH1  VSS  cparasitic  c=34f
+XWPH2    PH2  VSS  cparasitic  c=34f
+XWPH3    PH3  VSS  cparasitic  c=33f
+XWPH4    PH4  VSS  cparasitic  c=33f
 
 .ends busnip
