@@ -24,15 +24,15 @@ drivers and the banks form the drawn core (doc/layout.png).
 
 Every figure below names its source. "Extracted leaves" means a simulation with the core, the phase
 generator and the bias divider drawn and extracted for capacitance, 0.68 ohm of computed path resistance
-in series with the core, and the top level's wire loads computed from the drawn macro (section 10).
-The top level leaves out the 254 fF from Cc's bottom plate to substrate at VX that the drawn macro holds,
-so the drawn macro's insertion loss at fs is higher than these figures.
-"Extracted core" means an earlier revision with only the core drawn and extracted and the phase generator
-and divider as schematics. "Model" means the LPTV model (model/busnip_model.py) fed by block simulations
-of the extracted leaves at the same corner. The sweeps of `make sweeps` (the code table, the curves and
-the plots) were run on an extracted core, before the phase generator's pull-ups were gated by the clock
-legs for the restart (doc/failures.rst, 2.11). The rows of the sign-off run, the restart, the power and
-the mismatch statistics below are from the present revision.
+in series with the core, the VX and RFIN wire loads computed from the drawn macro, and each PH at its
+load in the extracted macro (section 10). The top level leaves out the 254 fF from Cc's bottom plate to
+substrate at VX that the drawn macro holds, so the drawn macro's insertion loss at fs is higher than
+these figures. "Extracted core" means an earlier revision with only the core drawn and extracted and the
+phase generator and divider as schematics. "Model" means the LPTV model (model/busnip_model.py) fed by
+block simulations of the extracted leaves at the same corner. The sweeps of `make sweeps` (the code
+table, the curves and the plots) were run on an extracted core, before the phase generator's pull-ups
+were gated by the clock legs for the restart (doc/failures.rst, 2.11). The rows of the sign-off run, the
+restart, the power and the mismatch statistics below are from the present revision.
 
 2. Ports
 ========
@@ -95,35 +95,37 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | Row                                  | Limit           | tt       | ss_cold  | ff_hot   |
 +======================================+=================+==========+==========+==========+
-| Insertion loss at fs (dB)            | at most 4       | 2.24     | 1.92     | 2.42     |
+| Insertion loss at fs (dB)            | at most 4       | 2.25     | 1.94     | 2.42     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.77    | 11.36    | 13.16    |
+| Rejection at fs + 200 MHz (dB)       | at least 10     | 12.77    | 11.35    | 13.16    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.89    | 58.96    | 58.94    |
+| -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.92    | 59.05    | 58.93    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.04    | 54.78    | 71.56    |
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.10    | 54.97    | 71.55    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Model bandwidth error (%)            | at most 10      | 0.84     | 0.75     | 0.89     |
+| Model bandwidth error (%)            | at most 10      | 0.82     | 0.58     | 0.91     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width, least (ps)              | 235 to 265      | 242.3    | 242.1    | 243.5    |
+| Phase width, least (ps)              | 235 to 265      | 242.5    | 242.0    | 243.5    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase width, 8 samples (ps)          | 235 to 265      | 239.1    | 237.9    | 240.5    |
+| Phase width, 8 samples (ps)          | 235 to 265      | 239.2    | 237.5    | 240.4    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap (ps)                       | at least 0      | 7.08     | 6.91     | 6.11     |
+| Phase gap (ps)                       | at least 0      | 7.07     | 7.28     | 6.17     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap, 8 samples (ps)            | at least 0      | 3.51     | 2.14     | 2.90     |
+| Phase gap, 8 samples (ps)            | at least 0      | 1.64     | 2.73     | 0.98     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Noise figure, model (dB)             | at most 4       | 1.02     | 0.74     | 1.23     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Power at tt (mW)                     | at most 7       | 6.97     |          |          |
+| Power at tt (mW)                     | at most 7       | 6.96     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.49    |          |          |
+| Power at tt, code 10 (mW)            | at most 7       | 6.97     |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Selectivity, 3 samples (dB)          | at least 10     | 12.46    | 11.48    | 12.25    |
+| Selectivity at 0.3 to 1 GHz, tt (dB) | at least 10     | 12.47    |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
-| In-band P1dB (dBm)                   | at least -5     | 7.4      | 5.6      | 1.9      |
+| Selectivity, 3 samples (dB)          | at least 10     | 12.44    | 11.43    | 12.25    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.7     | 15.4     | 12.7     |
+| In-band P1dB (dBm)                   | at least -5     | 7.5      | 5.7      | 2.0      |
++--------------------------------------+-----------------+----------+----------+----------+
+| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.8     | 15.4     | 12.7     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Core area (um2)                      | reported        | 291,480  |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -148,8 +150,8 @@ The noise figure is an estimate from the model, since ngspice has no periodic no
 devices are silent in transient. It is the spot noise figure at VX for a 50 ohm source at 290 K, with every
 resistance of the IP at the corner temperature, taken from the whole switched network with the noise of
 the source, of each path's resistance, of the bank leakage and of the bias divider folded from every
-harmonic up to 96 fs. At fs + 1 MHz it lies between 1.00 and 1.02 dB at tt, 0.73 and 0.74 dB at ss_cold,
-and 1.23 and 1.24 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
+harmonic up to 96 fs. At fs + 1 MHz it lies between 1.01 and 1.02 dB at tt, 0.73 and 0.74 dB at ss_cold,
+and 1.21 and 1.23 dB at ff_hot over the 16 codes (model bench, sign-off run). Folding of the source's own
 noise from 3 fs, 5 fs and above sets most of it, since the ideal 4-path filter gives 0.91 dB. A higher
 switch resistance and a longer dead time lower the figure at VX, because VX then follows the source more
 closely, at the cost of rejection, which is why ss_cold reads lowest. doc/noise_figure.png gives the figure
@@ -190,11 +192,11 @@ extracted leaves then give are listed below (filter bench, sign-off run).
 +----------+------+--------------------------+-----------------------+-------------------+
 | Corner   | Code | Bandwidth, extracted     | Bandwidth, model      | Code 8, extracted |
 +==========+======+==========================+=======================+===================+
-| tt       | 10   | 58.76 MHz                | 59.34 MHz             | 62.93 MHz         |
+| tt       | 10   | 58.92 MHz                | 59.41 MHz             | 63.10 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
-| ss_cold  | 6    | 58.90 MHz                | 59.36 MHz             | 54.71 MHz         |
+| ss_cold  | 6    | 59.05 MHz                | 59.40 MHz             | 54.97 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
-| ff_hot   | 14   | 59.24 MHz                | 59.69 MHz             | 71.94 MHz         |
+| ff_hot   | 14   | 58.93 MHz                | 59.47 MHz             | 71.55 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
 
 Both bandwidths come from the same quadratic fit of 1/G^2 over fs, fs +/- 10 MHz and fs +/- 30 MHz, the
@@ -271,11 +273,11 @@ figures to 54 to 66 MHz.
 +----------+---------+---------------+----------+---------------+---------+
 | Corner   | 0.3 GHz | 0.475 GHz     | 0.65 GHz | 0.825 GHz     | 1.0 GHz |
 +==========+=========+===============+==========+===============+=========+
-| tt       | 59.02   | 62.31, 57.99  | 59.41    | 60.55, 58.55  | 59.34   |
+| tt       | 59.04   | 62.35, 58.03  | 59.47    | 60.61, 58.61  | 59.41   |
 +----------+---------+---------------+----------+---------------+---------+
-| ss_cold  | 59.13   | 61.58, 59.31  | 60.21    | 61.00, 58.75  | 59.36   |
+| ss_cold  | 59.24   | 61.81, 59.52  | 60.53    | 61.21, 58.94  | 59.40   |
 +----------+---------+---------------+----------+---------------+---------+
-| ff_hot   | 58.99   | 62.79, 58.88  | 60.73    | 62.21, 58.67  | 59.69   |
+| ff_hot   | 58.94   | 62.69, 58.79  | 60.59    | 62.03, 58.50  | 59.47   |
 +----------+---------+---------------+----------+---------------+---------+
 
 Between the simulated centres the model keeps the conduction window's edges and dead time in time,
@@ -293,11 +295,11 @@ repeated for comparison.
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
 | Corner   | Code | 0.3 GHz, extracted | Model     | Error (%) | 1 GHz, extracted   | Model     | Error (%) |
 +==========+======+====================+===========+===========+====================+===========+===========+
-| tt       | 7    | 58.95 MHz          | 59.17 MHz | 0.36      | 58.76 MHz          | 59.34 MHz | 0.99      |
+| tt       | 7    | 58.96 MHz          | 59.19 MHz | 0.38      | 58.92 MHz          | 59.41 MHz | 0.82      |
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
-| ss_cold  | 4    | 58.95 MHz          | 59.17 MHz | 0.38      | 58.90 MHz          | 59.36 MHz | 0.77      |
+| ss_cold  | 4    | 59.08 MHz          | 59.29 MHz | 0.36      | 59.05 MHz          | 59.40 MHz | 0.58      |
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
-| ff_hot   | 10   | 58.95 MHz          | 59.17 MHz | 0.38      | 59.24 MHz          | 59.69 MHz | 0.76      |
+| ff_hot   | 10   | 58.87 MHz          | 59.12 MHz | 0.42      | 58.93 MHz          | 59.47 MHz | 0.91      |
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
 
 The code column is the 0.3 GHz code, and the 1 GHz figures are at the 1.0 GHz codes of the first table.
@@ -310,18 +312,18 @@ gives the model's bandwidth against the centre at the code applied there, with t
 6. Power and clock input
 ========================
 
-The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.97 mW on the extracted leaves with the
-macro's top wire loads (power bench, sign-off run). A run of the same bench at tt on the earlier revision
-with the phase generator as a schematic, its supply split by block, gave 2.74 mW for the phase generator,
-0.74 mW of it in the gates that open the latch pull-ups at 2 fs. The clock sources deliver a further
-power into CLK2P and CLK2N, which the power row does not count. It is given below (ports bench, sign-off
-run, extracted leaves). A clock driver also charges the gate capacitance of the pins each cycle, which
-this figure leaves out.
+The supply power at tt, 1.2 V and 27 C with CLK2 at 2 GHz is 6.96 mW at code 8 and 6.97 mW at code 10,
+the code that the production trim picks for 1 GHz at tt, on the extracted leaves with each PH at its load
+in the extracted macro (power bench, sign-off run). A scratch copy of the same bench at tt and code 10,
+with each block's supply split out, gave 2.98 mW for the phase generator, which charges the PH nets, and
+3.98 mW for the core. The clock sources deliver a further power into CLK2P and CLK2N, which the power row
+does not count. It is given below (ports bench, sign-off run, extracted leaves). A clock driver also
+charges the gate capacitance of the pins each cycle, which this figure leaves out.
 
 +-------------------------------+----------+----------+----------+
 | Figure                        | tt       | ss_cold  | ff_hot   |
 +===============================+==========+==========+==========+
-| Power absorbed at the clock   | 0.149    | 0.107    | 0.190    |
+| Power absorbed at the clock   | 0.148    | 0.106    | 0.190    |
 | pins (mW)                     |          |          |          |
 +-------------------------------+----------+----------+----------+
 | VX_DC (V)                     | 0.150    | 0.135    | 0.165    |
@@ -337,13 +339,13 @@ adds a component at fs, which the three fixed-seed samples at tt show.
 +--------------------------------------+-------------------+----------+----------+
 | Figure                               | tt                | ss_cold  | ff_hot   |
 +======================================+===================+==========+==========+
-| At fs (dBm)                          | -68.8             | -68.0    | -69.7    |
+| At fs (dBm)                          | -66.7             | -66.1    | -67.5    |
 +--------------------------------------+-------------------+----------+----------+
-| At fs, 3 mismatch samples (dBm)      | -53.9 to -50.4    |          |          |
+| At fs, 3 mismatch samples (dBm)      | -67.4 to -55.7    |          |          |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs (dBm)                        | -39.2             | -38.5    | -40.7    |
+| At 4 fs (dBm)                        | -39.3             | -38.5    | -40.8    |
 +--------------------------------------+-------------------+----------+----------+
-| At 4 fs, 3 mismatch samples (dBm)    | -39.1 to -38.8    |          |          |
+| At 4 fs, 3 mismatch samples (dBm)    | -39.0 to -38.6    |          |          |
 +--------------------------------------+-------------------+----------+----------+
 
 The customary receiver limits of -47 dBm above 1 GHz and -57 dBm below it are not met. Each LO edge puts
@@ -360,8 +362,8 @@ section 5).
 The four LO phases at the switch gates at tt on the extracted core are shown in doc/lo_phases.png (ports
 bench, `make sweeps`). Each is high for a quarter period less the gap, and adjacent phases are never
 above half supply together. The gap is set by the weak pull-up of each driver's final stage. The first
-stage's PMOS is drawn at 0.16 um, which keeps the gap nearly equal over temperature and supply (5.2 to
-7.1 ps without mismatch over twelve combinations of process, supply, temperature and passives).
+stage's PMOS is drawn at 0.16 um, which keeps the gap nearly equal over temperature and supply (5.3 to
+7.3 ps without mismatch over twelve combinations of process, supply, temperature and passives).
 
 .. image:: lo_phases.png
 
@@ -374,45 +376,49 @@ combinations are given below (clock bench, sign-off run, extracted leaves).
 +--------------------------------------+------------------+------------------+------------------+
 | Figure                               | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Phase width (ps)                     | 236.19 to 248.68 | 236.41 to 248.03 | 237.46 to 249.59 |
+| Phase width (ps)                     | 236.35 to 248.78 | 236.17 to 248.01 | 237.47 to 249.62 |
 +--------------------------------------+------------------+------------------+------------------+
-| Least phase gap (ps)                 | 6.81             | 6.67             | 5.71             |
+| Least phase gap (ps)                 | 6.80             | 7.02             | 5.78             |
 +--------------------------------------+------------------+------------------+------------------+
 
 With mismatch, the widths and gaps spread as given below, over 64 fixed-seed samples of the phase bench
-at 50 % duty (`make montecarlo`, phase generator and core extracted, the macro's PH loads). Each figure
-is the range over the four phases. The locked rows take samples 1 to 8 and are met. The goal of a mean
-less 3 sigma at or above 235 ps of width and 0 ps of gap is missed at every corner, and two samples at
-ss_cold overlap by at most 0.07 ps (doc/failures.rst, 2.12 and 2.13).
+at 50 % duty (`make montecarlo`, phase generator and core extracted, each PH at its drawn load). Each
+figure is the range over the four phases. The locked rows take samples 1 to 8 and are met. The goal of a
+mean less 3 sigma at or above 235 ps of width and 0 ps of gap is missed at every corner, and one sample
+at ss_cold overlaps, by 0.45 ps (doc/failures.rst, 2.12 to 2.14).
 
 +--------------------------------------+------------------+------------------+------------------+
 | Figure (64 samples)                  | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Width mean (ps)                      | 241.98 to 243.02 | 241.52 to 243.00 | 243.28 to 244.04 |
+| Width mean (ps)                      | 242.09 to 243.19 | 241.38 to 243.03 | 243.18 to 244.12 |
 +--------------------------------------+------------------+------------------+------------------+
-| Width sigma (ps)                     | 2.01 to 2.31     | 2.47 to 2.73     | 1.76 to 2.00     |
+| Width sigma (ps)                     | 2.01 to 2.44     | 2.61 to 2.98     | 1.75 to 2.08     |
 +--------------------------------------+------------------+------------------+------------------+
-| Width mean - 3 sigma, least (ps)     | 235.96           | 234.09           | 238.01           |
+| Width mean - 3 sigma, least (ps)     | 235.86           | 233.54           | 237.88           |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean (ps)                        | 6.61 to 8.17     | 6.55 to 8.82     | 5.68 to 6.80     |
+| Gap mean (ps)                        | 6.94 to 7.36     | 7.16 to 7.83     | 6.01 to 6.41     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap sigma (ps)                       | 2.27 to 2.44     | 2.48 to 2.85     | 1.98 to 2.06     |
+| Gap sigma (ps)                       | 2.28 to 2.48     | 2.63 to 2.96     | 1.90 to 2.11     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean - 3 sigma, least (ps)       | -0.37            | -1.51            | -0.30            |
+| Gap mean - 3 sigma, least (ps)       | -0.50            | -1.72            | -0.32            |
 +--------------------------------------+------------------+------------------+------------------+
-| Least gap of a sample (ps)           | 0.57             | -0.07            | 0.56             |
+| Least gap of a sample (ps)           | 0.31             | -0.45            | 0.47             |
 +--------------------------------------+------------------+------------------+------------------+
 
-The gap is smallest when hot at the lowest supply. The phase rows are therefore also held there with 16
-fixed-seed samples, with the figures below (busnip_hot_low.toml, sign-off run, extracted leaves).
+The phase rows are also held at 85 C and 1.08 V with 16 fixed-seed samples, with the figures below
+(busnip_hot_low.toml, sign-off run, extracted leaves).
 
 +--------------------------------------+------------------+------------------+
 | Figure (16 samples)                  | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V |
 +======================================+==================+==================+
-| Least phase width (ps)               | 236.56           | 235.17           |
+| Least phase width (ps)               | 236.23           | 234.69           |
 +--------------------------------------+------------------+------------------+
-| Least phase gap (ps)                 | 1.50             | 1.37             |
+| Least phase gap (ps)                 | -0.76            | 0.54             |
 +--------------------------------------+------------------+------------------+
+
+The three-sigma goal is missed at these corners too, with a gap sigma of 2.0 to 3.5 ps. On the project's
+seeds one sample at ff overlaps and one at ss is narrower than 235 ps, so both rows are listed in
+signoff/pending, and on other seeds other samples overlap or are narrower than 235 ps.
 
 9. Clock held
 =============
@@ -427,15 +433,15 @@ restarts after 10 ns holds are given below (hold bench, sign-off run, extracted 
 +------------------------------------------------+----------+----------+----------+
 | Figure                                         | tt       | ss_cold  | ff_hot   |
 +================================================+==========+==========+==========+
-| Least first gap, held low, CLK2P first (ps)    | 6.00     | 4.58     | 5.94     |
+| Least first gap, held low, CLK2P first (ps)    | 5.81     | 4.91     | 5.95     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2N first (ps)   | 5.29     | 6.17     | 5.64     |
+| Least first gap, held high, CLK2N first (ps)   | 5.88     | 7.62     | 6.06     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held low, CLK2N first (ps)    | 7.42     | 6.91     | 6.38     |
+| Least first gap, held low, CLK2N first (ps)    | 7.21     | 7.34     | 6.27     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2P first (ps)   | 7.50     | 7.10     | 6.37     |
+| Least first gap, held high, CLK2P first (ps)   | 7.19     | 7.16     | 6.27     |
 +------------------------------------------------+----------+----------+----------+
-| Shortest first pulse (ps)                      | 220.93   | 202.45   | 228.96   |
+| Shortest first pulse (ps)                      | 221.14   | 199.99   | 228.97   |
 +------------------------------------------------+----------+----------+----------+
 | Both LOs high after a restart (ps)             | 0        | 0        | 0        |
 +------------------------------------------------+----------+----------+----------+
@@ -464,11 +470,12 @@ in busnip_phasegen.toml.
 The macro (busnip, 586.4 x 898.1 um, 526,646 um2) places the phase generator below the core, Cc above it
 and the divider beside the VX trunk, which runs on TopMetal2 from Cc's bottom plate to the core centre.
 The core is turned by 180 degrees, so that the four PH runs climb its middle to the driver inputs, each
-445.5 um long and of equal length, with 26.5 to 27.2 fF to substrate, which ip/busnip.spice takes rounded
-up. On the extracted macro the phase widths are 241.8 to 245.2 ps and the least gap 4.89 ps over the
-three corners (busnip_macro.toml, sign-off run). The macro passes DRC and LVS in busnip_macro.toml, and
-its LEF abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. The banks' ring
-dummies are 6 um MIM strips facing the array, which keeps the macro's MIM at 131,548 um2, below the kit's
+445.5 um long and of equal length, with 26.5 to 27.2 fF to substrate and, with their coupling to the
+metal below, 32.6 to 33.4 fF in the extracted macro, which ip/busnip.spice takes rounded up. On the
+extracted macro the phase widths are 241.6 to 244.0 ps and the least gap 6.06 ps over the three corners
+(busnip_macro.toml, sign-off run). The macro passes DRC and LVS in busnip_macro.toml, and its LEF
+abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. The banks' ring dummies
+are 6 um MIM strips facing the array, which keeps the macro's MIM at 131,548 um2, below the kit's
 recommended 174,800 um2 for a chip (rule MIM.gR). The pins are listed below, each labelled on its metal
 at the macro edge.
 

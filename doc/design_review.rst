@@ -15,7 +15,7 @@ failing case, and the plan carries its fix. A second reading of the plan added t
 (DR11 to DR15) reviewed the revised plan against the first circuit, including the change of DR1 that makes
 the gap in the LO driver. A third round (DR16 to DR26) reviewed the signed-off design beyond the
 specification: the clock restart, margins at three sigma, the clock's own errors, LO leakage at the
-antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 and DR28 were
+antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 to DR29 were
 found later in runs of the signed-off design and in a reading of its datasheet. No limit of the
 specification was eased by any fix.
 
@@ -257,10 +257,16 @@ marked open.
      - moderate
      - At 85 C and 1.08 V adjacent LOs overlapped in 7 and 2 of 16 samples (ff, ss).
      - Stage 1 PMOS at 0.16 um delays the LO rise when hot (doc/failures.rst, 2.13).
-     - busnip_hot_low.toml, 16 samples at ff and ss. Met.
+     - busnip_hot_low.toml, 16 samples at ff and ss. With the drawn PH loads one sample misses each row
+       (234.69 ps, -0.76 ps), part of the three-sigma miss. Open.
    * - DR28
      - moderate
      - The datasheet gave a clock-pin capacitance ten times low and no clock edge rate, VX substrate load
        or drain-source limit.
      - Capacitance withdrawn, and the other three stated.
      - doc/datasheet.rst, sections 1, 3, 4.4 and 6. Met.
+   * - DR29
+     - minor
+     - PH loads counted substrate only; with the drawn loads the power at tt was 7.011 mW.
+     - Drawn PH loads in the top level; stage 1 and final NMOS narrower (doc/failures.rst, 2.14).
+     - power and power_trimmed, 6.957 and 6.965 mW. Met.

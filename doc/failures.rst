@@ -404,6 +404,182 @@ the first. Over those 128 samples the present design gives 233.13 ps of width an
 ss_cold, against 233.82 and -2.17 ps for the earlier design, and 235.14 and 0.47 ps at tt, against
 235.55 and 0.00 ps.
 
+2.14 Supply power at tt with the drawn PH loads
+----------------------------------------------
+
+ip/busnip.spice held each PH run at its capacitance to substrate (27 and 28 fF), which layout/macro.py
+computes from the drawn area and perimeter. Over the core the runs also couple to the metal below them:
+the extracted macro holds 56.23 fF on PH1 and PH2 and 55.41 and 55.48 fF on PH3 and PH4, of which the
+phase generator's and the core's own extractions hold 11.94 or 11.97 fF and 10.89 fF, which leaves 33.4
+fF on PH1 and PH2 and 32.6 fF on PH3 and PH4. 6.2 had found the power row met by 13 uW with 34 fF on each
+PH, before the stage 1 PMOS of 2.13 added gate on each PH. With those loads rounded up (34, 34, 33 and 33
+fF) in ip/busnip.spice, the power bench on the extracted leaves read 7.002 mW at code 8 and 7.011 mW at
+code 10, the code that the production trim picks for 1 GHz at tt. The top level now keeps these loads,
+and the row power_trimmed of busnip.toml holds the power at code 10 as well.
+
+The heavier PH loads moved the least nominal gap from 7.08, 6.91 and 6.11 ps to 7.03, 7.43 and 6.29 ps at
+tt, ss_cold and ff_hot, and from 5.77 and 6.52 ps to 6.02 and 7.10 ps at ff and ss, 85 C, 1.08 V. On the
+draw of the former layout, `make montecarlo` then gave a least width mean less 3 sigma of 236.06, 233.58
+and 237.83 ps and a least gap mean less 3 sigma of -0.61, -1.48 and -0.22 ps at tt, ss_cold and ff_hot
+(235.96, 234.09, 238.01, -0.37, -1.51 and -0.30 ps with the former loads), and sample 16 of
+busnip_hot_low.toml at ss, 85 C, 1.08 V read 234.64 ps of width, below the 235 ps of its row (least
+235.17 ps over the 16 samples with the former loads).
+
+On the extracted leaves at code 10, the phase generator draws 3.00 mW and the core 4.01 mW. Each device
+group below was narrowed by 10 % in copies of the extracted netlists, and the table gives the change of
+the power at tt, code 10, and of the least nominal width at four of the twelve corners of 2.13 (the gap
+moves by the same amount the other way, since width and gap add to a quarter period).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 13 13 13 15
+
+   * - Group, 10 % narrower
+     - Power (uW)
+     - tt (ps)
+     - ss_cold (ps)
+     - ff_hot (ps)
+     - ss, 85 C, 1.08 V (ps)
+   * - Stage 1 PMOS (XP1)
+     - -37.3
+     - -3.74
+     - -5.22
+     - -2.71
+     - -5.47
+   * - Stage 1 NMOS (XN1)
+     - -35.3
+     - +2.47
+     - +4.03
+     - +2.12
+     - +4.26
+   * - Stage 2 PMOS (XP2)
+     - -32.4
+     - +3.25
+     - +5.22
+     - +2.23
+     - +5.12
+   * - Stage 2 NMOS (XN2)
+     - -25.0
+     - -2.80
+     - -4.34
+     - -2.14
+     - -4.37
+   * - Final PMOS (XP3)
+     - -58.5
+     - -1.65
+     - -2.42
+     - -1.21
+     - -2.50
+   * - Final NMOS (XN3)
+     - -73.8
+     - +1.47
+     - +2.00
+     - +1.25
+     - +2.19
+   * - NAND PMOS
+     - -16.0
+     - +7.00
+     - +11.01
+     - +4.65
+     - +10.88
+   * - NAND NMOS
+     - -33.4
+     - -6.94
+     - -14.35
+     - -5.20
+     - -14.13
+   * - Latch PMOS writers
+     - -29.5
+     - -3.14
+     - -5.96
+     - -2.10
+     - -5.76
+   * - Latch NMOS writers
+     - -9.7
+     - +5.90
+     - +11.09
+     - +4.25
+     - +10.93
+   * - Pull-up source XPR
+     - -24.2
+     - -1.35
+     - -2.28
+     - -0.88
+     - -2.17
+   * - Pull-up gate PMOS
+     - -7.4
+     - +0.10
+     - +0.16
+     - +0.09
+     - +0.16
+   * - Pull-up gate NMOS
+     - -6.6
+     - -0.70
+     - -1.26
+     - -0.54
+     - -1.18
+   * - Hold PMOS
+     - -0.3
+     - -0.01
+     - -0.01
+     - -0.01
+     - -0.02
+
+Each group alone moves the width at ss_cold by 0.4 ps or more for each 20 uW that it saves, and the
+listed three-sigma miss (2.12) leaves no room for such a move. Pairs that move the width the same way
+over the corners but in opposite directions cancel. Each candidate was run at the twelve corners, and
+then over the 64 samples of `make montecarlo` on the same mismatch draws as the run above (copies of its
+sample folders with the widths edited), so that the change of each figure is the change's own. A change
+that worsens the least width or gap mean less 3 sigma at tt, ss_cold or ff_hot by more than 0.1 ps is
+left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Candidate
+     - Power at code 10 (mW)
+     - Paired 64-sample change, least mean - 3 sigma (ps)
+   * - Stage 1 only: XP1 31.2 um, XN1 31.62 um
+     - 6.966
+     - tt width -0.22, left out; the other five figures +0.03 to +0.34
+   * - XN3 71.87 um, XP1 32.52 um
+     - 6.976
+     - ff_hot gap -0.10, at the limit, tt and ss_cold gap -0.04; not taken
+   * - XN3 72.01 um, XP1 32.4 um
+     - 6.976
+     - ss_cold width -0.12, left out
+   * - XN3 73.15 um, XP1 32.04 um, XN1 33.15 um
+     - 6.974
+     - tt width -0.10, at the limit; not taken
+   * - XN3 72.96 um, XP1 32.04 um, XN1 33.15 um
+     - 6.973
+     - -0.06 to +0.12 over the six figures, taken
+
+Drawn and extracted, the last candidate read +0.04 to +0.12 ps more width than its copy at tt, ss_cold,
+ff_hot and the two corners at 85 C and 1.08 V, so XN1 was first drawn at 33.235 um. On that layout's own
+draw the paired run gave a tt width of -0.12 ps against the former widths, and XN1 went back to 33.15 um.
+
+The fix: XP1 32.04 um (33), XN1 33.15 um (34) and XN3 73 um (75, drawn 72.96 um). Stage 1 carries less
+gate on PH, and the narrower NMOS of stage 1 and of the final stage delay the LO fall by as much as the
+narrower stage 1 PMOS delays the LO rise, so the nominal width moves by -0.03 to +0.17 ps over the twelve
+corners (least gap 5.27 ps at ff, -40 C, 1.32 V). On the redrawn and extracted leaves the power bench
+reads 6.957 mW at code 8 and 6.965 mW at code 10, and the power deck on the extracted macro (in a scratch
+configuration, with no path resistor) reads 6.961 and 6.970 mW.
+
+The redrawn core lists its devices in another order, so each gets another mismatch draw. On the new draw,
+the same folders run with the former widths give the paired change of the fix: -0.06 and +0.14 ps of
+least width and gap mean less 3 sigma at tt, +0.11 and +0.04 ps at ss_cold, and +0.09 and -0.03 ps at
+ff_hot. The figures of the new draw are 235.86, 233.54 and 237.88 ps of width and -0.50, -1.72 and -0.32
+ps of gap, and 1 of 64 samples at ss_cold overlaps, by 0.45 ps. The goal stays missed (2.12,
+signoff/pending).
+
+The rows of busnip_hot_low.toml each miss on one sample of the new draw: a width of 234.69 ps in sample
+16 at ss, 85 C, 1.08 V (234.59 ps with the former widths on the same draw, 234.64 ps on the former draw)
+and a gap of -0.76 ps in sample 7 at ff, 85 C, 1.08 V (-0.74 ps with the former widths on the same draw,
+2.52 ps on the former draw). The nominal least gap there is 5.92 and 6.92 ps (5.77 and 6.52 ps with the
+former PH loads in 2.13). Both rows are listed in signoff/pending as part of the three-sigma miss.
+
 3. Benches and measurement
 ==========================
 
@@ -972,8 +1148,9 @@ The computed loads count capacitance to substrate only, while over the core the 
 the metal below them. In the extracted macro PH1 and PH2 hold 55.53 fF in all and PH3 and PH4 54.71 and
 54.79 fF (86.0 to 87.8 fF with the first runs). About 22 fF of that belongs to the phase generator and
 the core alone (10.02 and 11.94 fF in their own extractions), which leaves about 33 fF on each top run.
-With 34 fF on each PH in a scratch copy of ip/busnip.spice, the power bench reads 6.987 mW at tt, so
-the power row also holds with loads of the extracted size, by 13 uW. Each PH now also couples to VX (1.01 fF
+With 34 fF on each PH in a scratch copy of ip/busnip.spice, the power bench read 6.987 mW at tt, so
+the power row then also held with loads of the extracted size, by 13 uW (2.14 takes this up after the
+change of 2.13). Each PH now also couples to VX (1.01 fF
 for PH1 and PH2, 0.48 fF for PH3 and PH4, under 0.2 fF with the first runs) and to a bank (0.87 fF from
 PH1 and PH2 to their own, whose switches they pass 0.75 um away, and 0.22 fF from PH3 and PH4). The
 ports bench simulates the schematic top level, whose loads are capacitors to VSS, so it holds none of

@@ -24,7 +24,7 @@ XRPATH   VX VXC  Rparasitic  R=0.68
 * wire loads of the assembled macro
 * layout/macro.py computes each top wire's capacitance to substrate from its
 * drawn area and perimeter: 55.4 fF on VX and 5.6 fF on RFIN, taken here
-* rounded up. Over the core the 447 um PH runs also couple to the metal below
+* rounded up. Over the core the 445.5 um PH runs also couple to the metal below
 * them, which that figure leaves out, so each PH takes its load in the
 * extracted macro (build/extracted/busnip.spice) less the phase generator's
 * and the core's own extracted load on that net: 33.4 fF on PH1 and PH2 and

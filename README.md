@@ -26,29 +26,30 @@ to 60 MHz in production. The circuit is hand-written SPICE on sg13_lv MOS, cap_c
 The table gives every row of the specification with the figures of a whole `signoff run
 signoff/busnip.toml` made by `bash .ci/run` in a fresh clone. Every row simulates the three leaves drawn
 and extracted for capacitance (the core by layout/core.py, the phase generator by layout/phasegen.py and
-the divider by layout/bias.py, parallel fingers merged by layout/merge.py), with 0.68 ohm of computed path
-resistance in XRPATH and the top wire loads that layout/macro.py computes from the assembled macro. The
-filter rows are taken at the code that the production trim picks from the model's gains at each corner
-(10, 6 and 14 at tt, ss_cold and ff_hot), and the noise figure comes from the model. doc/datasheet.rst
-gives the same figures with the conditions, the trim, the ports and the plots.
+the divider by layout/bias.py, parallel fingers merged by layout/merge.py), with 0.68 ohm of computed
+path resistance in XRPATH, the VX and RFIN loads that layout/macro.py computes from the assembled macro
+and each PH at its load in the extracted macro. The filter rows are taken at the code that the production
+trim picks from the model's gains at each corner (10, 6 and 14 at tt, ss_cold and ff_hot), and the noise
+figure comes from the model. doc/datasheet.rst gives the same figures with the conditions, the trim, the
+ports and the plots.
 
 | Row (specification)           | Limit          | tt            | ss_cold       | ff_hot        | Source | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|--------|----------|
-| Insertion loss at fs          | at most 4 dB   | 2.24          | 1.92          | 2.42          | extracted leaves, trimmed code | met |
-| Rejection at fs + 200 MHz     | at least 10 dB | 12.77         | 11.36         | 13.16         | extracted leaves, trimmed code | met |
-| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.89         | 58.96         | 58.94         | extracted leaves, trimmed code | met |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.04       | 54.78         | 71.56         | extracted leaves, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.84          | 0.75          | 0.89          | model against extracted leaves | met |
-| Phase width                   | 235 to 265 ps  | 242.3 to 242.7 | 242.1 to 242.6 | 243.5 to 243.7 | extracted leaves | met |
-| Phase width, 8 samples        | 235 to 265 ps  | least 239.1   | least 237.9   | least 240.5   | extracted leaves | met      |
-| Phase gap                     | at least 0 ps  | 7.08          | 6.91          | 6.11          | extracted leaves | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 3.51    | least 2.14    | least 2.90    | extracted leaves | met      |
+| Insertion loss at fs          | at most 4 dB   | 2.25          | 1.94          | 2.42          | extracted leaves, trimmed code | met |
+| Rejection at fs + 200 MHz     | at least 10 dB | 12.77         | 11.35         | 13.16         | extracted leaves, trimmed code | met |
+| -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.92         | 59.05         | 58.93         | extracted leaves, trimmed code | met |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.10       | 54.97         | 71.55         | extracted leaves, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.82          | 0.58          | 0.91          | model against extracted leaves | met |
+| Phase width                   | 235 to 265 ps  | 242.5 to 242.8 | 242.0 to 242.5 | 243.5 to 243.8 | extracted leaves | met |
+| Phase width, 8 samples        | 235 to 265 ps  | least 239.2   | least 237.5   | least 240.4   | extracted leaves | met      |
+| Phase gap                     | at least 0 ps  | 7.07          | 7.28          | 6.17          | extracted leaves | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 1.64    | least 2.73    | least 0.98    | extracted leaves | met      |
 | Noise figure at fs + 1 MHz    | at most 4 dB   | 1.02          | 0.74          | 1.23          | model, worst of 16 codes | met |
-| Power at tt                   | at most 7 mW   | 6.97          |               |               | extracted leaves | met      |
-| Selectivity, tt (main_typical) | at least 10 dB | 12.49        |               |               | extracted leaves | met      |
-| Selectivity, 3 samples (main) | at least 10 dB | least 12.46   | least 11.48   | least 12.25   | extracted leaves | met      |
-| In-band P1dB (stretch)        | at least -5 dBm | 7.4          | 5.6           | 1.9           | extracted leaves, code 8 | met |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.7          | extracted leaves, code 8 | met |
+| Power at tt                   | at most 7 mW   | 6.96          |               |               | extracted leaves | met      |
+| Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | extracted leaves | met      |
+| Selectivity, 3 samples (main) | at least 10 dB | least 12.44   | least 11.43   | least 12.25   | extracted leaves | met      |
+| In-band P1dB (stretch)        | at least -5 dBm | 7.5          | 5.7           | 2.0           | extracted leaves, code 8 | met |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.8 | 15.4          | 12.7          | extracted leaves, code 8 | met |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
 The top level leaves out the 254 fF from Cc's bottom plate to substrate at VX that the drawn macro holds,
@@ -58,24 +59,25 @@ The project's own rows from the same run are given below.
 
 | Row (project)                 | Limit          | tt            | ss_cold       | ff_hot        | Status   |
 |-------------------------------|----------------|---------------|---------------|---------------|----------|
-| VX offset, filter             | within 5 mV    | 0.11          | 0.09          | 0.30          | met      |
-| VX offset, tune               | within 5 mV    | 0.23          | 0.16          | 0.31          | met      |
+| VX offset, filter             | within 5 mV    | 0.13          | 0.11          | 0.30          | met      |
+| VX offset, tune               | within 5 mV    | 0.25          | 0.16          | 0.31          | met      |
+| Power at tt, code 10 (trimmed for 1 GHz) | at most 7 mW | 6.97     |               |               | met      |
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
 | Switch Ron                    | at most 7.5 ohm | 5.17         | 7.19          | 4.78          | met      |
-| Phase width, clock duty and skew | 235 to 265 ps | 236.19 to 248.68 | 236.41 to 248.03 | 237.46 to 249.59 | met |
-| Phase gap, clock duty and skew | at least 0 ps | 6.81         | 6.67          | 5.71          | met      |
+| Phase width, clock duty and skew | 235 to 265 ps | 236.35 to 248.78 | 236.17 to 248.01 | 237.47 to 249.62 | met |
+| Phase gap, clock duty and skew | at least 0 ps | 6.80         | 7.02          | 5.78          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 5.29         | 4.58          | 5.64          | met      |
+| First gap after a clock restart | at least 0 ps | 5.81         | 4.91          | 5.95          | met      |
 | Both LOs high after a restart | 0 ps           | 0             | 0             | 0             | met      |
-| Shortest first pulse after a restart | reported | 220.9        | 202.5         | 229.0         | reported |
-| LO leakage at fs              | reported       | -68.8         | -68.0         | -69.7         | reported |
-| LO leakage at 4 fs            | reported (-47 dBm pending) | -39.2 | -38.5   | -40.7         | reported |
-| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -53.9 to -50.4 |  |          | reported |
+| Shortest first pulse after a restart | reported | 221.1        | 200.0         | 229.0         | reported |
+| LO leakage at fs              | reported       | -66.7         | -66.1         | -67.5         | reported |
+| LO leakage at 4 fs            | reported (-47 dBm pending) | -39.3 | -38.5   | -40.8         | reported |
+| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -67.4 to -55.7 |  |          | reported |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
-| Bandwidth at 0.3 GHz, its own code | 54 to 66 MHz | 58.97 (code 7) | 59.08 (code 4) | 58.88 (code 10) | met |
-| Model agreement at 0.3 GHz    | at most 10 %   | 0.36          | 0.32          | 0.41          | met      |
-| Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 58.01 to 62.34 | 58.92 to 61.77 | 58.50 to 62.69 | met |
+| Bandwidth at 0.3 GHz, its own code | 54 to 66 MHz | 58.96 (code 7) | 59.08 (code 4) | 58.87 (code 10) | met |
+| Model agreement at 0.3 GHz    | at most 10 %   | 0.38          | 0.36          | 0.42          | met      |
+| Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 58.03 to 62.35 | 58.94 to 61.81 | 58.50 to 62.69 | met |
 
 The production trim picks a code at each of 0.3, 0.65 and 1.0 GHz (7, 9 and 10 at tt, 4, 5 and 6 at
 ss_cold, 10, 12 and 14 at ff_hot), and the radio applies the nearest centre's code. The last three rows
@@ -87,38 +89,40 @@ The clock rows drive CLK2 at 49.5 and 50.5 % duty with CLK2N 5 ps early and late
 stop the clock for 10 ns with both legs low and with both high, and restart it with either leg first.
 The leakage limits are listed in signoff/pending (doc/failures.rst, section 5).
 
-The phase rows at 85 C and 1.08 V, the conditions with the smallest gap, are held with 16 fixed-seed
-samples at ff and at ss in signoff/busnip_hot_low.toml, on the same extracted leaves. The stage 1 PMOS of
-each LO driver is drawn at 0.16 um, which keeps the gap from closing when hot at low supply (doc/failures.rst,
-2.13).
+The phase rows at 85 C and 1.08 V are held with 16 fixed-seed samples at ff and at ss in
+signoff/busnip_hot_low.toml, on the same extracted leaves. The stage 1 PMOS of each LO driver is drawn at
+0.16 um, which keeps the gap from closing when hot at low supply (doc/failures.rst, 2.13). The three-sigma
+goal is missed at these corners too, with a gap sigma of 2.0 to 3.5 ps. On the project's seeds one sample
+at ff overlaps and one at ss is narrower than 235 ps, and both rows are listed in signoff/pending
+(doc/failures.rst, 2.14); on other seeds other samples overlap or are narrower than 235 ps.
 
 | Row (busnip_hot_low.toml)     | Limit          | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V | Status |
 |-------------------------------|----------------|------------------|------------------|--------|
-| Phase width, 16 samples       | 235 to 265 ps  | least 236.56     | least 235.17     | met    |
-| Phase gap, 16 samples         | at least 0 ps  | least 1.50       | least 1.37       | met    |
+| Phase width, 16 samples       | 235 to 265 ps  | least 236.23     | least 234.69     | missed, listed |
+| Phase gap, 16 samples         | at least 0 ps  | least -0.76      | least 0.54       | missed, listed |
 
-The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, outside
-CI, with the phase generator and core extracted and the macro's PH loads). The table gives the range over
-the four phases. The goal of each mean less 3 sigma at or above 235 ps of width and 0 ps of gap is missed
-at every corner and listed in signoff/pending (doc/failures.rst, 2.12 and 2.13). Two of the 64 samples at
-ss_cold overlap, by at most 0.07 ps.
+The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, outside CI,
+with the phase generator and core extracted and each PH at its drawn load). The table gives the range
+over the four phases. The goal of each mean less 3 sigma at or above 235 ps of width and 0 ps of gap is
+missed at every corner and listed in signoff/pending (doc/failures.rst, 2.12 to 2.14). One of the 64
+samples at ss_cold overlaps, by 0.45 ps.
 
 | Figure (64 samples)           | tt               | ss_cold          | ff_hot           |
 |-------------------------------|------------------|------------------|------------------|
-| Width mean (ps)               | 241.98 to 243.02 | 241.52 to 243.00 | 243.28 to 244.04 |
-| Width sigma (ps)              | 2.01 to 2.31     | 2.47 to 2.73     | 1.76 to 2.00     |
-| Width mean - 3 sigma, least (ps) | 235.96        | 234.09           | 238.01           |
-| Gap mean (ps)                 | 6.61 to 8.17     | 6.55 to 8.82     | 5.68 to 6.80     |
-| Gap sigma (ps)                | 2.27 to 2.44     | 2.48 to 2.85     | 1.98 to 2.06     |
-| Gap mean - 3 sigma, least (ps) | -0.37           | -1.51            | -0.30            |
-| Least gap of a sample (ps)    | 0.57             | -0.07            | 0.56             |
+| Width mean (ps)               | 242.09 to 243.19 | 241.38 to 243.03 | 243.18 to 244.12 |
+| Width sigma (ps)              | 2.01 to 2.44     | 2.61 to 2.98     | 1.75 to 2.08     |
+| Width mean - 3 sigma, least (ps) | 235.86           | 233.54           | 237.88           |
+| Gap mean (ps)                 | 6.94 to 7.36     | 7.16 to 7.83     | 6.01 to 6.41     |
+| Gap sigma (ps)                | 2.28 to 2.48     | 2.63 to 2.96     | 1.90 to 2.11     |
+| Gap mean - 3 sigma, least (ps) | -0.50            | -1.72            | -0.32            |
+| Least gap of a sample (ps)    | 0.31             | -0.45            | 0.47             |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
 faults of busnip.toml are caught as follows in the same run. decode_wrong_pair and decode_balanced_slip
-(decoders wired against the half-period shift, drawn and extracted again) by phase_overlap at -233.5 and
--239.2 ps. switch_width (a 16 um switch) by switch_ron at 55 to 103 ohm. pullup_gate_ungated (the latch
-pull-up gates tied to their own clock leg in place of HOLD1B) by hold_restart_both_high with 17.5 ps of
+(decoders wired against the half-period shift, drawn and extracted again) by phase_overlap at -233.9 and
+-239.3 ps. switch_width (a 16 um switch) by switch_ron at 55 to 103 ohm. pullup_gate_ungated (the latch
+pull-up gates tied to their own clock leg in place of HOLD1B) by hold_restart_both_high with 17.0 ps of
 both LOs high at ss_cold. bias_swapped_resistor (w and l swapped in the divider's two lower units) by
 layout/bias.py, which refuses unequal divider units, and driver_odd_polarity (the final driver stage fed
 from stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain, both
@@ -143,7 +147,7 @@ noise figure of 6.62 dB, against 1.014 dB without the patch.
 The drawn phase generator (80.3 by 172.5 um, 13,848 um2) passes DRC and LVS in
 signoff/busnip_phasegen.toml, and its planted fault (tests/faults/phasegen_unshifted_halves.patch) is
 refused by the match in `make layout`. Its row takes the LO width behind one schematic driver and switch
-on each PH, and read 243.43 to 243.73, 242.74 to 243.25 and 243.81 to 244.02 ps at tt, ss_cold and ff_hot
+on each PH, and read 243.37 to 243.66, 242.71 to 243.22 and 243.94 to 244.15 ps at tt, ss_cold and ff_hot
 in the same run.
 
 Each of I, IB, Q and QB is one half's track of one role joined to the other half's track of the next
@@ -192,8 +196,7 @@ generator below the core, Cc above it and the divider beside the VX trunk. The c
 writes the LEF abstract build/lef/busnip.lef, which holds every port of .subckt busnip as a pin on its
 metal and obstructions over the rest of the area. The macro measures 586.4 by 898.1 um (526,646 um2).
 Its top wires and their loads to substrate, printed by the script from the drawn area and perimeter, are
-listed below. ip/busnip.spice takes these loads rounded up (27, 27, 28 and 28 fF on PH1 to PH4, 56 fF on
-VX and 6 fF on RFIN).
+listed below. ip/busnip.spice takes the VX and RFIN loads rounded up (56 and 6 fF).
 
 | Net      | Drawn                                                                  | Load (fF)              |
 |----------|------------------------------------------------------------------------|------------------------|
@@ -201,13 +204,13 @@ VX and 6 fF on RFIN).
 | VX       | TopMetal2 trunk from Cc's bottom plate to the core centre, divider tap and pin | 55.4           |
 | RFIN     | TopMetal2 from the middle of Cc's top plate grid to the top edge        | 5.6                    |
 
-Over the core the PH runs also couple to the metal below them, and the extracted macro holds about
-33 fF on each top run. With 34 fF on each PH in a scratch copy of ip/busnip.spice, the power bench read
-6.987 mW at tt, so the power row holds at that load too (doc/failures.rst, 6.2). Cc's bottom plate adds
-254 fF from VX to substrate, which the extracted macro holds and ip/busnip.spice does not. The banks'
-ring dummies are 6 um MIM strips on the side that faces the array, which keeps the macro's MIM at
-131,548 um2, below the kit's recommended 174,800 um2 for a whole chip (rule MIM.gR, doc/failures.rst,
-6.3).
+Over the core the PH runs also couple to the metal below them, so ip/busnip.spice takes each PH at its
+load in the extracted macro less the leaves' own, 33.4 fF on PH1 and PH2 and 32.6 fF on PH3 and PH4,
+rounded up to 34, 34, 33 and 33 fF. With these loads the power bench reads 6.96 mW at code 8 and 6.97 mW
+at code 10 at tt (doc/failures.rst, 2.14). Cc's bottom plate adds 254 fF from VX to substrate, which the
+extracted macro holds and ip/busnip.spice does not. The banks' ring dummies are 6 um MIM strips on the
+side that faces the array, which keeps the macro's MIM at 131,548 um2, below the kit's recommended
+174,800 um2 for a whole chip (rule MIM.gR, doc/failures.rst, 6.3).
 
 `signoff run signoff/busnip_macro.toml` ends SIGNOFF PASS in the same fresh-clone run: DRC (MIM.gR
 included), LVS of the whole macro and the LEF check pass, and the phase bench on the extracted macro,
@@ -215,8 +218,8 @@ with its drawn PH runs and their coupling, meets both of its rows, as given belo
 
 | Figure (ps), extracted macro | Limit       | tt               | ss_cold          | ff_hot           |
 |------------------------------|-------------|------------------|------------------|------------------|
-| LO width                     | 235 to 265  | 242.3 to 243.2   | 241.5 to 243.1   | 243.3 to 243.9   |
-| Least LO gap                 | at least 0  | 6.84             | 7.05             | 6.16             |
+| LO width                     | 235 to 265  | 242.3 to 243.2   | 241.6 to 243.2   | 243.4 to 244.0   |
+| Least LO gap                 | at least 0  | 6.86             | 6.95             | 6.06             |
 ## 4. Files
 
 The sources are arranged as follows.
@@ -296,8 +299,8 @@ of a period, which halved their cost at 0.3 and 0.65 GHz and moved the model's b
 0.003 MHz at tt. A largest step of a hundredth of a period in the 0.3 GHz run saved nothing and moved its
 bandwidth by 0.016 MHz, so it keeps a two-hundredth.
 
-The bench prints its CPU seconds (user and system) by stage. The table gives them for the runs of section 1
-on a machine shared with other runs, so a repeat can differ by some 20 %. Before is the bench with the
+The bench prints its CPU seconds (user and system) by stage. The table gives them for the sign-off run in which the
+trim over the tuning range was added, on a machine shared with other runs, so a repeat can differ by some 20 %. Before is the bench with the
 blocks at 1 GHz alone, measured in `signoff sim` runs of the earlier bench at each corner, plus about 1 s
 of model and trim at 1 GHz and the same two 1 GHz transistor runs. After is the present bench.
 
@@ -336,20 +339,24 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the six configurations
-and every fault) took 1459 s on 8 cores and 130.8 CPU minutes on this revision, with nothing else on the
-machine, within the 150 minutes that CI is held to but over the 120 aimed at. Every configuration ended
-SIGNOFF PASS. busnip_hot_low.toml, which runs the phase deck 32 times, took 4.1 CPU minutes when run alone
-(`signoff run signoff/busnip_hot_low.toml -j 8`, 39 s). The revision before it, with the earlier LO
-driver and five configurations, took 1279 s and 116.2 CPU minutes in the same kind of run. The rest of
-the rise was not attributed to a bench, because the earlier revision was not run again on the same
-machine. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7 and 145.5 CPU minutes on
-the drawn macro and 128.5 with the trim at three centres added, so the CPU time rises with the load of
-the machine by more than the trim adds. busnip.toml took 1094 s of the first of those runs, and the four
-configurations of the drawn leaves and the macro 151 s together. The same run took 104.1 CPU minutes with
-the phase generator as a schematic, and 113.0 with the divider drawn as well. The extracted phase
-generator slows every bench that runs the clock, and the three phase-generator faults now draw and
-extract the layout again before their rows run. An earlier fresh-clone run of the design before the bench
-cuts and the restart fix took 184.3 CPU minutes.
+and every fault) took 1552 s on 8 cores and 139.7 CPU minutes on this revision, within the 150 minutes
+that CI is held to but over the 120 aimed at. The one simulation added is a power run at tt and code 10
+(about 38 CPU s), and a scratch run of about 30 s shared the machine. busnip.toml, busnip_bias.toml,
+busnip_core.toml, busnip_macro.toml and busnip_phasegen.toml ended SIGNOFF PASS, and busnip_hot_low.toml
+SIGNOFF OPEN with its two rows listed in signoff/pending. The revision before, with the former LO driver
+and PH loads, took 1459 s and 130.8 CPU minutes in the same kind of run, with nothing else on the
+machine. Of the rise of 8.9 CPU minutes the added run takes about 0.6, and the rest was not attributed to
+a bench, because the earlier revision was not run again on the same machine. busnip_hot_low.toml, which
+runs the phase deck 32 times, took 4.1 CPU minutes when run alone (`signoff run
+signoff/busnip_hot_low.toml -j 8`, 39 s) on the earlier revision. Earlier fresh-clone runs, on a machine
+that other jobs shared, took 132.7 and 145.5 CPU minutes on the drawn macro and 128.5 with the trim at
+three centres added, so the CPU time rises with the load of the machine by more than the trim adds.
+busnip.toml took 1094 s of the first of those runs, and the four configurations of the drawn leaves and
+the macro 151 s together. The same run took 104.1 CPU minutes with the phase generator as a schematic,
+and 113.0 with the divider drawn as well. The extracted phase generator slows every bench that runs the
+clock, and the three phase-generator faults now draw and extract the layout again before their rows run.
+An earlier fresh-clone run of the design before the bench cuts and the restart fix took 184.3 CPU
+minutes.
 
 With the phase generator, the core and the divider all extracted, the tune bench was cut again by
 raising its truncation tolerance from 28 to 56. The phase deck, which the clock bench also runs, now
