@@ -15,7 +15,7 @@ failing case, and the plan carries its fix. A second reading of the plan added t
 (DR11 to DR15) reviewed the revised plan against the first circuit, including the change of DR1 that makes
 the gap in the LO driver. A third round (DR16 to DR26) reviewed the signed-off design beyond the
 specification: the clock restart, margins at three sigma, the clock's own errors, LO leakage at the
-antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 to DR29 were
+antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 to DR30 were
 found later in runs of the signed-off design and in a reading of its datasheet. No limit of the
 specification was eased by any fix.
 
@@ -270,3 +270,9 @@ marked open.
      - PH loads counted substrate only; with the drawn loads the power at tt was 7.011 mW.
      - Drawn PH loads in the top level; stage 1 and final NMOS narrower (doc/failures.rst, 2.14).
      - power and power_trimmed, 6.957 and 6.965 mW. Met.
+   * - DR30
+     - minor
+     - The datasheet called 85 C, 1.08 V the smallest-gap conditions and left its three-sigma miss
+       unstated.
+     - Both statements corrected, and the miss stated there and in signoff/pending.
+     - doc/datasheet.rst section 8, README section 1. Met.

@@ -405,7 +405,7 @@ ss_cold, against 233.82 and -2.17 ps for the earlier design, and 235.14 and 0.47
 235.55 and 0.00 ps.
 
 2.14 Supply power at tt with the drawn PH loads
-----------------------------------------------
+-----------------------------------------------
 
 ip/busnip.spice held each PH run at its capacitance to substrate (27 and 28 fF), which layout/macro.py
 computes from the drawn area and perimeter. Over the core the runs also couple to the metal below them:
