@@ -425,10 +425,11 @@ and 237.83 ps and a least gap mean less 3 sigma of -0.61, -1.48 and -0.22 ps at 
 busnip_hot_low.toml at ss, 85 C, 1.08 V read 234.64 ps of width, below the 235 ps of its row (least
 235.17 ps over the 16 samples with the former loads).
 
-On the extracted leaves at code 10, the phase generator draws 3.00 mW and the core 4.01 mW. Each device
-group below was narrowed by 10 % in copies of the extracted netlists, and the table gives the change of
-the power at tt, code 10, and of the least nominal width at four of the twelve corners of 2.13 (the gap
-moves by the same amount the other way, since width and gap add to a quarter period).
+With these loads and the former driver, the phase generator drew 3.00 mW and the core 4.01 mW at code 10
+on the extracted leaves (a scratch copy of the power deck with each block's supply split out). Each
+device group below was narrowed by 10 % in copies of the extracted netlists, and the table gives the
+change of the power at tt, code 10, and of the least nominal width at four of the twelve corners of 2.13
+(the gap moves by the same amount the other way, since width and gap add to a quarter period).
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +554,7 @@ left out.
      - 6.974
      - tt width -0.10, at the limit; not taken
    * - XN3 72.96 um, XP1 32.04 um, XN1 33.15 um
-     - 6.973
+     - 6.972
      - -0.06 to +0.12 over the six figures, taken
 
 Drawn and extracted, the last candidate read +0.04 to +0.12 ps more width than its copy at tt, ss_cold,
