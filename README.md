@@ -345,19 +345,19 @@ that CI is held to but over the 120 aimed at. The one simulation added is a powe
 busnip_core.toml, busnip_macro.toml and busnip_phasegen.toml ended SIGNOFF PASS, and busnip_hot_low.toml
 SIGNOFF OPEN with its two rows listed in signoff/pending. The revision before, with the former LO driver
 and PH loads, took 1459 s and 130.8 CPU minutes in the same kind of run, with nothing else on the
-machine. Of the rise of 8.9 CPU minutes the added run takes about 0.6. A second fresh-clone run, of the
-revision that adds only the layout picture, took 1584 s and 139.5 CPU minutes with nothing else on the
-machine, so the rise is not the scratch run's. The rest of it was not attributed to a bench, because the
-earlier revision was not run again on the same machine. busnip_hot_low.toml, which runs the phase deck 32
-times, took 4.1 CPU minutes when run alone (`signoff run signoff/busnip_hot_low.toml -j 8`, 39 s) on the
-earlier revision. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7 and 145.5 CPU
-minutes on the drawn macro and 128.5 with the trim at three centres added, so the CPU time rises with the
-load of the machine by more than the trim adds. busnip.toml took 1094 s of the first of those runs, and
-the four configurations of the drawn leaves and the macro 151 s together. The same run took 104.1 CPU
-minutes with the phase generator as a schematic, and 113.0 with the divider drawn as well. The extracted
-phase generator slows every bench that runs the clock, and the three phase-generator faults now draw and
-extract the layout again before their rows run. An earlier fresh-clone run of the design before the bench
-cuts and the restart fix took 184.3 CPU minutes.
+machine. Two more fresh-clone runs of later revisions, which change only documents, comments and the
+layout picture, took 1584 s and 139.5 CPU minutes, and 1446 s and 128.6 CPU minutes, each with nothing
+else on the machine, so the same sign-off varies by about 11 CPU minutes from run to run here, and the
+difference from the earlier revision was not attributed to a bench. busnip_hot_low.toml, which runs the
+phase deck 32 times, took 4.1 CPU minutes when run alone (`signoff run signoff/busnip_hot_low.toml -j 8`,
+39 s) on the earlier revision. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7
+and 145.5 CPU minutes on the drawn macro and 128.5 with the trim at three centres added, so the CPU time
+rises with the load of the machine by more than the trim adds. busnip.toml took 1094 s of the first of
+those runs, and the four configurations of the drawn leaves and the macro 151 s together. The same run
+took 104.1 CPU minutes with the phase generator as a schematic, and 113.0 with the divider drawn as well.
+The extracted phase generator slows every bench that runs the clock, and the three phase-generator faults
+now draw and extract the layout again before their rows run. An earlier fresh-clone run of the design
+before the bench cuts and the restart fix took 184.3 CPU minutes.
 
 With the phase generator, the core and the divider all extracted, the tune bench was cut again by
 raising its truncation tolerance from 28 to 56. The phase deck, which the clock bench also runs, now
