@@ -113,8 +113,9 @@ montecarlo: setup layout
 # wires, writes build/gds/busnip.gds and build/lef/busnip.lef and prints the
 # top wire loads. The top level is compared without its wire loads and
 # without Rpath, which the drawn macro holds as wire, and its extraction is
-# merged like the core's. layout-picture generates doc/layout.png from the
-# macro's GDS.
+# merged like the core's. latchup.py then stops the target if any part of
+# N+ active in a drawn GDS lies over 20 um from a substrate tie.
+# layout-picture generates doc/layout.png from the macro's GDS.
 
 .PHONY: layout layout-picture
 
@@ -134,6 +135,8 @@ layout:
 	grep -v -e cparasitic -e Rparasitic ip/busnip.spice | sed 's/\bVXC\b/VX/' > build/schematic/busnip.spice
 	signoff extract signoff/busnip_macro.toml -D merged=
 	$(PYTHON) layout/merge.py build/extracted/busnip.spice build/extracted/busnip_merged.spice
+	$(PYTHON) layout/latchup.py build/gds/busnip_core.gds build/gds/busnip_bias.gds build/gds/busnip_cc.gds \
+	    build/gds/busnip_phasegen.gds build/gds/busnip.gds
 
 layout-picture: layout
 	klayout -zz -r layout/picture.py

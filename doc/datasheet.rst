@@ -452,8 +452,10 @@ restarts after 10 ns holds are given below (hold bench, sign-off run, extracted 
 The core measures 291,480 um2. The four paths sit in 2 x 2 mirror symmetry about VX, which is a star of
 four equal TopMetal2 arms, with the switches and final drivers at the centre and each bank filling a
 quadrant of 8 x 8 cmim slots, whose outer ring holds 6 um dummy strips facing the active units. The worst
-path's wiring resistance is 0.68 ohm against a budget of 1 ohm (layout/pathres.py). The core passes DRC
-and LVS in busnip_core.toml.
+path's wiring resistance is 0.68 ohm against a budget of 1 ohm (layout/pathres.py). Each switch has a
+substrate tie beside its inner end, so that every part of its N+ active lies within the kit's 20 um of a
+tie (LU.b), which layout/latchup.py checks in every drawn GDS. The core passes DRC and LVS in
+busnip_core.toml.
 
 The VX divider (busnip_bias, 1,952 um2) is a row of 16 equal rppd strips of 1 x 38.2 um, 14 above VX and
 2 below, joined in series on Metal1, with a dummy strip tied to VSS at each end and a substrate tie

@@ -15,8 +15,9 @@ failing case, and the plan carries its fix. A second reading of the plan added t
 (DR11 to DR15) reviewed the revised plan against the first circuit, including the change of DR1 that makes
 the gap in the LO driver. A third round (DR16 to DR26) reviewed the signed-off design beyond the
 specification: the clock restart, margins at three sigma, the clock's own errors, LO leakage at the
-antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 to DR30 were
-found later in runs of the signed-off design and in a reading of its datasheet. No limit of the
+antenna, the CPU budget of CI, the trim over the tuning range and a bypass mode. DR27 to DR31 were
+found later in runs of the signed-off design, in a reading of its datasheet and in a check of its
+layout against the kit's latch-up rule. No limit of the
 specification was eased by any fix.
 
 2. Findings
@@ -276,3 +277,12 @@ marked open.
        unstated.
      - Both statements corrected, and the miss stated there and in signoff/pending.
      - doc/datasheet.rst section 8, README section 1. Met.
+   * - DR31
+     - serious
+     - A switch tied only by the drivers at its outer end: the inner 10.6 um of its N+ active lies 20 to
+       30.6 um from a substrate tie, against the kit's 20 um (LU.b). The kit's deck flags an N+ shape
+       only where no part of it is in reach, so DRC passes.
+     - A substrate tie beside each switch's inner end, joined on Metal1 to the drivers' VSS rail
+       (doc/failures.rst, 6.4). make layout stops on any part of N+ active out of a tie's reach.
+     - layout/latchup.py on the five drawn GDS files in make layout, and tests/test_latchup.py; DRC and
+       LVS in busnip_core.toml and busnip_macro.toml. Met.

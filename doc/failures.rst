@@ -1266,3 +1266,20 @@ that is wired otherwise as a cell of its own on the same tracks (LVS passes on e
 it still refuses a Q half with other devices. The ungated pull-up fault ties each former HOLD1B gate to
 its own clock leg, a gate of the same function that the script can draw, since a gate on a supply
 would have to leave the column outwards.
+
+6.4 Switch N+ active out of a tie's reach
+-----------------------------------------
+
+The switch has no substrate tie of its own, because its source bar is the bank node, and the nearest
+ties were the drivers' at its outer end. The inner 10.6 um of each switch's N+ active therefore lay 20 to
+30.6 um from a tie, against the 20 um of the kit's rule LU.b, in the core and in the macro. The kit's
+KLayout deck passed it, because it flags an N+ shape only where no part of it is in reach.
+
+layout/core.py now draws a p+ tie 1 um wide beside each switch's inner end, 1.8 um off the channel and
+as long as the finger. Its Metal1 runs 0.8 um above the switch's strip ends under the source bar and
+drops between the gate strap's end and the drivers to the drivers' VSS rail, which reaches it on Metal2
+below the gate's Metal3 run, so the macro's PH wires near the axis stay clear. In the extracted core
+each LO net gains 0.34 fF, VX 0.32 fF and each bank 2.15 fF; the PH nets of the extracted macro gain
+0.02 to 0.03 fF, within the loads of ip/busnip.spice. The power bench of busnip.toml at tt reads
+6.959 mW at code 8 and 6.968 mW at code 10 (signoff sim, extracted leaves). make layout now runs
+layout/latchup.py on every drawn GDS and stops on any part of N+ active out of a tie's reach.

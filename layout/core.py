@@ -381,6 +381,8 @@ def draw_switch(cell, record):
     drain = (SWITCH_Y + switch.drain[0], SWITCH_Y + switch.drain[1])
     source = (SWITCH_Y + switch.source[0], SWITCH_Y + switch.source[1])
 
+    draw_switch_tie(cell, switch)
+
     # VX arm and hub
     rect(cell, "TopMetal2", 0, 0, HUB, HUB)
     rect(cell, "TopMetal2", 0, drain[0], x2, drain[1])
@@ -403,6 +405,31 @@ def draw_switch(cell, record):
         "feed": [[x1, source[0], x2, feed_y + 10], [x1, feed_y - 10, feed_x, feed_y + 10]],
     }
     return switch.gate_x[1] + dx
+
+
+def draw_switch_tie(cell, switch):
+    """Substrate tie beside the switch's inner end, joined to the drivers' VSS rail.
+
+    The switch has no tie of its own, since its source bar is the bank
+    node. The drivers' ties reach its outer half, and this one its inner
+    half, within the kit's 20 um from N+ active to a tie (LU.b). Its Metal1
+    runs under the source bar, past the switch's strip ends, and drops
+    beside the gate strap's end to the VSS rail, which reaches left on
+    Metal2 to meet it. The macro's PH wires near the axis stay clear."""
+    xa, xb = SWITCH_X - 2.8, SWITCH_X - 1.8             # 1 um of p+ active, 1.8 um off the channel
+    ya, yb = SWITCH_Y, SWITCH_Y + switch.finger          # as long as the finger
+    rect(cell, "Activ", xa, ya, xb, yb)
+    rect(cell, "pSD", xa - 0.1, ya - 0.1, xb + 0.1, yb + 0.1)
+    vias(cell, "Cont", xa, ya, xb, yb)
+    run = (yb + 0.8, yb + 1.6)                          # 0.8 um above the strip ends
+    rail = (N_BOTTOM - SOURCE_GAP - 2.0, N_BOTTOM - SOURCE_GAP)
+    drop = (DRIVER_X - 1.2, DRIVER_X - 0.4)             # between the gate strap's end and the drivers
+    rect(cell, "Metal1", xa, ya, xb, run[1])
+    rect(cell, "Metal1", xa, run[0], drop[1], run[1])
+    joint = (rail[0], rail[0] + 0.8)                    # below the gate's Metal3 run into the switch
+    rect(cell, "Metal1", drop[0], joint[0], drop[1], run[1])
+    rect(cell, "Metal2", drop[0], joint[0], DRIVER_X + 1.4, joint[1])
+    vias(cell, "Via1", drop[0], joint[0], drop[1], joint[1])
 
 
 def draw_drivers(cell, gate_end, record):

@@ -128,6 +128,13 @@ layout/bias.py, which refuses unequal divider units, and driver_odd_polarity (th
 from stage 1) by layout/core.py, which refuses a driver chain that is not a plain inverter chain, both
 when `make layout` draws them.
 
+The kit's rule LU.b keeps every part of N+ active outside NWell within 20 um of a substrate tie. The
+kit's KLayout deck, which the sign-off runs, flags an N+ shape only where no part of it is in reach, so
+`make layout` also runs layout/latchup.py on the five drawn GDS files and stops on any part out of reach.
+Each switch has a tie beside its inner end, joined on Metal1 to the drivers' VSS rail, and the drivers'
+ties reach its outer half. In the core, the phase generator and the macro every part of N+ active is in
+reach, and the divider and Cc hold none.
+
 The VX divider and Cc are drawn as well, and pass DRC and LVS in signoff/busnip_bias.toml, whose one row
 holds VX_DC of the extracted divider alone.
 
@@ -242,6 +249,7 @@ The sources are arranged as follows.
 | layout/phasegen.py        | klayout.db script that draws busnip_phasegen from IHP's PCells    |
 | layout/macro.py           | klayout.db script that assembles busnip, its top wires and its LEF |
 | layout/picture.py         | KLayout script that draws doc/layout.png from the macro's GDS      |
+| layout/latchup.py         | every part of N+ active within 20 um of a substrate tie (LU.b), in each drawn GDS |
 | benches/                  | ngspice testbenches, their shared surroundings, and tone.py       |
 | benches/phasegen.spice    | phase generator alone into four schematic LO drivers and switches |
 | benches/filter.py         | filter command bench: blocks and model at three centres, trim, then transistors at the 1 GHz code, at code 8 and at 0.3 GHz at its code |
