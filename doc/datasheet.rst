@@ -101,17 +101,17 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | -3 dB bandwidth, trimmed (MHz)       | 54 to 66        | 58.92    | 59.05    | 58.93    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.10    | 54.97    | 71.55    |
+| -3 dB bandwidth, code 8 (MHz)        | reported        | 63.09    | 54.96    | 71.55    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Model bandwidth error (%)            | at most 10      | 0.82     | 0.58     | 0.91     |
+| Model bandwidth error (%)            | at most 10      | 0.81     | 0.58     | 0.91     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Phase width, least (ps)              | 235 to 265      | 242.5    | 242.0    | 243.5    |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Phase width, 8 samples (ps)          | 235 to 265      | 239.2    | 237.5    | 240.4    |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap (ps)                       | at least 0      | 7.07     | 7.28     | 6.17     |
+| Phase gap (ps)                       | at least 0      | 7.08     | 7.29     | 6.18     |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Phase gap, 8 samples (ps)            | at least 0      | 1.64     | 2.73     | 0.98     |
+| Phase gap, 8 samples (ps)            | at least 0      | 1.66     | 2.74     | 0.98     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Noise figure, model (dB)             | at most 4       | 1.02     | 0.74     | 1.23     |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -125,7 +125,7 @@ picked at each corner (section 5). Rows with samples use fixed-seed mismatch and
 +--------------------------------------+-----------------+----------+----------+----------+
 | In-band P1dB (dBm)                   | at least -5     | 7.5      | 5.7      | 2.0      |
 +--------------------------------------+-----------------+----------+----------+----------+
-| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.8     | 15.4     | 12.7     |
+| Blocker 1 dB desensitisation (dBm)   | at least 0      | 14.7     | 15.4     | 12.7     |
 +--------------------------------------+-----------------+----------+----------+----------+
 | Core area (um2)                      | reported        | 291,480  |          |          |
 +--------------------------------------+-----------------+----------+----------+----------+
@@ -192,11 +192,11 @@ extracted leaves then give are listed below (filter bench, sign-off run).
 +----------+------+--------------------------+-----------------------+-------------------+
 | Corner   | Code | Bandwidth, extracted     | Bandwidth, model      | Code 8, extracted |
 +==========+======+==========================+=======================+===================+
-| tt       | 10   | 58.92 MHz                | 59.41 MHz             | 63.10 MHz         |
+| tt       | 10   | 58.92 MHz                | 59.40 MHz             | 63.09 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
-| ss_cold  | 6    | 59.05 MHz                | 59.40 MHz             | 54.97 MHz         |
+| ss_cold  | 6    | 59.05 MHz                | 59.39 MHz             | 54.96 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
-| ff_hot   | 14   | 58.93 MHz                | 59.47 MHz             | 71.55 MHz         |
+| ff_hot   | 14   | 58.93 MHz                | 59.46 MHz             | 71.55 MHz         |
 +----------+------+--------------------------+-----------------------+-------------------+
 
 Both bandwidths come from the same quadratic fit of 1/G^2 over fs, fs +/- 10 MHz and fs +/- 30 MHz, the
@@ -273,11 +273,11 @@ figures to 54 to 66 MHz.
 +----------+---------+---------------+----------+---------------+---------+
 | Corner   | 0.3 GHz | 0.475 GHz     | 0.65 GHz | 0.825 GHz     | 1.0 GHz |
 +==========+=========+===============+==========+===============+=========+
-| tt       | 59.04   | 62.35, 58.03  | 59.47    | 60.61, 58.61  | 59.41   |
+| tt       | 59.04   | 62.35, 58.02  | 59.46    | 60.60, 58.60  | 59.40   |
 +----------+---------+---------------+----------+---------------+---------+
-| ss_cold  | 59.24   | 61.81, 59.52  | 60.53    | 61.21, 58.94  | 59.40   |
+| ss_cold  | 59.23   | 61.80, 59.52  | 60.52    | 61.20, 58.94  | 59.39   |
 +----------+---------+---------------+----------+---------------+---------+
-| ff_hot   | 58.94   | 62.69, 58.79  | 60.59    | 62.03, 58.50  | 59.47   |
+| ff_hot   | 58.94   | 62.68, 58.78  | 60.58    | 62.02, 58.50  | 59.46   |
 +----------+---------+---------------+----------+---------------+---------+
 
 Between the simulated centres the model keeps the conduction window's edges and dead time in time,
@@ -295,11 +295,11 @@ repeated for comparison.
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
 | Corner   | Code | 0.3 GHz, extracted | Model     | Error (%) | 1 GHz, extracted   | Model     | Error (%) |
 +==========+======+====================+===========+===========+====================+===========+===========+
-| tt       | 7    | 58.96 MHz          | 59.19 MHz | 0.38      | 58.92 MHz          | 59.41 MHz | 0.82      |
+| tt       | 7    | 58.96 MHz          | 59.18 MHz | 0.38      | 58.92 MHz          | 59.40 MHz | 0.81      |
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
-| ss_cold  | 4    | 59.08 MHz          | 59.29 MHz | 0.36      | 59.05 MHz          | 59.40 MHz | 0.58      |
+| ss_cold  | 4    | 59.08 MHz          | 59.28 MHz | 0.34      | 59.05 MHz          | 59.39 MHz | 0.58      |
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
-| ff_hot   | 10   | 58.87 MHz          | 59.12 MHz | 0.42      | 58.93 MHz          | 59.47 MHz | 0.91      |
+| ff_hot   | 10   | 58.86 MHz          | 59.11 MHz | 0.42      | 58.93 MHz          | 59.46 MHz | 0.91      |
 +----------+------+--------------------+-----------+-----------+--------------------+-----------+-----------+
 
 The code column is the 0.3 GHz code, and the 1 GHz figures are at the 1.0 GHz codes of the first table.
@@ -323,7 +323,7 @@ charges the gate capacitance of the pins each cycle, which this figure leaves ou
 +-------------------------------+----------+----------+----------+
 | Figure                        | tt       | ss_cold  | ff_hot   |
 +===============================+==========+==========+==========+
-| Power absorbed at the clock   | 0.148    | 0.106    | 0.190    |
+| Power absorbed at the clock   | 0.148    | 0.107    | 0.190    |
 | pins (mW)                     |          |          |          |
 +-------------------------------+----------+----------+----------+
 | VX_DC (V)                     | 0.150    | 0.135    | 0.165    |
@@ -339,9 +339,9 @@ adds a component at fs, which the three fixed-seed samples at tt show.
 +--------------------------------------+-------------------+----------+----------+
 | Figure                               | tt                | ss_cold  | ff_hot   |
 +======================================+===================+==========+==========+
-| At fs (dBm)                          | -66.7             | -66.1    | -67.5    |
+| At fs (dBm)                          | -66.7             | -66.2    | -67.5    |
 +--------------------------------------+-------------------+----------+----------+
-| At fs, 3 mismatch samples (dBm)      | -67.4 to -55.7    |          |          |
+| At fs, 3 mismatch samples (dBm)      | -67.3 to -55.7    |          |          |
 +--------------------------------------+-------------------+----------+----------+
 | At 4 fs (dBm)                        | -39.3             | -38.5    | -40.8    |
 +--------------------------------------+-------------------+----------+----------+
@@ -376,33 +376,33 @@ combinations are given below (clock bench, sign-off run, extracted leaves).
 +--------------------------------------+------------------+------------------+------------------+
 | Figure                               | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Phase width (ps)                     | 236.35 to 248.78 | 236.17 to 248.01 | 237.47 to 249.62 |
+| Phase width (ps)                     | 236.34 to 248.78 | 236.16 to 248.00 | 237.46 to 249.61 |
 +--------------------------------------+------------------+------------------+------------------+
-| Least phase gap (ps)                 | 6.80             | 7.02             | 5.78             |
+| Least phase gap (ps)                 | 6.80             | 7.03             | 5.79             |
 +--------------------------------------+------------------+------------------+------------------+
 
 With mismatch, the widths and gaps spread as given below, over 64 fixed-seed samples of the phase bench
 at 50 % duty (`make montecarlo`, phase generator and core extracted, each PH at its drawn load). Each
 figure is the range over the four phases. The locked rows take samples 1 to 8 and are met. The goal of a
 mean less 3 sigma at or above 235 ps of width and 0 ps of gap is missed at every corner, and one sample
-at ss_cold overlaps, by 0.45 ps (doc/failures.rst, 2.12 to 2.14).
+at ss_cold overlaps, by 0.44 ps (doc/failures.rst, 2.12 to 2.14).
 
 +--------------------------------------+------------------+------------------+------------------+
 | Figure (64 samples)                  | tt               | ss_cold          | ff_hot           |
 +======================================+==================+==================+==================+
-| Width mean (ps)                      | 242.09 to 243.19 | 241.38 to 243.03 | 243.18 to 244.12 |
+| Width mean (ps)                      | 242.08 to 243.18 | 241.37 to 243.02 | 243.17 to 244.12 |
 +--------------------------------------+------------------+------------------+------------------+
 | Width sigma (ps)                     | 2.01 to 2.44     | 2.61 to 2.98     | 1.75 to 2.08     |
 +--------------------------------------+------------------+------------------+------------------+
-| Width mean - 3 sigma, least (ps)     | 235.86           | 233.54           | 237.88           |
+| Width mean - 3 sigma, least (ps)     | 235.86           | 233.53           | 237.88           |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean (ps)                        | 6.94 to 7.36     | 7.16 to 7.83     | 6.01 to 6.41     |
+| Gap mean (ps)                        | 6.95 to 7.37     | 7.17 to 7.84     | 6.02 to 6.41     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap sigma (ps)                       | 2.28 to 2.48     | 2.63 to 2.96     | 1.90 to 2.11     |
+| Gap sigma (ps)                       | 2.28 to 2.48     | 2.64 to 2.96     | 1.90 to 2.11     |
 +--------------------------------------+------------------+------------------+------------------+
-| Gap mean - 3 sigma, least (ps)       | -0.50            | -1.72            | -0.32            |
+| Gap mean - 3 sigma, least (ps)       | -0.50            | -1.71            | -0.32            |
 +--------------------------------------+------------------+------------------+------------------+
-| Least gap of a sample (ps)           | 0.31             | -0.45            | 0.47             |
+| Least gap of a sample (ps)           | 0.32             | -0.44            | 0.48             |
 +--------------------------------------+------------------+------------------+------------------+
 
 The phase rows are also held at 85 C and 1.08 V with 16 fixed-seed samples, with the figures below
@@ -413,7 +413,7 @@ The phase rows are also held at 85 C and 1.08 V with 16 fixed-seed samples, with
 +======================================+==================+==================+
 | Least phase width (ps)               | 236.23           | 234.69           |
 +--------------------------------------+------------------+------------------+
-| Least phase gap (ps)                 | -0.76            | 0.54             |
+| Least phase gap (ps)                 | -0.75            | 0.55             |
 +--------------------------------------+------------------+------------------+
 
 The three-sigma goal is missed at these corners too, with a gap sigma of 2.0 to 3.5 ps. On the project's
@@ -433,15 +433,15 @@ restarts after 10 ns holds are given below (hold bench, sign-off run, extracted 
 +------------------------------------------------+----------+----------+----------+
 | Figure                                         | tt       | ss_cold  | ff_hot   |
 +================================================+==========+==========+==========+
-| Least first gap, held low, CLK2P first (ps)    | 5.81     | 4.91     | 5.95     |
+| Least first gap, held low, CLK2P first (ps)    | 5.81     | 4.93     | 5.95     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2N first (ps)   | 5.88     | 7.62     | 6.06     |
+| Least first gap, held high, CLK2N first (ps)   | 5.88     | 7.63     | 6.07     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held low, CLK2N first (ps)    | 7.21     | 7.34     | 6.27     |
+| Least first gap, held low, CLK2N first (ps)    | 7.21     | 7.37     | 6.28     |
 +------------------------------------------------+----------+----------+----------+
-| Least first gap, held high, CLK2P first (ps)   | 7.19     | 7.16     | 6.27     |
+| Least first gap, held high, CLK2P first (ps)   | 7.19     | 7.17     | 6.27     |
 +------------------------------------------------+----------+----------+----------+
-| Shortest first pulse (ps)                      | 221.14   | 199.99   | 228.97   |
+| Shortest first pulse (ps)                      | 221.14   | 199.99   | 228.96   |
 +------------------------------------------------+----------+----------+----------+
 | Both LOs high after a restart (ps)             | 0        | 0        | 0        |
 +------------------------------------------------+----------+----------+----------+
@@ -474,7 +474,7 @@ and the divider beside the VX trunk, which runs on TopMetal2 from Cc's bottom pl
 The core is turned by 180 degrees, so that the four PH runs climb its middle to the driver inputs, each
 445.5 um long and of equal length, with 26.5 to 27.2 fF to substrate and, with their coupling to the
 metal below, 32.6 to 33.4 fF in the extracted macro, which ip/busnip.spice takes rounded up. On the
-extracted macro the phase widths are 241.6 to 244.0 ps and the least gap 6.06 ps over the three corners
+extracted macro the phase widths are 241.6 to 244.0 ps and the least gap 6.07 ps over the three corners
 (busnip_macro.toml, sign-off run). The macro passes DRC and LVS in busnip_macro.toml, and its LEF
 abstract (build/lef/busnip.lef from layout/macro.py) passes signoff's LEF check. The banks' ring dummies
 are 6 um MIM strips facing the array, which keeps the macro's MIM at 131,548 um2, below the kit's

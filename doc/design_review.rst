@@ -168,7 +168,7 @@ marked open.
        HOLD1B, so no writer runs alone while the legs are equal and the pull-downs lead on every edge
        (doc/failures.rst, 2.11).
      - The hold bench holds the clock low and high and restarts it with either leg first, every corner.
-       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 4.58 ps
+       hold_edges, hold_restart_gap and hold_restart_both_high are met, with a least first gap of 4.93 ps
        at ss_cold and no overlap (sign-off run, extracted leaves). The planted fault
        pullup_gate_ungated is caught. The shortest first pulse is reported (hold_first_pulse). Met.
    * - DR17
@@ -178,8 +178,9 @@ marked open.
      - `make montecarlo` runs 64 fixed-seed samples a corner, and benches/montecarlo.py gives each
        width's and gap's mean less and plus 3 sigma.
      - Missed after three recorded attempts (doc/failures.rst, 2.12). On the drawn phase generator and
-       core the least mean less 3 sigma is 234.09 ps of width and -1.51 ps of gap, both at ss_cold, and
-       2 of 64 samples there overlap by up to 0.07 ps (2.13). At these sigmas no centring meets both goals.
+       core, with each PH at its drawn load, the least mean less 3 sigma is 233.53 ps of width and
+       -1.71 ps of gap, both at ss_cold, and 1 of 64 samples there overlaps by 0.44 ps (2.13 and 2.14).
+       At these sigmas no centring meets both goals.
        Listed in signoff/pending. The locked 8-sample rows are met. Open.
    * - DR18
      - moderate
@@ -192,10 +193,9 @@ marked open.
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 130.8 CPU minutes in the last fresh-clone run, with the three
+     - The CPU time that .ci/run prints, 125.1 CPU minutes in the last fresh-clone run, with the three
        leaves extracted in busnip.toml, the macro signed off, the trim at three centres and the 16-sample
-       phase rows at 85 C and 1.08 V (116.2 before those rows, 132.7 to 145.5 in earlier runs on a shared
-       machine). Met.
+       phase rows at 85 C and 1.08 V (116.2 before those rows, 128.6 to 145.5 in earlier runs). Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -205,9 +205,8 @@ marked open.
      - The filter bench, every corner: bandwidth_300 (the extracted leaves at 0.3 GHz at its own code,
        54 to 66 MHz), model_agreement_300 (at most 10 %) and bandwidth_between (the model at 0.475 and
        0.825 GHz at either neighbour's code, 54 to 66 MHz), with the trim's tests of three centres and
-       of tables that disagree (tests/test_trim.py). Met in a fresh-clone run (58.95 MHz at 0.3 GHz at
-       every corner, model within 0.38 %, 57.99 to 62.79 MHz at the midpoints, doc/datasheet.rst,
-       section 5.1). Met.
+       of tables that disagree (tests/test_trim.py). Met in a fresh-clone run (58.86 to 59.08 MHz at 0.3 GHz,
+       model within 0.42 %, 58.02 to 62.68 MHz at the midpoints, doc/datasheet.rst, section 5.1). Met.
    * - DR21
      - serious
      - The 4 fs leakage grows with the gap, so -47 dBm needs a gap of at most 2.8 ps at ff_hot while
@@ -226,7 +225,7 @@ marked open.
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 130.8 CPU minutes in the last fresh-clone run, within 150 but
+     - The CPU time that .ci/run prints, 125.1 CPU minutes in the last fresh-clone run, within 150 but
        over the 120 aimed at. The rows at 85 C and 1.08 V cost 4.1 of it. The tune bench's tolerance was
        raised and the phase deck shortened earlier (README.md, section 5). Met.
    * - DR23
@@ -252,14 +251,14 @@ marked open.
        by 5 ps per 1 %, and the ss_cold width margin allowed only about 0.16 %.
      - The datasheet states the tolerance, 49.5 to 50.5 % duty with CLK2N 5 ps early or late, and the
        clock bench runs the phase deck at its four combinations.
-     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.19 ps (tt)
-       and a least gap of 5.71 ps (ff_hot).
+     - clock_error_width and clock_error_gap at every corner, met with a least width of 236.16 ps
+       (ss_cold) and a least gap of 5.79 ps (ff_hot).
    * - DR27
      - moderate
      - At 85 C and 1.08 V adjacent LOs overlapped in 7 and 2 of 16 samples (ff, ss).
      - Stage 1 PMOS at 0.16 um delays the LO rise when hot (doc/failures.rst, 2.13).
      - busnip_hot_low.toml, 16 samples at ff and ss. With the drawn PH loads one sample misses each row
-       (234.69 ps, -0.76 ps), part of the three-sigma miss. Open.
+       (234.69 ps, -0.75 ps), part of the three-sigma miss. Open.
    * - DR28
      - moderate
      - The datasheet gave a clock-pin capacitance ten times low and no clock edge rate, VX substrate load
@@ -270,7 +269,7 @@ marked open.
      - minor
      - PH loads counted substrate only; with the drawn loads the power at tt was 7.011 mW.
      - Drawn PH loads in the top level; stage 1 and final NMOS narrower (doc/failures.rst, 2.14).
-     - power and power_trimmed, 6.957 and 6.965 mW. Met.
+     - power and power_trimmed, 6.959 and 6.968 mW. Met.
    * - DR30
      - minor
      - The datasheet called 85 C, 1.08 V the smallest-gap conditions and left its three-sigma miss

@@ -1281,5 +1281,8 @@ drops between the gate strap's end and the drivers to the drivers' VSS rail, whi
 below the gate's Metal3 run, so the macro's PH wires near the axis stay clear. In the extracted core
 each LO net gains 0.34 fF, VX 0.32 fF and each bank 2.15 fF; the PH nets of the extracted macro gain
 0.02 to 0.03 fF, within the loads of ip/busnip.spice. The power bench of busnip.toml at tt reads
-6.959 mW at code 8 and 6.968 mW at code 10 (signoff sim, extracted leaves). make layout now runs
-layout/latchup.py on every drawn GDS and stops on any part of N+ active out of a tie's reach.
+6.959 mW at code 8 and 6.968 mW at code 10 (signoff sim, extracted leaves). In the fresh-clone run of
+.ci/run and in the 64-sample run of make montecarlo that followed, the figures of the README and the
+datasheet moved by at most 0.03 ps of phase, 0.01 MHz of bandwidth and 0.1 dB of leakage as printed, and
+the rows of busnip_hot_low.toml still miss on one sample each (234.69 ps, -0.75 ps). make layout now
+runs layout/latchup.py on every drawn GDS and stops on any part of N+ active out of a tie's reach.

@@ -38,18 +38,18 @@ ports and the plots.
 | Insertion loss at fs          | at most 4 dB   | 2.25          | 1.94          | 2.42          | extracted leaves, trimmed code | met |
 | Rejection at fs + 200 MHz     | at least 10 dB | 12.77         | 11.35         | 13.16         | extracted leaves, trimmed code | met |
 | -3 dB bandwidth, trimmed      | 54 to 66 MHz   | 58.92         | 59.05         | 58.93         | extracted leaves, trimmed code | met |
-| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.10       | 54.97         | 71.55         | extracted leaves, code 8 | reported |
-| Model agreement of bandwidth  | at most 10 %   | 0.82          | 0.58          | 0.91          | model against extracted leaves | met |
-| Phase width                   | 235 to 265 ps  | 242.5 to 242.8 | 242.0 to 242.5 | 243.5 to 243.8 | extracted leaves | met |
+| -3 dB bandwidth, code 8 (stretch) | 54 to 66 MHz | 63.09       | 54.96         | 71.55         | extracted leaves, code 8 | reported |
+| Model agreement of bandwidth  | at most 10 %   | 0.81          | 0.58          | 0.91          | model against extracted leaves | met |
+| Phase width                   | 235 to 265 ps  | 242.5 to 242.8 | 242.0 to 242.5 | 243.5 to 243.7 | extracted leaves | met |
 | Phase width, 8 samples        | 235 to 265 ps  | least 239.2   | least 237.5   | least 240.4   | extracted leaves | met      |
-| Phase gap                     | at least 0 ps  | 7.07          | 7.28          | 6.17          | extracted leaves | met      |
-| Phase gap, 8 samples          | at least 0 ps  | least 1.64    | least 2.73    | least 0.98    | extracted leaves | met      |
+| Phase gap                     | at least 0 ps  | 7.08          | 7.29          | 6.18          | extracted leaves | met      |
+| Phase gap, 8 samples          | at least 0 ps  | least 1.66    | least 2.74    | least 0.98    | extracted leaves | met      |
 | Noise figure at fs + 1 MHz    | at most 4 dB   | 1.02          | 0.74          | 1.23          | model, worst of 16 codes | met |
 | Power at tt                   | at most 7 mW   | 6.96          |               |               | extracted leaves | met      |
 | Selectivity, tt (main_typical) | at least 10 dB | 12.47        |               |               | extracted leaves | met      |
 | Selectivity, 3 samples (main) | at least 10 dB | least 12.44   | least 11.43   | least 12.25   | extracted leaves | met      |
 | In-band P1dB (stretch)        | at least -5 dBm | 7.5          | 5.7           | 2.0           | extracted leaves, code 8 | met |
-| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.8 | 15.4          | 12.7          | extracted leaves, code 8 | met |
+| Blocker 1 dB desensitisation (stretch) | at least 0 dBm | 14.7 | 15.4          | 12.7          | extracted leaves, code 8 | met |
 | Core area (stretch)           | reported       | 291,480 um2   |               |               | drawn core | reported |
 
 The top level leaves out the 254 fF from Cc's bottom plate to substrate at VX that the drawn macro holds,
@@ -65,19 +65,19 @@ The project's own rows from the same run are given below.
 | Both adjacent LOs high        | 0 ps           | 0             | 0             | 0             | met      |
 | C(15)/C(8)                    | at least 1.25  | 1.253         | 1.254         | 1.251         | met      |
 | Switch Ron                    | at most 7.5 ohm | 5.17         | 7.19          | 4.78          | met      |
-| Phase width, clock duty and skew | 235 to 265 ps | 236.35 to 248.78 | 236.17 to 248.01 | 237.47 to 249.62 | met |
-| Phase gap, clock duty and skew | at least 0 ps | 6.80         | 7.02          | 5.78          | met      |
+| Phase width, clock duty and skew | 235 to 265 ps | 236.34 to 248.78 | 236.16 to 248.00 | 237.46 to 249.61 | met |
+| Phase gap, clock duty and skew | at least 0 ps | 6.80         | 7.03          | 5.79          | met      |
 | LO edges while the clock is held | 0           | 0             | 0             | 0             | met      |
-| First gap after a clock restart | at least 0 ps | 5.81         | 4.91          | 5.95          | met      |
+| First gap after a clock restart | at least 0 ps | 5.81         | 4.93          | 5.95          | met      |
 | Both LOs high after a restart | 0 ps           | 0             | 0             | 0             | met      |
 | Shortest first pulse after a restart | reported | 221.1        | 200.0         | 229.0         | reported |
-| LO leakage at fs              | reported       | -66.7         | -66.1         | -67.5         | reported |
+| LO leakage at fs              | reported       | -66.7         | -66.2         | -67.5         | reported |
 | LO leakage at 4 fs            | reported (-47 dBm pending) | -39.3 | -38.5   | -40.8         | reported |
-| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -67.4 to -55.7 |  |          | reported |
+| LO leakage at fs, 3 samples at tt | reported (-57 dBm pending) | -67.3 to -55.7 |  |          | reported |
 | Path resistance (busnip_core.toml) | at most 1 ohm | 0.68 (geometry) |         |               | met      |
-| Bandwidth at 0.3 GHz, its own code | 54 to 66 MHz | 58.96 (code 7) | 59.08 (code 4) | 58.87 (code 10) | met |
-| Model agreement at 0.3 GHz    | at most 10 %   | 0.38          | 0.36          | 0.42          | met      |
-| Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 58.03 to 62.35 | 58.94 to 61.81 | 58.50 to 62.69 | met |
+| Bandwidth at 0.3 GHz, its own code | 54 to 66 MHz | 58.96 (code 7) | 59.08 (code 4) | 58.86 (code 10) | met |
+| Model agreement at 0.3 GHz    | at most 10 %   | 0.38          | 0.34          | 0.42          | met      |
+| Model bandwidth at 0.475 and 0.825 GHz | 54 to 66 MHz | 58.02 to 62.35 | 58.94 to 61.80 | 58.50 to 62.68 | met |
 
 The production trim picks a code at each of 0.3, 0.65 and 1.0 GHz (7, 9 and 10 at tt, 4, 5 and 6 at
 ss_cold, 10, 12 and 14 at ff_hot), and the radio applies the nearest centre's code. The last three rows
@@ -99,23 +99,23 @@ at ff overlaps and one at ss is narrower than 235 ps, and both rows are listed i
 | Row (busnip_hot_low.toml)     | Limit          | ff, 85 C, 1.08 V | ss, 85 C, 1.08 V | Status |
 |-------------------------------|----------------|------------------|------------------|--------|
 | Phase width, 16 samples       | 235 to 265 ps  | least 236.23     | least 234.69     | missed, listed |
-| Phase gap, 16 samples         | at least 0 ps  | least -0.76      | least 0.54       | missed, listed |
+| Phase gap, 16 samples         | at least 0 ps  | least -0.75      | least 0.55       | missed, listed |
 
 The phase rows were also run with 64 fixed-seed mismatch samples a corner (`make montecarlo`, outside CI,
 with the phase generator and core extracted and each PH at its drawn load). The table gives the range
 over the four phases. The goal of each mean less 3 sigma at or above 235 ps of width and 0 ps of gap is
 missed at every corner and listed in signoff/pending (doc/failures.rst, 2.12 to 2.14). One of the 64
-samples at ss_cold overlaps, by 0.45 ps.
+samples at ss_cold overlaps, by 0.44 ps.
 
 | Figure (64 samples)           | tt               | ss_cold          | ff_hot           |
 |-------------------------------|------------------|------------------|------------------|
-| Width mean (ps)               | 242.09 to 243.19 | 241.38 to 243.03 | 243.18 to 244.12 |
+| Width mean (ps)               | 242.08 to 243.18 | 241.37 to 243.02 | 243.17 to 244.12 |
 | Width sigma (ps)              | 2.01 to 2.44     | 2.61 to 2.98     | 1.75 to 2.08     |
-| Width mean - 3 sigma, least (ps) | 235.86           | 233.54           | 237.88           |
-| Gap mean (ps)                 | 6.94 to 7.36     | 7.16 to 7.83     | 6.01 to 6.41     |
-| Gap sigma (ps)                | 2.28 to 2.48     | 2.63 to 2.96     | 1.90 to 2.11     |
-| Gap mean - 3 sigma, least (ps) | -0.50            | -1.72            | -0.32            |
-| Least gap of a sample (ps)    | 0.31             | -0.45            | 0.47             |
+| Width mean - 3 sigma, least (ps) | 235.86           | 233.53           | 237.88           |
+| Gap mean (ps)                 | 6.95 to 7.37     | 7.17 to 7.84     | 6.02 to 6.41     |
+| Gap sigma (ps)                | 2.28 to 2.48     | 2.64 to 2.96     | 1.90 to 2.11     |
+| Gap mean - 3 sigma, least (ps) | -0.50            | -1.71            | -0.32            |
+| Least gap of a sample (ps)    | 0.32             | -0.44            | 0.48             |
 
 The drawn core passes DRC and LVS in signoff/busnip_core.toml, and the planted layout fault
 (tests/faults/strip_single_via.patch) raises the path resistance to 1.29 ohm and is caught. The circuit
@@ -226,7 +226,7 @@ with its drawn PH runs and their coupling, meets both of its rows, as given belo
 | Figure (ps), extracted macro | Limit       | tt               | ss_cold          | ff_hot           |
 |------------------------------|-------------|------------------|------------------|------------------|
 | LO width                     | 235 to 265  | 242.3 to 243.2   | 241.6 to 243.2   | 243.4 to 244.0   |
-| Least LO gap                 | at least 0  | 6.86             | 6.95             | 6.06             |
+| Least LO gap                 | at least 0  | 6.87             | 6.97             | 6.07             |
 ## 4. Files
 
 The sources are arranged as follows.
@@ -347,16 +347,13 @@ largest change of any figure at any corner.
 | filter  | 2328         | 1988        | 15 % | bw_mhz -0.019 MHz, rej_db -0.004 dB (ss_cold)                  |
 
 The whole of `bash .ci/run` in a fresh clone with an empty HOME (layout, tests, the six configurations
-and every fault) took 1552 s on 8 cores and 139.7 CPU minutes on this revision, within the 150 minutes
-that CI is held to but over the 120 aimed at. The one simulation added is a power run at tt and code 10
-(about 38 CPU s), and a scratch run of about 30 s shared the machine. busnip.toml, busnip_bias.toml,
-busnip_core.toml, busnip_macro.toml and busnip_phasegen.toml ended SIGNOFF PASS, and busnip_hot_low.toml
-SIGNOFF OPEN with its two rows listed in signoff/pending. The revision before, with the former LO driver
-and PH loads, took 1459 s and 130.8 CPU minutes in the same kind of run, with nothing else on the
-machine. Two more fresh-clone runs of later revisions, which change only documents, comments and the
-layout picture, took 1584 s and 139.5 CPU minutes, and 1446 s and 128.6 CPU minutes, each with nothing
-else on the machine, so the same sign-off varies by about 11 CPU minutes from run to run here, and the
-difference from the earlier revision was not attributed to a bench. busnip_hot_low.toml, which runs the
+and every fault) took 1348 s on 8 cores and 125.1 CPU minutes on the revision that added the switches'
+substrate ties, within the 150 minutes that CI is held to but over the 120 aimed at. busnip.toml,
+busnip_bias.toml, busnip_core.toml, busnip_macro.toml and busnip_phasegen.toml ended SIGNOFF PASS, and
+busnip_hot_low.toml SIGNOFF OPEN with its two rows listed in signoff/pending. The tables above take their
+figures from that run. The same simulations took 139.7, 139.5 and 128.6 CPU minutes in three fresh-clone
+runs of the revision before, so the same sign-off varies by about 15 CPU minutes from run to run here,
+and the ties, which add no simulation, were not priced apart from that. busnip_hot_low.toml, which runs the
 phase deck 32 times, took 4.1 CPU minutes when run alone (`signoff run signoff/busnip_hot_low.toml -j 8`,
 39 s) on the earlier revision. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7
 and 145.5 CPU minutes on the drawn macro and 128.5 with the trim at three centres added, so the CPU time
