@@ -193,9 +193,10 @@ marked open.
      - moderate
      - CI took 184.3 CPU minutes in a fresh clone.
      - See DR22.
-     - The CPU time that .ci/run prints, 125.1 CPU minutes in the last fresh-clone run, with the three
-       leaves extracted in busnip.toml, the macro signed off, the trim at three centres and the 16-sample
-       phase rows at 85 C and 1.08 V (116.2 before those rows, 128.6 to 145.5 in earlier runs). Met.
+     - The CPU time that .ci/run prints, 125.1 and 120.2 CPU minutes in the last two fresh-clone runs,
+       with the three leaves extracted in busnip.toml, the macro signed off, the trim at three centres
+       and the 16-sample phase rows at 85 C and 1.08 V (116.2 before those rows, 128.6 to 145.5 in
+       earlier runs). Met.
    * - DR20
      - moderate
      - At one trim code the bandwidth falls about 8 % from 1 GHz to 0.31 GHz, so a code trimmed at 1 GHz
@@ -225,8 +226,8 @@ marked open.
        The tone benches run at a looser truncation tolerance, tune reads its levels once, and p1db and
        blocker run only the levels next to their crossing, each within 0.05 dB of the earlier figures
        (README.md, section 5). The new hold bench costs what the old one did.
-     - The CPU time that .ci/run prints, 125.1 CPU minutes in the last fresh-clone run, within 150 but
-       over the 120 aimed at. The rows at 85 C and 1.08 V cost 4.1 of it. The tune bench's tolerance was
+     - The CPU time that .ci/run prints, 125.1 and 120.2 CPU minutes in the last two fresh-clone runs,
+       within 150 but over the 120 aimed at. The rows at 85 C and 1.08 V cost 4.1 of it. The tune bench's tolerance was
        raised and the phase deck shortened earlier (README.md, section 5). Met.
    * - DR23
      - serious

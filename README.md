@@ -351,9 +351,11 @@ and every fault) took 1348 s on 8 cores and 125.1 CPU minutes on the revision th
 substrate ties, within the 150 minutes that CI is held to but over the 120 aimed at. busnip.toml,
 busnip_bias.toml, busnip_core.toml, busnip_macro.toml and busnip_phasegen.toml ended SIGNOFF PASS, and
 busnip_hot_low.toml SIGNOFF OPEN with its two rows listed in signoff/pending. The tables above take their
-figures from that run. The same simulations took 139.7, 139.5 and 128.6 CPU minutes in three fresh-clone
-runs of the revision before, so the same sign-off varies by about 15 CPU minutes from run to run here,
-and the ties, which add no simulation, were not priced apart from that. busnip_hot_low.toml, which runs the
+figures from that run. A second fresh-clone run, of the revision that took those figures into the
+documents, gave the same verdicts in 1335 s and 120.2 CPU minutes. The same simulations took 139.7, 139.5
+and 128.6 CPU minutes in three fresh-clone runs of the revision before, so the same sign-off varies by
+about 20 CPU minutes from run to run here, and the ties, which add no simulation, were not priced apart
+from that. busnip_hot_low.toml, which runs the
 phase deck 32 times, took 4.1 CPU minutes when run alone (`signoff run signoff/busnip_hot_low.toml -j 8`,
 39 s) on the earlier revision. Earlier fresh-clone runs, on a machine that other jobs shared, took 132.7
 and 145.5 CPU minutes on the drawn macro and 128.5 with the trim at three centres added, so the CPU time
