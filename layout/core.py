@@ -300,6 +300,9 @@ HUB = 14.9
 DRIVER_X = 37.0
 P_TOP, N_BOTTOM = 9.8, 16.2  # common active edges of the driver rows
 MID = 13.0                   # gap between the driver rails
+RAIL_X = DRIVER_X + 1.4      # left end of the drivers' supply rails on Metal2
+VDD_RAIL = (P_TOP + SOURCE_GAP, P_TOP + SOURCE_GAP + 2.0)        # the PMOS source bars
+VSS_RAIL = (N_BOTTOM - SOURCE_GAP - 2.0, N_BOTTOM - SOURCE_GAP)  # the NMOS source bars, mirrored
 VSS_LINE = 4.0               # half width of the VSS line on TopMetal1 along y = 0
 VDD_LINE = 1.5               # half width of the VDD line on Metal5 along y = 0
 TRIM_LINE = 0.5              # half width of the TRIM lines along x = 0
@@ -422,13 +425,12 @@ def draw_switch_tie(cell, switch):
     rect(cell, "pSD", xa - 0.1, ya - 0.1, xb + 0.1, yb + 0.1)
     vias(cell, "Cont", xa, ya, xb, yb)
     run = (yb + 0.8, yb + 1.6)                          # 0.8 um above the strip ends
-    rail = (N_BOTTOM - SOURCE_GAP - 2.0, N_BOTTOM - SOURCE_GAP)
     drop = (DRIVER_X - 1.2, DRIVER_X - 0.4)             # between the gate strap's end and the drivers
     rect(cell, "Metal1", xa, ya, xb, run[1])
     rect(cell, "Metal1", xa, run[0], drop[1], run[1])
-    joint = (rail[0], rail[0] + 0.8)                    # below the gate's Metal3 run into the switch
+    joint = (VSS_RAIL[0], VSS_RAIL[0] + 0.8)            # below the gate's Metal3 run into the switch
     rect(cell, "Metal1", drop[0], joint[0], drop[1], run[1])
-    rect(cell, "Metal2", drop[0], joint[0], DRIVER_X + 1.4, joint[1])
+    rect(cell, "Metal2", drop[0], joint[0], RAIL_X, joint[1])
     vias(cell, "Via1", drop[0], joint[0], drop[1], joint[1])
 
 
@@ -484,10 +486,9 @@ def draw_drivers(cell, gate_end, record):
     end = x
 
     # rails
-    vdd = (P_TOP + SOURCE_GAP, P_TOP + SOURCE_GAP + 2.0)
-    vss = (N_BOTTOM - SOURCE_GAP - 2.0, N_BOTTOM - SOURCE_GAP)
-    rect(cell, "Metal2", DRIVER_X + 1.4, vdd[0], end + 2.4, vdd[1])
-    rect(cell, "Metal2", DRIVER_X + 1.4, vss[0], end + 6.0, vss[1])
+    vdd, vss = VDD_RAIL, VSS_RAIL
+    rect(cell, "Metal2", RAIL_X, vdd[0], end + 2.4, vdd[1])
+    rect(cell, "Metal2", RAIL_X, vss[0], end + 6.0, vss[1])
     stack(cell, "Metal2", "Metal4", end + 1.0, vdd[0], end + 2.4, vdd[1])
     rect(cell, "Metal4", end + 1.0, 0, end + 2.4, vdd[1])
     vias(cell, "Via4", end + 1.0, 0, end + 2.4, VDD_LINE)
